@@ -1,0 +1,80 @@
+# sakgm build and test targets
+
+NGSPICE ?= ngspice
+IVERILOG ?= iverilog
+VVP ?= vvp
+
+SAR_RTL := rtl/sakgm_sar.sv
+SAR_DIR := build/sar
+SAR_LIB := $(SAR_DIR)/sakgm_sar.so
+TB_DIR := build/tb
+CORNER ?= tt
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all setup check-tools sar test test-rtl test-python signoff calibrate cosim-smoke clean
+
+all: sar
+
+# Install the packages that the build and the tests use
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends make g++ python3 python3-venv patch > /dev/null
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check pytest
+	@$(MAKE) --no-print-directory check-tools
+
+# Stop with a clear message when a tool or the kit is missing
+check-tools:
+	@for tool in $(NGSPICE) verilator $(IVERILOG) $(VVP) signoff; do \
+	  command -v $$tool > /dev/null || { echo "missing tool: $$tool must be on PATH"; exit 1; }; \
+	done
+	@test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice || { echo "missing kit: no ihp-sg13g2 under $(PDK_ROOT)"; exit 1; }
+	@echo "tools and kit found"
+
+sar: $(SAR_LIB)
+
+# Build the Verilator library for d_cosim
+#
+# vlnggen names the library after the first argument ending in .v, so the
+# source is linked in as sakgm_sar.v. It exits 0 on failure, so the library's
+# presence is the test.
+$(SAR_LIB): $(SAR_RTL)
+	rm -rf $(SAR_DIR)
+	mkdir -p $(SAR_DIR)
+	ln -s ../../$(SAR_RTL) $(SAR_DIR)/sakgm_sar.v
+	cd $(SAR_DIR) && $(NGSPICE) vlnggen -- --x-initial 0 --top-module sakgm_sar sakgm_sar.v > vlnggen.log 2>&1 || true
+	@test -f $@ || { tail -n 40 $(SAR_DIR)/vlnggen.log; echo "vlnggen built no $@"; exit 1; }
+	@echo "built $@"
+
+# Run every test, then the whole sign-off
+test: sar test-rtl test-python signoff
+
+# Run the tests of the project's own measurement scripts
+test-python:
+	python3 -m pytest -q tests
+
+# Run the sign-off and print what is still open
+signoff: sar
+	@echo "open items in signoff/pending:"
+	@grep -v '^#' signoff/pending | grep -v '^$$' | sed 's/^/  /'
+	signoff run signoff/sakgm.toml
+
+# Run the whole-circuit calibration at one corner and print the code and gm
+calibrate: sar
+	signoff sim signoff/sakgm.toml cal --corner $(CORNER) --out build/signoff/calibrate | \
+	  sed -n 's/.*\(code=[0-9]*\).*\(gm_us=[0-9.]*\).*\(gm_cref_pct=[-0-9.]*\).*/\1 \2 \3/p;/^row/p'
+
+# Run the self-checking testbench in Icarus
+test-rtl:
+	mkdir -p $(TB_DIR)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(TB_DIR)/sakgm_sar_tb.vvp -s sakgm_sar_tb tb/sakgm_sar_tb.sv $(SAR_RTL)
+	$(VVP) -N $(TB_DIR)/sakgm_sar_tb.vvp
+
+# Run the co-simulation smoke deck, at tt unless CORNER is given
+cosim-smoke: $(SAR_LIB)
+	signoff sim signoff/sakgm.toml cosim --corner $(CORNER)
+
+clean:
+	rm -rf $(SAR_DIR) $(TB_DIR) build/signoff

@@ -1,0 +1,23 @@
+sakgm power-up calibration of the whole circuit
+.param vdd=1.2 fclk=50e6 tramp=1u trelease=0.2u
+.csparam fclk={fclk}
+.csparam vdd_half={vdd/2}
+.csparam vdd_crossing={0.9*vdd}
+.csparam tend={tramp+4.6u}
+.include ip/sakgm_top.spice
+.include benches/cal_circuit.inc
+
+* supply ramp through its source impedance, with on-chip decoupling
+vsupply supply_source 0 pwl(0 0 {tramp} {vdd})
+rsupply supply_source vdd 1
+cdecouple vdd 0 100p
+
+* reset released after the 90% crossing
+vreset reset_source 0 pwl(0 0 {0.9*tramp+trelease} 0 {0.9*tramp+trelease+100p} {vdd})
+rreset reset_source rst_n 1k
+
+.control
+set num_threads=1
+source benches/cal_measure.ngs
+.endc
+.end

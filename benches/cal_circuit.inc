@@ -1,0 +1,40 @@
+* whole circuit with its loads for the calibration benches
+
+* stage supply
+* The replica and the diode loads stand for the receiver stages and have their own supply, so the
+* IP's supply current excludes the outputs.
+vstage stage_source 0 pwl(0 0 {tramp} {vdd})
+rstage stage_source vdd_stage 1
+
+* clock through its source impedance
+vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {0.5/fclk-100p} {1/fclk})
+rclock clock_source clk 50
+
+* sakgm
+xsakgm vdd 0 clk rst_n iout0_pin iout1_pin iout2_pin iout3_pin code0 code1 code2 code3 code4 code5 done sakgm_top
+
+* output current monitors
+vmon0 iout0_pin iout0 0
+vmon1 iout1_pin iout1 0
+vmon2 iout2_pin iout2 0
+vmon3 iout3_pin iout3 0
+
+* replica on iout0
+* Its inputs sit at its own output level through 100 kOhm rppd resistors, as in a CML chain.
+xreplica vdd_stage 0 iout0 inp inn outp outn sakgm_replica
+xbias_p outp mid 0 rppd w=0.5u l=190u
+xbias_n outn mid 0 rppd w=0.5u l=190u
+xinput_p mid inp 0 rppd w=0.5u l=190u
+xinput_n mid inn 0 rppd w=0.5u l=190u
+
+* next-stage tail diodes on iout1 to iout3
+XMload1 iout1 iout1 0 0 sg13_lv_nmos w=8u l=4u
+XMload2 iout2 iout2 0 0 sg13_lv_nmos w=8u l=4u
+XMload3 iout3 iout3 0 0 sg13_lv_nmos w=8u l=4u
+
+* reference capacitor measured in this run
+vcap_ramp cap_ramp 0 pwl(0 0 {tramp} 0 {tramp+1u} 1)
+XCmeasure cap_ramp 0 cap_cmim w=36.45u l=36.45u
+
+* logic load on done
+xdone_load done_loaded done vdd 0 sg13g2_buf_1

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The architecture was reviewed before design work began, by readers who had only the requirements and
+the plan. They worked concrete cases by hand from the kit's model files. A second reading of the plan
+added the cases R2-1 to R2-3. Each case that held is listed below with its fix and the test or run that
+covers it. "Exists" says whether that test or run is in the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Exists
+   * - 1
+     - The kit's cap corners move Cref by +10% (ss_cold, cap wcs) and -10% (ff_hot, cap bcs). Calibration
+       makes gm follow Cref, so gm lands near +12% and -11% of the typical value, against the 7% goals.
+     - fatal
+     - None within the specification, which names cap_cmim for Cref. The goals gm_ss_cold_pct and
+       gm_ff_hot_pct stay in signoff/pending. Every other error is kept small, and the calibration's own
+       accuracy is held by the project row gm_cref (gm against fclk·Cref measured in the same run).
+     - cal at ss_cold and ff_hot, figures gm_us and gm_cref_pct
+     - yes
+   * - 2
+     - gm1·R is near 0.92, not 1 (slope factor and the M2 source above the substrate), so calibrated gm
+       lands near the 90 uS floor. Short channels make it worse.
+     - serious
+     - The copy branch is scaled to the replica's gm·R at code 32 (11 units against 12), code 32 is
+       re-centred on it, and M1, M2 and the replica pair use L = 4.1 um.
+     - raw prints gm1r and gmrep_r at every corner; gm_typ
+     - yes
+   * - 3
+     - The comparator would look at a sense node that slews by about 2 mV/ns at the end of phi1. The
+       preamp's lag puts the code 2 to 5 LSB low.
+     - serious
+     - Matched track-and-hold switches on the sense node and on vr open at the end of phi1. The latch is
+       strobed about 2.5 ns into phi2, on held inputs.
+     - sense steps the branch current as an MSB decision does and prints the held error at the strobe
+     - yes
+   * - 4
+     - Mismatch that calibration cannot see (core pair, PMOS mirror) and an undersized comparator.
+     - serious
+     - Core NMOS units of 26 um2, PMOS mirror units of 16 um2, preamp input devices of 30 um2, latch input
+       devices of 4 um2.
+     - offset (30 samples); model_mc and a 20-sample raw run come with the model
+     - offset only
+   * - 5
+     - The SAR's clock power after done (about 34 uA) is hidden in Verilator, so idd reads low.
+     - serious
+     - The SAR's clock passes through a transistor-level sg13g2_lgcp_1 that done closes. The logic's
+       leakage comes from Liberty, as an estimate, when the flow is built.
+     - cal prints idd_ua with the clock gate in the deck
+     - yes
+   * - 6
+     - An early reset on a slow ramp calibrates at low supply and holds a wrong code.
+     - serious
+     - rst_n must be released after vdd crosses 90%. The SAR waits for core_ok to stay high for 64
+       cycles and starts over if it falls.
+     - startup prints core_ok_us at each ramp; the RTL bench drops core_ok mid-search and releases reset
+       early
+     - yes
+   * - 7
+     - Trim switch resistance at the 31 to 32 carry makes a step of several LSB.
+     - minor
+     - Each switch's Ron is the same fraction of its segment (switch width scaled with the segment's
+       conductance), so R stays linear in code.
+     - raw prints carry_lsb at every corner
+     - yes
+   * - 8
+     - A replica gain near 2 lowers its unity-gain frequency by 13%, and a large load drop pushes the tail
+       toward triode at ss_cold.
+     - minor
+     - Load of 36 kOhm for a gain above 3, tail sized for a small Vdsat.
+     - ugf prints gain and tail_margin_mv at every corner
+     - yes
+   * - 9
+     - The whole-circuit run takes 5 to 15 minutes, so CI fits its time only if the corners run side by side.
+     - minor
+     - Few saved nodes, default tolerances with gear integration, no 100 us ramp of the whole circuit.
+     - CI time, recorded with each landing
+     - yes
+   * - 10
+     - rppd's tc1 and gm·R over temperature give about +4.3% and -3.3% with the code held.
+     - minor
+     - Budget raised to 5%, inside the 6% stretch limit.
+     - tempco
+     - yes
+   * - R2-1
+     - No binding row checks the real calibration at ss_cold and ff_hot. A wrong bit there hides behind
+       the accepted Cref miss.
+     - serious
+     - Project row gm_cref holds cal's gm against fclk·Cref, measured in the same run, within 7% at every
+       corner.
+     - cal, figure gm_cref_pct
+     - yes
+   * - R2-2
+     - On a 100 us ramp to 1.08 V the search runs near 0.97 to 1.01 V, which no budget or bench covers.
+     - serious
+     - Open. Every calibration block is to be budgeted at 0.97 V, slow and cold, with a cal run that
+       holds the supply at 0.972 V during the search.
+     - cal_low_supply (not built yet)
+     - no
+   * - R2-3
+     - A power-on reset with a fixed threshold cannot meet the release window for both 1.08 V and 1.32 V
+       final supplies.
+     - serious
+     - Open. The release rule is to become an absolute voltage (0.97 V) with a later release allowed, and
+       cal is to run at both limits.
+     - cal at early and late release (not built yet)
+     - no

@@ -1,0 +1,29 @@
+* sakgm comparator preamplifier
+
+.subckt sakgm_preamp vdd vss pbias inp inn outp outn en
+
+* Switch the tail at its source
+* The switch sits in the source, where its gate swings the full supply. A pass gate on pbias would
+* see only about 0.48 V of drive at ss_cold on a 0.97 V supply.
+XMenable_p en_n en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ enable inverter
+XMenable_n en_n en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable inverter
+XMswitch tail_source en_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ drops about 5 mV at 20 uA
+
+* Tail current
+XMtail tail pbias tail_source vdd sg13_lv_pmos w=24u l=1u ng=6 $ about twice the branch from the 12-unit pbias diode, short L keeps pbias's load to 0.2 pF
+
+* Input pair
+* Keep the wells at vdd. The body effect lifts the tail node so that the pair stays saturated at ff_hot
+* with its inputs at 65 mV and its drains near 0.3 V.
+XMinp outn inp tail vdd sg13_lv_pmos w=60u l=1u ng=10 $ 60 um2 for sigma(Vth) 0.28 mV, W/L of 60 for gm/Id near 19 at 10 uA
+XMinn outp inn tail vdd sg13_lv_pmos w=60u l=1u ng=10 $ matched to XMinp
+
+* Loads
+XRloadp outp vss vss rppd w=1u l=115u b=0 $ 30 kOhm sets the outputs near 0.3 V at 10 uA, 115 um2 for low mismatch
+XRloadn outn vss vss rppd w=1u l=115u b=0 $ matched to XRloadp
+
+* Estimated wire load to the latch
+Cwirep outp vss 5f
+Cwiren outn vss 5f
+
+.ends sakgm_preamp

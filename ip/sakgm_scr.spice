@@ -1,0 +1,70 @@
+* sakgm switched-capacitor reference
+.subckt sakgm_scr vdd vss pbias vr clk sc_en ref_en strobe_en vsc_h vr_h strobe
+
+* gate the clock
+xgate_nand clk_gated_n clk sc_en vdd vss sg13g2_nand2_1
+xgate_inv clk_gated clk_gated_n vdd vss sg13g2_inv_1
+
+* non-overlapping phases
+* The two buffers in each feedback leg set the dead time between phases to about 0.3 ns.
+xphi1_nor phi1 clk_gated_n phi2_late vdd vss sg13g2_nor2_1
+xphi2_nor phi2 clk_gated phi1_late vdd vss sg13g2_nor2_1
+xphi1_delay1 phi1_mid phi1 vdd vss sg13g2_buf_1
+xphi1_delay2 phi1_late phi1_mid vdd vss sg13g2_buf_1
+xphi2_delay1 phi2_mid phi2 vdd vss sg13g2_buf_1
+xphi2_delay2 phi2_late phi2_mid vdd vss sg13g2_buf_1
+xphi1_drive phi1_sw phi1_late vdd vss sg13g2_buf_2
+xphi2_drive phi2_sw phi2_late vdd vss sg13g2_buf_2
+
+* strobe late in phi2
+* The strobe waits about 2.5 ns into phi2 so that the preamp has settled on the held inputs, and ends
+* with the undelayed phi2, so strobe_en rising early in phi1 can never open a strobe on tracking inputs.
+xstrobe_delay1 phi2_d1 phi2_late vdd vss sg13g2_dlygate4sd3_1
+xstrobe_delay2 phi2_d2 phi2_d1 vdd vss sg13g2_dlygate4sd3_1
+xstrobe_and strobe_raw phi2_d2 phi2 strobe_en vdd vss sg13g2_and3_1
+xstrobe_drive strobe strobe_raw vdd vss sg13g2_buf_2
+
+* enable for the copy branch
+xref_buf ref_on ref_en vdd vss sg13g2_buf_1
+
+* copy of the branch current
+* Eleven units against the core's twelve set the copy to gm*R of the replica at code 32, so the
+* calibrated gm lands on fclk*Cref. Same unit as the core mirror for matching.
+XMcopy1  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy2  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy3  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy4  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy5  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy6  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy7  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy8  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy9  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy10 copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy11 copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+* The enable switch sits on the drain side: in the source it would drop the copy's Vsg and move its
+* current by several percent. NMOS, because the sense node sits near 0.1 V.
+XMref copy ref_on vsc vss sg13_lv_nmos w=2u l=0.13u
+
+* switched-capacitor resistor
+* Cref = 2 pF at 1.5 fF/um2 (36.45 um square). Switch tau 0.5 ns against 9 ns of each phase; the small
+* width keeps the channel charge near 1 fC against the 180 fC that Cref moves each cycle.
+XCref cref_top vss cap_cmim w=36.45u l=36.45u
+XMs1 vsc phi1_sw cref_top vss sg13_lv_nmos w=1u l=0.13u
+XMs2 cref_top phi2_sw vss vss sg13_lv_nmos w=1u l=0.13u
+* Ch = 4 pF holds the ripple to about a third of V1 and still settles a code step to 0.25 LSB in a bit.
+XChold vsc vss cap_cmim w=51.6u l=51.6u
+
+* matched track and hold
+* Both sides see the same switch, capacitor and preamp gate, so the pedestals cancel. 216 fF keeps
+* kT/C near 0.14 mV.
+XMth_sc vsc phi1_sw vsc_h vss sg13_lv_nmos w=0.5u l=0.13u
+XMth_r vr phi1_sw vr_h vss sg13_lv_nmos w=0.5u l=0.13u
+XCth_sc vsc_h vss cap_cmim w=12u l=12u
+XCth_r vr_h vss cap_cmim w=12u l=12u
+
+* estimated wire load
+Cwire_vsc vsc vss 20f
+Cwire_phi1 phi1_sw vss 10f
+Cwire_phi2 phi2_sw vss 10f
+Cwire_strobe strobe vss 10f
+.ends sakgm_scr

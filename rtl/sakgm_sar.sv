@@ -1,0 +1,109 @@
+// sakgm trim search
+
+module sakgm_sar (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       cmp,
+  input  logic       core_ok,
+  output logic [5:0] code,
+  output logic       strobe_en,
+  output logic       sc_en,
+  output logic       cmp_en,
+  output logic       ref_en,
+  output logic       done,
+  output logic       clk_en
+);
+
+  localparam logic [6:0] SettleLast = 7'd63;
+  localparam logic [6:0] SearchLast = 7'd95;
+  localparam logic [3:0] StrobeCycle = 4'd15;
+  localparam logic [5:0] CodeStart = 6'd32;
+
+  logic [5:0] code_stored;
+  logic [1:0] reset_sync;
+  logic       reset_n;
+  logic [1:0] core_ok_sync;
+  logic       core_up;
+  logic       running;
+  logic       searching;
+  logic [6:0] cycles;
+  logic [5:0] trial;
+  logic       bit_last;
+  logic       decide;
+
+  // Assert reset at once, release it on the second clock edge
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
+
+  // Synchronise core_ok
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) core_ok_sync <= 2'b00;
+    else          core_ok_sync <= {core_ok_sync[0], core_ok};
+  end
+
+  assign core_up = core_ok_sync[1];
+
+  // Decode the bit under trial
+  assign trial    = CodeStart >> cycles[6:4];
+  assign bit_last = cycles[3:0] == StrobeCycle;
+  assign decide   = searching && bit_last;
+
+  // Sequence settle wait, search and hold
+  //
+  // cmp has no synchroniser. The latch fires in the low phase of the strobe
+  // cycle and cmp is sampled at the following rising edge, half a cycle later,
+  // so the path from cmp is a timing exception of one half cycle from the
+  // falling edge and must be checked as such.
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      code_stored <= '0;
+      cycles      <= '0;
+      searching   <= 1'b0;
+      strobe_en   <= 1'b0;
+      running     <= 1'b0;
+      done        <= 1'b0;
+    end else if (!done) begin
+      running <= 1'b1;
+
+      if (!core_up) begin
+        code_stored <= '0;
+        cycles      <= '0;
+        searching   <= 1'b0;
+        strobe_en   <= 1'b0;
+      end else if (!searching) begin
+        cycles    <= cycles == SettleLast ? '0 : cycles + 7'd1;
+        searching <= cycles == SettleLast;
+      end else begin
+        cycles    <= cycles + 7'd1;
+        strobe_en <= cycles[3:0] == StrobeCycle - 4'd1;
+      end
+
+      if (core_up && decide) begin
+        code_stored <= ((cmp ? code & ~trial : code) | (trial >> 1)) ^ CodeStart;
+      end
+
+      if (core_up && decide && cycles == SearchLast) begin
+        searching <= 1'b0;
+        running   <= 1'b0;
+        done      <= 1'b1;
+      end
+    end
+  end
+
+  // Drive the outputs from single flops
+  //
+  // code is stored with bit 5 inverted and clk_en is the inverted done flop,
+  // so that the all-zero state that Verilator starts from is the reset state
+  // of every output. The gated clock then runs from time zero and the trim
+  // sees code 32 before the first reset edge reaches the flops.
+  assign code   = code_stored ^ CodeStart;
+  assign sc_en  = running;
+  assign cmp_en = running;
+  assign ref_en = running;
+  assign clk_en = ~done;
+
+endmodule
