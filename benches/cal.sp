@@ -1,9 +1,6 @@
 sakgm power-up calibration of the whole circuit
 .param vdd=1.2 fclk=50e6 tramp=1u trelease=0.2u
-.csparam fclk={fclk}
-.csparam vdd_half={vdd/2}
-.csparam vdd_crossing={0.9*vdd}
-.csparam tend={tramp+4.6u}
+.param crossing={0.9*vdd} tend={tramp+trelease+4.4u}
 .include ip/sakgm_top.spice
 .include benches/cal_circuit.inc
 

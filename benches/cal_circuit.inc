@@ -1,4 +1,10 @@
 * whole circuit with its loads for the calibration benches
+.csparam fclk={fclk}
+.csparam vdd_half={vdd/2}
+.csparam vdd_crossing={crossing}
+.csparam tend={tend}
+.csparam cap_from={tramp+0.2u}
+.csparam cap_to={tramp+0.8u}
 
 * stage supply
 * The replica and the diode loads stand for the receiver stages and have their own supply, so the

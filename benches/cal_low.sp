@@ -1,21 +1,21 @@
-sakgm calibration at the 90% supply of a slow ramp
-.param vdd=1.08 fclk=50e6 tramp=1u trelease=0.2u
-.csparam fclk={fclk}
-.csparam vdd_half={vdd/2}
-.csparam vdd_crossing={0.9*vdd}
-.csparam tend={tramp+4.6u}
+sakgm calibration at the lowest release supply
+.param vdd=1.2 fclk=50e6 tramp=1u vlow=0.97
+.param tlow={tramp*vlow/vdd} tend={tramp+5u}
+.param crossing={vlow-1m}
+
 .include ip/sakgm_top.spice
 .include benches/cal_circuit.inc
 
-* supply held at its 90% point through the search
-* A 100 us ramp rises only about 40 mV during the search, so the supply is held 1 mV above the
-* crossing until the code is final and then taken to its end value.
-vsupply supply_source 0 pwl(0 0 {0.9*tramp} {0.9*vdd+1m} {tramp+3.5u} {0.9*vdd+1m} {tramp+3.7u} {vdd})
+* supply held at the release level through the search
+* A slow ramp rises only tens of mV during the search, so the supply is held at 0.97 V until the
+* code is final and then taken to the corner's supply. Times count from the supply reaching the
+* release level, 1 mV under it for the drop across the source impedance.
+vsupply supply_source 0 pwl(0 0 {tlow} {vlow} {tramp+3.3u} {vlow} {tramp+3.4u} {vdd})
 rsupply supply_source vdd 1
 cdecouple vdd 0 100p
 
-* reset released after the 90% crossing
-vreset reset_source 0 pwl(0 0 {0.9*tramp+trelease} 0 {0.9*tramp+trelease+100p} {0.9*vdd})
+* reset released as the supply reaches the release level
+vreset reset_source 0 pwl(0 0 {tlow+20n} 0 {tlow+20n+100p} {vlow})
 rreset reset_source rst_n 1k
 
 .control

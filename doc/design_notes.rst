@@ -3,8 +3,54 @@ Design notes
 
 Each entry is a failure met while building sakgm, with its cause and the fix that is now in the design.
 
+Circuits
+--------
+
+Core current moved with the supply
+   Without cascodes the kit's long NMOS gains about 6% of current for 0.24 V more drain voltage, and the
+   PMOS about 1%, so the held gm followed the supply by several percent over 1.08 to 1.32 V. The core now
+   cascodes M2's drain and both PMOS drains, each cascode biased from its own quarter-current branch.
+
+Preamp tail at a sixth of its current
+   The preamp's tail was sized against a one-unit pbias diode at 10 uA, but the core's diode has twelve
+   4u/4u units, so the tail carried about 2/12 of the branch current. The tail is now
+   24u/1u (six fingers) for about 17 uA, with the enable switch in its source, and the gain is about 5.7 at
+   tt and 4.3 at 0.97 V slow and cold.
+
+Switched-capacitor resistor short of charge at low supply
+   With 1u/0.13u switches Cref settled for fewer than three time constants a phase at 0.97 V, slow and cold
+   (Ron near 1.5 kOhm against 2.2 pF). R_sc read 8% high there and 2.5% high at 1.08 V, so a search at the
+   lowest release supply ended 9 LSB high and gm 7.9% under fclk·Cref. The switches are now 3u/0.13u. In the
+   sense bench the held V1 then moves by 0.5% across tt, ss_cold at 1.08 V and 0.97 V, and ff_hot, against
+   7.7% before.
+
+Replica gain under 3 at ff_hot
+   At ff_hot gm calibrates near 90 uS, because Cref is 10% low there, and rppd sits at its low corner, so
+   38 kOhm loads gave a gain of 2.88. The loads are now 43 kOhm. The larger drop lowers the replica's
+   common mode, so the tail units were widened to 48u/8u and their degeneration cut to 6 kOhm, which keeps
+   the tail about 39 mV out of triode at ss_cold.
+
 Benches and simulation
 ----------------------
+
+Replica bias passes that never settled
+   The trim-search benches set the replica's inputs to its output level by four undamped operating
+   points. Where the tail enters triode (slow process at 1.08 V from about -10 C upward) each pass
+   overshot, inputs and outputs ended up to 0.44 V apart, and tempco printed 62% at ss_cold from that
+   point. The passes now step 0.3 of the way, run until the level agrees within 0.1 mV, and stop the run
+   with an error if it never does.
+
+Strobe edges stopped the solver at a stiff supply
+   With the supply fed through 1 Ohm and nothing else on vdd, the latch's strobe edges stopped ngspice with
+   'timestep too small'. Every bench that clocks the comparator puts 100 pF of decoupling on vdd, as the
+   chip's own decoupling would. The datasheet states it as a condition of use.
+
+Measurement windows tied to the 90% crossing
+   cal_low holds the supply below the 90% point through the search, so a Cref window counted from the
+   crossing fell outside the capacitor's ramp, and a gm window counted from done took in the supply's last
+   step. The calibration benches now measure Cref over a window set by the ramp itself and gm and idd over
+   the last 0.6 us of the run, and stop with an error if done rises inside that window.
+
 
 Loop counters lost in trim searches
    A ``let`` vector lives in the plot that was current when it was made, so a loop counter vanished at the

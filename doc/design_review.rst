@@ -74,7 +74,9 @@ covers it. "Exists" says whether that test or run is in the project now.
      - A replica gain near 2 lowers its unity-gain frequency by 13%, and a large load drop pushes the tail
        toward triode at ss_cold.
      - minor
-     - Load of 36 kOhm for a gain above 3, tail sized for a small Vdsat.
+     - Loads of 43 kOhm for a gain above 3 at ff_hot, where gm and rppd are both low. Tail units of
+       48u/8u with 6 kOhm degeneration. Their Vdsat is 0.113 V at ss_cold, not under 0.1 V, and the tail
+       still keeps about 39 mV above it there. Project rows replica_gain and replica_tail.
      - ugf prints gain and tail_margin_mv at every corner
      - yes
    * - 9
@@ -98,17 +100,21 @@ covers it. "Exists" says whether that test or run is in the project now.
      - cal, figure gm_cref_pct
      - yes
    * - R2-2
-     - On a 100 us ramp to 1.08 V the search runs near 0.97 to 1.01 V, which no budget or bench covers.
+     - On a 100 us ramp to 1.08 V the search runs near 0.97 to 1.01 V, which no budget or bench covered.
+       With 1 um switches the switched-capacitor resistor read 8% high there, and the search ended 9 LSB
+       high at ss_cold.
      - serious
-     - Open. Every calibration block is to be budgeted at 0.97 V, slow and cold, with a cal run that
-       holds the supply at 0.972 V during the search.
-     - cal_low_supply (not built yet)
-     - no
+     - The switched-capacitor switches are 3u/0.13u, so Cref settles within a phase at 0.97 V. cal_low
+       holds the supply at 0.97 V through the search, then raises it to the corner's supply, and the project
+       row gm_cref_low_supply holds its gm within 7% of fclk·Cref at every corner.
+     - cal_low, figure gm_cref_pct, at every corner
+     - yes
    * - R2-3
-     - A power-on reset with a fixed threshold cannot meet the release window for both 1.08 V and 1.32 V
-       final supplies.
+     - A power-on reset with a fixed threshold cannot meet a release window tied to 90% of the final
+       supply for both 1.08 V and 1.32 V.
      - serious
-     - Open. The release rule is to become an absolute voltage (0.97 V) with a later release allowed, and
-       cal is to run at both limits.
-     - cal at early and late release (not built yet)
-     - no
+     - The earliest release is now an absolute level, vdd above 0.97 V, and the latest is 1.5 us after the
+       90% crossing, which the 5 us code time allows. cal_low runs the search at the earliest release and
+       cal_late at the latest.
+     - cal_low at every corner; cal_late at tt, project row code_time_late
+     - yes

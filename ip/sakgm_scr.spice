@@ -46,11 +46,12 @@ XMcopy11 copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
 XMref copy ref_on vsc vss sg13_lv_nmos w=2u l=0.13u
 
 * switched-capacitor resistor
-* Cref = 2 pF at 1.5 fF/um2 (36.45 um square). Switch tau 0.5 ns against 9 ns of each phase; the small
-* width keeps the channel charge near 1 fC against the 180 fC that Cref moves each cycle.
+* Cref = 2 pF at 1.5 fF/um2 (36.45 um square). The switches settle Cref to 8 tau within a phase at
+* 0.97 V, slow and cold (Ron near 0.5 kOhm). With 1 um switches Cref was left 6% short of the sense
+* node there and R_sc read 8% high.
 XCref cref_top vss cap_cmim w=36.45u l=36.45u
-XMs1 vsc phi1_sw cref_top vss sg13_lv_nmos w=1u l=0.13u
-XMs2 cref_top phi2_sw vss vss sg13_lv_nmos w=1u l=0.13u
+XMs1 vsc phi1_sw cref_top vss sg13_lv_nmos w=3u l=0.13u
+XMs2 cref_top phi2_sw vss vss sg13_lv_nmos w=3u l=0.13u
 * Ch = 4 pF holds the ripple to about a third of V1 and still settles a code step to 0.25 LSB in a bit.
 XChold vsc vss cap_cmim w=51.6u l=51.6u
 

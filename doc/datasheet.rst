@@ -1,0 +1,74 @@
+sakgm datasheet
+===============
+
+sakgm sets the gm of every device that it biases to fclk·Cref, which is 100 uS with a 50 MHz clock
+and its 2 pF MIM reference capacitor. You release rst_n once the supply is up, the IP trims its
+beta-multiplier resistor in about 3.3 us, raises done and stops its own clock. The four outputs then
+hold their current until the next reset.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 60
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, -40 to 85 C, with at least 100 pF of on-chip decoupling on vdd
+   * - clk
+     - input
+     - 50 MHz reference clock, 45 to 55% duty
+   * - rst_n
+     - input
+     - power-on reset, active low (see Reset)
+   * - iout0 to iout3
+     - output
+     - PMOS current sources, one branch current each (about 11 uA at tt), compliance 0 to vdd - 0.25 V
+   * - code[5:0]
+     - output
+     - trim code, for test
+   * - done
+     - output
+     - high once the code is final
+
+Reset
+-----
+
+The search takes 162 clock cycles after rst_n rises: two to synchronise the reset, 64 with the core's
+start-up sense high, and 16 for each of the six bits. You must release rst_n within this window:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - Limit
+     - Value
+   * - earliest release
+     - vdd above 0.97 V, whatever its final value
+   * - latest release
+     - 1.5 us after vdd crosses 90% of its final value
+
+A power-on reset whose threshold lies between 0.97 and 0.985 V meets both limits on every ramp of
+up to 100 us, whatever the final supply. Released at the latest, the code is final 4.8 us after the 90% crossing. Released at 0.97 V,
+the search may run well below the final supply, and the held code then carries the supply
+sensitivity of gm from 0.97 V to the final supply. The bench cal_low covers that case at every
+corner, and cal_late covers the latest release.
+
+Calibration
+-----------
+
+After reset the IP waits until the core's start-up sense has been high for 64 cycles. If the sense
+falls, the wait starts again. The SAR then decides one bit every 16 cycles, MSB first from code 32,
+by comparing the drop across the trim resistor with the drop that a copy of the core current makes
+across the switched-capacitor resistor. After the LSB it raises done, turns off the copy branch, the
+comparator and the switched-capacitor clock, and closes the clock gate of its own flip-flops.
+
+gm follows Cref. The kit's MIM corners move Cref by +10% (slow, cold) and -10% (fast, hot), and
+the calibrated gm moves with it. The replica stage's unity-gain frequency, whose load is also a MIM
+capacitor, follows the clock and not Cref.
+
+Results are listed in the README, each with the run that made it.

@@ -68,4 +68,6 @@ list before the run.
 | `benches/` | ngspice benches, the trim-search scripts and the sweep figure script |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tests of the project's own scripts, and their inputs in `tests/cases/` |
-| `doc/` | datasheet, design review table and design notes |
+| `doc/datasheet.rst` | ports, reset window and conditions of use |
+| `doc/design_review.rst` | failing cases found in review, their fixes and the runs that cover them |
+| `doc/design_notes.rst` | design failures met so far, with cause and fix |
