@@ -18,19 +18,34 @@ Rsourcen sourcen inn 2k
 Choldp inp 0 200f
 Choldn inn 0 200f
 
-* Strobe from a kit cell
+* Equalize and strobe, timed as in the switched-capacitor block
 Vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 20n)
 Rclock clock_source clock 100
-Xstrobe strobe clock vdd 0 sg13g2_buf_1
+Xclock_n clock_n clock vdd 0 sg13g2_inv_1
+Xequalize equalize clock_n vdd 0 sg13g2_buf_1
+Xdelay1 delay1 clock vdd 0 sg13g2_dlygate4sd3_1
+Xdelay2 delay2 delay1 vdd 0 sg13g2_dlygate4sd3_1
+Xdelay3 delay3 delay2 vdd 0 sg13g2_dlygate4sd3_1
+Xdelay4 delay4 delay3 vdd 0 sg13g2_dlygate4sd3_1
+Xdelay5 delay5 delay4 vdd 0 sg13g2_dlygate4sd3_1
+Xdelay6 delay6 delay5 vdd 0 sg13g2_dlygate4sd3_1
+Xstrobe_and strobe_raw delay6 clock vdd vdd 0 sg13g2_and3_1
+Xstrobe strobe strobe_raw vdd 0 sg13g2_buf_2
 
 * Comparator under test
-Xpreamp vdd 0 pbias inp inn outp outn en sakgm_preamp
+Xpreamp vdd 0 pbias inp inn outp outn en equalize sakgm_preamp
 Xlatch vdd 0 outp outn strobe q sakgm_latch
 Xload cmp q vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
 save v(q) v(strobe) v(outp) v(outn) v(vdd)
+
+* Hold the clock high, so that the outputs are not equalized
+op
+let supply = v(vdd)
+set supply = $&supply
+alter @vclock[pulse] = [ $supply $supply 5n 100p 100p 4.9n 20n ]
 
 * Measure the preamp gain
 alter @vdiffp[pulse] = [ 0.5m 0.5m 12n 100p 100p 1 2 ]
@@ -47,6 +62,7 @@ set gain = $&gain
 let supply_half = v(vdd) / 2
 set supply_half = $&supply_half
 destroy all
+alter @vclock[pulse] = [ 0 $supply 5n 100p 100p 4.9n 20n ]
 
 * Check that the range brackets the offset
 * Each step is a fresh transient with two strobes at one input, and the second decision is read

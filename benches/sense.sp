@@ -38,8 +38,8 @@ XMdiode11 pbias pbias vdd vdd sg13_lv_pmos w=4u l=4u
 XMdiode12 pbias pbias vdd vdd sg13_lv_pmos w=4u l=4u
 
 * sense path with its comparator as load
-xscr vdd 0 pbias vr clk sc_en ref_en strobe_en vsc_h vr_h strobe sakgm_scr
-xpreamp vdd 0 pbias vr_h vsc_h pre_p pre_n vdd sakgm_preamp
+xscr vdd 0 pbias vr clk sc_en ref_en strobe_en vsc_h vr_h strobe track sakgm_scr
+xpreamp vdd 0 pbias vr_h vsc_h pre_p pre_n vdd track sakgm_preamp
 xlatch vdd 0 pre_p pre_n strobe cmp sakgm_latch
 xcmp_load cmp_buffered cmp vdd 0 sg13g2_buf_1
 

@@ -24,6 +24,24 @@ Switched-capacitor resistor short of charge at low supply
    sense bench the held V1 then moves by 0.5% across tt, ss_cold at 1.08 V and 0.97 V, and ff_hot, against
    7.7% before.
 
+Preamp lag read as offset at ff_hot
+   The preamp's inputs track the sense node through phi1, while it ramps at about 1.8 mV/ns, and its
+   outputs lag by about 1.3 ns. The strobe came only 0.8 ns after the hold at ff_hot (the delay cells are
+   fast there), so the latch saw about 8 mV of leftover lag, 1.9 mV at the input. The search ended 4 LSB
+   under the trim search's code and gm 4.3% over fclk·Cref. The preamp outputs are now shorted while the
+   inputs track and released with the hold, so an early strobe sees a smaller signal but never a wrong
+   sign, and the strobe waits four delay cells instead of two.
+
+Core still settling at the strobe (open)
+   The sense bench steps the branch current ideally, but in the whole circuit the core itself settles
+   slowly after a code step. The pbias node carries about 100 mirror units, and the bit 0 shunt switch
+   (256 um wide) kicks the resistor string when it toggles. In cal at ff_hot the held vr was still drifting
+   by about 0.6 mV per 40 ns at the strobe after the 50 to 51 step, and the sense node, which follows the
+   copy current through the 60 ns time constant of the switched-capacitor resistor, lags that drift by
+   about 0.9 mV. The search ended at code 51 where a static trim search gives 53, and gm came out 3.0%
+   over fclk·Cref against 1.7% for the static search. The row gm_cref still holds, and the item stays
+   open in the pending list until a bench covers the core's own settling.
+
 Replica gain under 3 at ff_hot
    At ff_hot gm calibrates near 90 uS, because Cref is 10% low there, and rppd sits at its low corner, so
    38 kOhm loads gave a gain of 2.88. The loads are now 43 kOhm. The larger drop lowers the replica's

@@ -1,6 +1,6 @@
 * sakgm comparator preamplifier
 
-.subckt sakgm_preamp vdd vss pbias inp inn outp outn en
+.subckt sakgm_preamp vdd vss pbias inp inn outp outn en equalize
 
 * Switch the tail at its source
 * The switch sits in the source, where its gate swings the full supply. A pass gate on pbias would
@@ -21,6 +21,12 @@ XMinn outp inn tail vdd sg13_lv_pmos w=60u l=1u ng=10 $ matched to XMinp
 * Loads
 XRloadp outp vss vss rppd w=1u l=115u b=0 $ 30 kOhm sets the outputs near 0.3 V at 10 uA, 115 um2 for low mismatch
 XRloadn outn vss vss rppd w=1u l=115u b=0 $ matched to XRloadp
+
+* Equalize the outputs while the inputs track
+* The inputs follow the slewing sense node until the hold opens, and the outputs would lag it by
+* about 1.3 ns. Shorted until the hold opens, they settle from zero toward the held difference, so
+* an early strobe sees a smaller signal but never one of the wrong sign.
+XMequalize outp equalize outn vss sg13_lv_nmos w=2u l=0.13u $ near 1 kOhm at 0.97 V slow and cold, against 60 kOhm across the loads
 
 * Estimated wire load to the latch
 Cwirep outp vss 5f

@@ -1,5 +1,5 @@
 * sakgm switched-capacitor reference
-.subckt sakgm_scr vdd vss pbias vr clk sc_en ref_en strobe_en vsc_h vr_h strobe
+.subckt sakgm_scr vdd vss pbias vr clk sc_en ref_en strobe_en vsc_h vr_h strobe track
 
 * gate the clock
 xgate_nand clk_gated_n clk sc_en vdd vss sg13g2_nand2_1
@@ -16,12 +16,21 @@ xphi2_delay2 phi2_late phi2_mid vdd vss sg13g2_buf_1
 xphi1_drive phi1_sw phi1_late vdd vss sg13g2_buf_2
 xphi2_drive phi2_sw phi2_late vdd vss sg13g2_buf_2
 
+* preamp equalize, in step with the hold
+xtrack_drive track phi1_late vdd vss sg13g2_buf_1
+
 * strobe late in phi2
-* The strobe waits about 2.5 ns into phi2 so that the preamp has settled on the held inputs, and ends
-* with the undelayed phi2, so strobe_en rising early in phi1 can never open a strobe on tracking inputs.
+* Six delay cells give the preamp time to settle on the held inputs, and the strobe ends with the
+* undelayed phi2, so strobe_en rising early in phi1 can never open a strobe on tracking inputs.
+* The delay spreads about 2.3 to 1 from slow and cold at 0.97 V to fast and hot, so more cells
+* would squeeze the strobe at the slow end.
 xstrobe_delay1 phi2_d1 phi2_late vdd vss sg13g2_dlygate4sd3_1
 xstrobe_delay2 phi2_d2 phi2_d1 vdd vss sg13g2_dlygate4sd3_1
-xstrobe_and strobe_raw phi2_d2 phi2 strobe_en vdd vss sg13g2_and3_1
+xstrobe_delay3 phi2_d3 phi2_d2 vdd vss sg13g2_dlygate4sd3_1
+xstrobe_delay4 phi2_d4 phi2_d3 vdd vss sg13g2_dlygate4sd3_1
+xstrobe_delay5 phi2_d5 phi2_d4 vdd vss sg13g2_dlygate4sd3_1
+xstrobe_delay6 phi2_d6 phi2_d5 vdd vss sg13g2_dlygate4sd3_1
+xstrobe_and strobe_raw phi2_d6 phi2 strobe_en vdd vss sg13g2_and3_1
 xstrobe_drive strobe strobe_raw vdd vss sg13g2_buf_2
 
 * enable for the copy branch
@@ -67,5 +76,6 @@ XCth_r vr_h vss cap_cmim w=12u l=12u
 Cwire_vsc vsc vss 20f
 Cwire_phi1 phi1_sw vss 10f
 Cwire_phi2 phi2_sw vss 10f
+Cwire_track track vss 10f
 Cwire_strobe strobe vss 10f
 .ends sakgm_scr

@@ -17,8 +17,8 @@ xcore vdd vss pbias nbias vr core_ok t0 t1 t2 t3 t4 t5 sakgm_core
 xoutputs vdd pbias iout0 iout1 iout2 iout3 sakgm_outputs
 
 * calibration path
-xscr vdd vss pbias vr clk_core sc_en ref_en strobe_en vsc_h vr_h strobe sakgm_scr
-xpreamp vdd vss pbias vr_h vsc_h pre_p pre_n cmp_en sakgm_preamp
+xscr vdd vss pbias vr clk_core sc_en ref_en strobe_en vsc_h vr_h strobe track sakgm_scr
+xpreamp vdd vss pbias vr_h vsc_h pre_p pre_n cmp_en track sakgm_preamp
 xlatch vdd vss pre_p pre_n strobe cmp sakgm_latch
 
 * logic clock gate
