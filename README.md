@@ -32,7 +32,35 @@ clk ───►│ sakgm_sar (SystemVerilog): settle count, SAR, enables     �
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/sakgm.toml` on the schematic: every
+block is simulated from its SPICE netlist with junction areas and estimated wire loads, and no layout
+is extracted yet. The bench that makes each figure is named in the first column. Corners are tt
+(1.2 V, 25 C), ss_cold (1.08 V, -40 C, resistor and MIM corners wcs) and ff_hot (1.32 V, 85 C, bcs).
+
+| Figure (bench) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Replica gm after calibration (cal) | 90 to 110 uS at tt | 101.1 uS | 110.4 uS | 92.7 uS |
+| gm against the typical (goals) | within 7% | | +9.2% (open) | -8.3% (open) |
+| gm against fclk·Cref of that corner (cal) | within 7% | +1.2% | +0.5% | +3.0% |
+| Final code (cal), LSBs to the nearer end | at least 1 | 31 (31) | 15 (15) | 51 (12) |
+| Code final after the 90% crossing (cal) | at most 5 us | 3.46 us | 3.46 us | 3.46 us |
+| Supply current after calibration, outputs excluded (cal) | at most 50 uA at tt | 29.8 uA | | |
+| gm against fclk·Cref, search at 0.97 V (cal_low) | within 7% | +1.3% | +0.6% | +3.2% |
+| Code final with the latest release (cal_late) | at most 5 us | 4.76 us | | |
+| Replica gm before calibration, code 32 (raw) | reported | 100.3 uS | 95.1 uS | 105.9 uS |
+| Replica gm·R at code 32 (raw) | reported | 0.927 | 0.949 | 0.906 |
+| R step at the 31 to 32 carry (raw) | 0.5 to 1.5 LSB | 1.08 LSB | 1.05 LSB | 1.33 LSB |
+| Core at 95% after the 90% crossing, worst ramp (startup) | at most 1 us | 0.40 us | 0.56 us | 0.33 us |
+| Replica unity-gain frequency (ugf) | within 10% of tt | 15.15 MHz | 15.21 MHz | 15.10 MHz |
+| Replica gain, tail Vds - Vdsat (ugf) | at least 3, at least 0 | 3.85, 95 mV | 4.54, 39 mV | 3.22, 179 mV |
+| gm change over 1.08 to 1.32 V, code held (supply) | at most 4% | 2.63% | 2.88% | 2.59% |
+| gm drift over -40 to 85 C, code held (tempco, stretch) | at most 6% | 7.07% | 15.8% | 4.91% |
+| Comparator offset, 30 samples (offset) | sigma at most 1.5 mV | 1.00 mV | | |
+| Held sense error after an MSB step (sense) | at most 0.25 LSB | 0.19 LSB | 0.16 LSB | 0.22 LSB |
+
+Rows not listed (the model, the SAR bench around the model and the OpenROAD flow) are not built yet
+and stand in `signoff/pending` with the two gm goals, whose miss is the kit's own MIM corner: gm
+follows Cref, which moves by +10% and -10% at the slow and fast corners.
 
 ## Getting started
 
@@ -57,6 +85,10 @@ a row asks for it, and holds each figure to the specification's limits in
 its output is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item is listed in `signoff/pending`, a row each with its reason, and the test command prints that
 list before the run.
+
+A whole run takes about 14 minutes on 8 cores. Most of it goes to the seven whole-circuit
+calibrations (cal at three corners, cal_low at three, cal_late at tt), each 6 to 10 minutes of CPU
+time on one thread.
 
 ## Files
 
