@@ -13,7 +13,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup check-tools sar test test-rtl test-python signoff calibrate cosim-smoke clean
+.PHONY: all setup check-tools sar test test-rtl test-python signoff calibrate cosim-smoke plots clean
 
 all: sar
 
@@ -65,6 +65,11 @@ signoff: sar
 calibrate: sar
 	signoff sim signoff/sakgm.toml cal --corner $(CORNER) --out build/signoff/calibrate | \
 	  sed -n 's/.*\(code=[0-9]*\).*\(gm_us=[0-9.]*\).*\(gm_cref_pct=[-0-9.]*\).*/\1 \2 \3/p;/^row/p'
+
+# Draw the datasheet curves from the last sign-off run
+plots:
+	$(VENV)/bin/pip install -q --disable-pip-version-check matplotlib
+	$(VENV)/bin/python doc/plot_curves.py --runs build/signoff/sakgm/spec --out doc
 
 # Run the self-checking testbench in Icarus
 test-rtl:

@@ -71,4 +71,20 @@ gm follows Cref. The kit's MIM corners move Cref by +10% (slow, cold) and -10% (
 the calibrated gm moves with it. The replica stage's unity-gain frequency, whose load is also a MIM
 capacitor, follows the clock and not Cref.
 
+Curves
+------
+
+The curves below are drawn by ``doc/plot_curves.py`` (``make plots``) from the supply and tempco
+benches of a ``signoff run`` on the schematic. Each bench first trims the code at its corner (at 25 C
+for tempco), then holds it while it sweeps. Each corner keeps its own process and passive corners,
+with its own temperature in the supply sweep and its own supply in the temperature sweep.
+
+.. image:: gm_supply.png
+
+.. image:: gm_temperature.png
+
+At slow process and 1.08 V the replica's tail enters triode from about -10 C upward, which is why the
+ss_cold curve falls steeply with temperature. The replica stands for the receiver's first CML stage,
+so a stage of this gain needs more supply than 1.08 V when it is hot on slow silicon.
+
 Results are listed in the README, each with the run that made it.

@@ -100,6 +100,7 @@ time on one thread.
 | `benches/` | ngspice benches, the trim-search scripts and the sweep figure script |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tests of the project's own scripts, and their inputs in `tests/cases/` |
-| `doc/datasheet.rst` | ports, reset window and conditions of use |
+| `doc/datasheet.rst` | ports, reset window, conditions of use and the main curves |
+| `doc/plot_curves.py` | draws `doc/gm_supply.png` and `doc/gm_temperature.png` (generated, committed) from a sign-off run |
 | `doc/design_review.rst` | failing cases found in review, their fixes and the runs that cover them |
 | `doc/design_notes.rst` | design failures met so far, with cause and fix |
