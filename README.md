@@ -86,9 +86,9 @@ its output is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means t
 item is listed in `signoff/pending`, a row each with its reason, and the test command prints that
 list before the run.
 
-A whole run takes about 14 minutes on 8 cores. Most of it goes to the seven whole-circuit
-calibrations (cal at three corners, cal_low at three, cal_late at tt), each 6 to 10 minutes of CPU
-time on one thread.
+A whole run takes about 15 minutes on 8 cores. Most of it goes to the seven whole-circuit
+calibrations (cal at three corners, cal_low at three, cal_late at tt). One cal run at tt takes about
+9 minutes of CPU time on one thread.
 
 ## Files
 
