@@ -27,7 +27,7 @@ Ports
      - power-on reset, active low (see Reset)
    * - iout0 to iout3
      - output
-     - PMOS current sources, one branch current each (about 11 uA at tt), compliance 0 to vdd - 0.25 V
+     - PMOS current sources, one branch current each (11.0 uA at tt in cal, schematic), compliance 0 to vdd - 0.25 V
    * - code[5:0]
      - output
      - trim code, for test
@@ -53,10 +53,12 @@ start-up sense high, and 16 for each of the six bits. You must release rst_n wit
      - 1.5 us after vdd crosses 90% of its final value
 
 A power-on reset whose threshold lies between 0.97 and 0.985 V meets both limits on every ramp of
-up to 100 us, whatever the final supply. Released at the latest, the code is final 4.8 us after the 90% crossing. Released at 0.97 V,
-the search may run well below the final supply, and the held code then carries the supply
-sensitivity of gm from 0.97 V to the final supply. The bench cal_low covers that case at every
-corner, and cal_late covers the latest release.
+up to 100 us, whatever the final supply, because on the slowest ramp to 1.08 V the supply is still
+under 0.988 V 1.5 us after its 90% point. Released at the latest, the code is final 4.76 us after
+the 90% crossing (cal_late at tt, schematic). Released at 0.97 V, the search may run well below the
+final supply, and the held code then carries the supply sensitivity of gm from 0.97 V to the final
+supply. The bench cal_low covers that case at every corner, where gm stays within 3.2% of fclk·Cref
+(schematic).
 
 Calibration
 -----------

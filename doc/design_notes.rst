@@ -14,15 +14,15 @@ Core current moved with the supply
 Preamp tail at a sixth of its current
    The preamp's tail was sized against a one-unit pbias diode at 10 uA, but the core's diode has twelve
    4u/4u units, so the tail carried about 2/12 of the branch current. The tail is now
-   24u/1u (six fingers) for about 17 uA, with the enable switch in its source, and the gain is about 5.7 at
-   tt and 4.3 at 0.97 V slow and cold.
+   24u/1u (six fingers) for about 17 uA, with the enable switch in its source. The offset bench (schematic)
+   now reads a gain of 5.3 at tt and 6.6 at ss_cold.
 
 Switched-capacitor resistor short of charge at low supply
    With 1u/0.13u switches Cref settled for fewer than three time constants a phase at 0.97 V, slow and cold
    (Ron near 1.5 kOhm against 2.2 pF). R_sc read 8% high there and 2.5% high at 1.08 V, so a search at the
-   lowest release supply ended 9 LSB high and gm 7.9% under fclk·Cref. The switches are now 3u/0.13u. In the
-   sense bench the held V1 then moves by 0.5% across tt, ss_cold at 1.08 V and 0.97 V, and ff_hot, against
-   7.7% before.
+   lowest release supply ended 9 LSB high and gm 7.9% under fclk·Cref (cal_low at ss_cold, schematic). The
+   switches are now 3u/0.13u. In runs of the sense bench (schematic) at tt, ss_cold at 1.08 V and 0.97 V,
+   and ff_hot, the held V1 now spreads by 0.5% against its ideal value, where it spread by 7.7% before.
 
 Preamp lag read as offset at ff_hot
    The preamp's inputs track the sense node through phi1, while it ramps at about 1.8 mV/ns, and its
@@ -38,9 +38,9 @@ Core still settling at the strobe (open)
    (256 um wide) kicks the resistor string when it toggles. In cal at ff_hot the held vr was still drifting
    by about 0.6 mV per 40 ns at the strobe after the 50 to 51 step, and the sense node, which follows the
    copy current through the 60 ns time constant of the switched-capacitor resistor, lags that drift by
-   about 0.9 mV. The search ended at code 51 where a static trim search gives 53, and gm came out 3.0%
-   over fclk·Cref against 1.7% for the static search. The row gm_cref still holds, and the item stays
-   open in the pending list until a bench covers the core's own settling.
+   an estimated 0.9 mV. The search ended at code 51 where a static trim search gives 53, and gm came out 3.0%
+   over fclk·Cref against 1.7% for the static search (cal and ugf at ff_hot, schematic). The row gm_cref
+   still holds, and the item stays open in the pending list until a bench covers the core's own settling.
 
 Replica gain under 3 at ff_hot
    At ff_hot gm calibrates near 90 uS, because Cref is 10% low there, and rppd sits at its low corner, so
@@ -62,6 +62,11 @@ Strobe edges stopped the solver at a stiff supply
    With the supply fed through 1 Ohm and nothing else on vdd, the latch's strobe edges stopped ngspice with
    'timestep too small'. Every bench that clocks the comparator puts 100 pF of decoupling on vdd, as the
    chip's own decoupling would. The datasheet states it as a condition of use.
+
+Operating point lost at 0.97 V
+   The sense bench with its supply fixed at 0.97 V at ss_cold found no operating point ('timestep too
+   small' after gmin and source stepping). The cause was not traced. Runs at that supply ramp the supply
+   from zero instead, as the calibration benches do, and the bench in CI runs at the corner's supply.
 
 Measurement windows tied to the 90% crossing
    cal_low holds the supply below the 90% point through the search, so a Cref window counted from the

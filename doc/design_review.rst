@@ -76,7 +76,7 @@ covers it. "Exists" says whether that test or run is in the project now.
      - minor
      - Loads of 43 kOhm for a gain above 3 at ff_hot, where gm and rppd are both low. Tail units of
        48u/8u with 6 kOhm degeneration. Their Vdsat is 0.113 V at ss_cold, not under 0.1 V, and the tail
-       still keeps about 39 mV above it there. Project rows replica_gain and replica_tail.
+       still keeps about 39 mV above it there (ugf, schematic). Project rows replica_gain and replica_tail.
      - ugf prints gain and tail_margin_mv at every corner
      - yes
    * - 9

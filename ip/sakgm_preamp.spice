@@ -26,7 +26,7 @@ XRloadn outn vss vss rppd w=1u l=115u b=0 $ matched to XRloadp
 * The inputs follow the slewing sense node until the hold opens, and the outputs would lag it by
 * about 1.3 ns. Shorted until the hold opens, they settle from zero toward the held difference, so
 * an early strobe sees a smaller signal but never one of the wrong sign.
-XMequalize outp equalize outn vss sg13_lv_nmos w=2u l=0.13u $ near 1 kOhm at 0.97 V slow and cold, against 60 kOhm across the loads
+XMequalize outp equalize outn vss sg13_lv_nmos w=2u l=0.13u $ about 3.7 kOhm at 0.97 V slow and cold, small against the 60 kOhm across the loads
 
 * Estimated wire load to the latch
 Cwirep outp vss 5f
