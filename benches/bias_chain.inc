@@ -22,7 +22,7 @@ vcode5 code_in5 0 {vdd}
 xcore_ok_load core_ok_loaded core_ok vdd 0 sg13g2_buf_1
 
 * outputs with current monitors
-xoutputs vdd pbias iout0_pin iout1_pin iout2_pin iout3_pin sakgm_outputs
+xoutputs vdd 0 pbias 0 iout0_pin iout1_pin iout2_pin iout3_pin sakgm_outputs
 vmon0 iout0_pin iout0 0
 vmon1 iout1_pin iout1 0
 vmon2 iout2_pin iout2 0

@@ -21,7 +21,7 @@ xcode5 t5 vdd vdd 0 sg13g2_inv_1
 
 * Core with its output load
 xcore vdd 0 pbias nbias vr core_ok t0 t1 t2 t3 t4 t5 sakgm_core
-xoutputs vdd pbias iout0 iout1 iout2 iout3 sakgm_outputs
+xoutputs vdd 0 pbias 0 iout0 iout1 iout2 iout3 sakgm_outputs
 xreplica vdd 0 iout0 average average outp outn sakgm_replica
 xokbuffer core_ok_buffered core_ok vdd 0 sg13g2_buf_1
 xtail1 iout1 iout1 0 0 sg13_lv_nmos w=24u l=8u

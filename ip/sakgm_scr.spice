@@ -61,8 +61,10 @@ XMref copy ref_on vsc vss sg13_lv_nmos w=2u l=0.13u
 XCref cref_top vss cap_cmim w=36.45u l=36.45u
 XMs1 vsc phi1_sw cref_top vss sg13_lv_nmos w=3u l=0.13u
 XMs2 cref_top phi2_sw vss vss sg13_lv_nmos w=3u l=0.13u
-* Ch = 4 pF holds the ripple to about a third of V1 and still settles a code step to 0.25 LSB in a bit.
-XChold vsc vss cap_cmim w=51.6u l=51.6u
+* Ch = 1 pF keeps a third of an error each cycle, so the node follows the copy current with
+* about 18 ns of lag while the core settles after a code step. The node then ripples from about
+* 0.7 to 2 times V1, which the hold at the end of phi1 never sees.
+XChold vsc vss cap_cmim w=25.8u l=25.8u
 
 * matched track and hold
 * Both sides see the same switch, capacitor and preamp gate, so the pedestals cancel. 216 fF keeps

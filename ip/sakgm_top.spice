@@ -14,7 +14,7 @@ xclock_buffer clk_core clk vdd vss sg13g2_buf_1
 
 * bias core and outputs
 xcore vdd vss pbias nbias vr core_ok t0 t1 t2 t3 t4 t5 sakgm_core
-xoutputs vdd pbias iout0 iout1 iout2 iout3 sakgm_outputs
+xoutputs vdd vss pbias bias_hold iout0 iout1 iout2 iout3 sakgm_outputs
 
 * calibration path
 xscr vdd vss pbias vr clk_core sc_en ref_en strobe_en vsc_h vr_h strobe track sakgm_scr
@@ -48,6 +48,7 @@ xref_en_drive ref_en ref_en_d vdd vss sg13g2_buf_1
 xcmp_en_drive cmp_en cmp_en_d vdd vss sg13g2_buf_1
 xstrobe_en_drive strobe_en strobe_en_d vdd vss sg13g2_buf_1
 xclk_en_drive clk_en clk_en_d vdd vss sg13g2_buf_1
+xbias_hold_drive bias_hold bias_hold_d vdd vss sg13g2_buf_1
 
 * logic inputs
 xrst_buffer rst_n_core rst_n vdd vss sg13g2_buf_1
@@ -56,10 +57,10 @@ xcore_ok_buffer core_ok_core core_ok vdd vss sg13g2_buf_1
 * SAR logic
 abridge_in [sar_clk rst_n_core cmp core_ok_core] [d_clk d_rst_n d_cmp d_core_ok] sakgm_to_logic
 asar [d_clk d_rst_n d_cmp d_core_ok]
-+ [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_strobe_en d_sc_en d_cmp_en d_ref_en d_done d_clk_en]
++ [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_strobe_en d_sc_en d_cmp_en d_ref_en d_done d_clk_en d_bias_hold]
 + sakgm_sar_cosim
-abridge_out [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_strobe_en d_sc_en d_cmp_en d_ref_en d_done d_clk_en]
-+ [code_d5 code_d4 code_d3 code_d2 code_d1 code_d0 strobe_en_d sc_en_d cmp_en_d ref_en_d done_d clk_en_d]
+abridge_out [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_strobe_en d_sc_en d_cmp_en d_ref_en d_done d_clk_en d_bias_hold]
++ [code_d5 code_d4 code_d3 code_d2 code_d1 code_d0 strobe_en_d sc_en_d cmp_en_d ref_en_d done_d clk_en_d bias_hold_d]
 + sakgm_from_logic
 
 * estimated wire loads

@@ -11,12 +11,12 @@ module sakgm_sar (
   output logic       cmp_en,
   output logic       ref_en,
   output logic       done,
-  output logic       clk_en
+  output logic       clk_en,
+  output logic       bias_hold
 );
 
-  localparam logic [6:0] SettleLast = 7'd63;
-  localparam logic [6:0] SearchLast = 7'd95;
-  localparam logic [3:0] StrobeCycle = 4'd15;
+  localparam logic [5:0] SettleLast = 6'd51;
+  localparam logic [2:0] BitsLast = 3'd5;
   localparam logic [5:0] CodeStart = 6'd32;
 
   logic [5:0] code_stored;
@@ -26,9 +26,11 @@ module sakgm_sar (
   logic       core_up;
   logic       running;
   logic       searching;
-  logic [6:0] cycles;
+  logic [5:0] settle_cycles;
+  logic [4:0] bit_cycles;
+  logic [2:0] bit_index;
   logic [5:0] trial;
-  logic       bit_last;
+  logic [4:0] bit_last;
   logic       decide;
 
   // Assert reset at once, release it on the second clock edge
@@ -48,9 +50,21 @@ module sakgm_sar (
   assign core_up = core_ok_sync[1];
 
   // Decode the bit under trial
-  assign trial    = CodeStart >> cycles[6:4];
-  assign bit_last = cycles[3:0] == StrobeCycle;
-  assign decide   = searching && bit_last;
+  //
+  // The bits after the two largest code steps are longer, because the core
+  // and the sense node must settle a 16 and an 8 LSB step to half an LSB
+  // before the next strobe. The total stays at 160 cycles from core_ok.
+  assign trial = CodeStart >> bit_index;
+
+  always_comb begin
+    case (bit_index)
+      3'd1:    bit_last = 5'd23;
+      3'd2:    bit_last = 5'd19;
+      default: bit_last = 5'd15;
+    endcase
+  end
+
+  assign decide = searching && bit_cycles == bit_last;
 
   // Sequence settle wait, search and hold
   //
@@ -60,33 +74,38 @@ module sakgm_sar (
   // falling edge and must be checked as such.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      code_stored <= '0;
-      cycles      <= '0;
-      searching   <= 1'b0;
-      strobe_en   <= 1'b0;
-      running     <= 1'b0;
-      done        <= 1'b0;
+      code_stored   <= '0;
+      settle_cycles <= '0;
+      bit_cycles    <= '0;
+      bit_index     <= '0;
+      searching     <= 1'b0;
+      strobe_en     <= 1'b0;
+      running       <= 1'b0;
+      done          <= 1'b0;
     end else if (!done) begin
       running <= 1'b1;
 
       if (!core_up) begin
-        code_stored <= '0;
-        cycles      <= '0;
-        searching   <= 1'b0;
-        strobe_en   <= 1'b0;
+        code_stored   <= '0;
+        settle_cycles <= '0;
+        bit_cycles    <= '0;
+        bit_index     <= '0;
+        searching     <= 1'b0;
+        strobe_en     <= 1'b0;
       end else if (!searching) begin
-        cycles    <= cycles == SettleLast ? '0 : cycles + 7'd1;
-        searching <= cycles == SettleLast;
+        settle_cycles <= settle_cycles + 6'd1;
+        searching     <= settle_cycles == SettleLast;
       end else begin
-        cycles    <= cycles + 7'd1;
-        strobe_en <= cycles[3:0] == StrobeCycle - 4'd1;
+        bit_cycles <= decide ? '0 : bit_cycles + 5'd1;
+        bit_index  <= decide ? bit_index + 3'd1 : bit_index;
+        strobe_en  <= bit_cycles == bit_last - 5'd1;
       end
 
       if (core_up && decide) begin
         code_stored <= ((cmp ? code & ~trial : code) | (trial >> 1)) ^ CodeStart;
       end
 
-      if (core_up && decide && cycles == SearchLast) begin
+      if (core_up && decide && bit_index == BitsLast) begin
         searching <= 1'b0;
         running   <= 1'b0;
         done      <= 1'b1;
@@ -105,5 +124,12 @@ module sakgm_sar (
   assign cmp_en = running;
   assign ref_en = running;
   assign clk_en = ~done;
+
+  // Hold the output bias through the search
+  //
+  // The outputs' mirror gates are switched off pbias while the bits are
+  // decided, so that the core settles within a bit against a third of the
+  // gate load.
+  assign bias_hold = searching;
 
 endmodule

@@ -8,7 +8,6 @@ module sakgm_sar_tb;
   localparam int CoreToDone = 162;
   localparam int ReleaseToDone = 164;
   localparam int DoneTimeout = 400;
-  localparam int BitCycles = 16;
   localparam int Bits = 6;
 
   logic       clk = 1'b0;
@@ -18,8 +17,8 @@ module sakgm_sar_tb;
   logic       gate_open;
   logic       gclk;
   logic [5:0] code;
-  logic       strobe_en, sc_en, cmp_en, ref_en, done, clk_en;
-  logic [11:0] outputs;
+  logic       strobe_en, sc_en, cmp_en, ref_en, done, clk_en, bias_hold;
+  logic [12:0] outputs;
 
   int target = 0;
   int passed = 0;
@@ -42,14 +41,15 @@ module sakgm_sar_tb;
     .cmp_en    (cmp_en),
     .ref_en    (ref_en),
     .done      (done),
-    .clk_en    (clk_en)
+    .clk_en    (clk_en),
+    .bias_hold (bias_hold)
   );
 
   // Gather outputs into one vector
   //
   // Test $isunknown on this named vector only, because Icarus returns 1 for
   // $isunknown of any concatenation.
-  assign outputs = {code, strobe_en, sc_en, cmp_en, ref_en, done, clk_en};
+  assign outputs = {code, strobe_en, sc_en, cmp_en, ref_en, done, clk_en, bias_hold};
 
   // Run the 50 MHz reference
   always #(Period / 2) clk = ~clk;
@@ -67,7 +67,7 @@ module sakgm_sar_tb;
     strobe_before <= strobe_en;
     if (monitoring && strobe_en && strobe_before) fail("strobe_en high for more than one cycle");
     if (strobe_en) begin
-      if (decisions > 0 && monitoring && gclk_edges - last_decision != BitCycles)
+      if (decisions > 0 && decisions < Bits && monitoring && gclk_edges - last_decision != bit_cycles(decisions))
         fail($sformatf("decision %0d came %0d cycles after the last", decisions + 1, gclk_edges - last_decision));
       decisions <= decisions + 1;
       last_decision <= gclk_edges;
@@ -80,9 +80,20 @@ module sakgm_sar_tb;
       if (done) fail("gated clock still running after done");
       if (sc_en !== cmp_en || sc_en !== ref_en) fail("sc_en, cmp_en and ref_en differ");
       if (strobe_en && !sc_en) fail("strobe outside calibration");
+      if (strobe_en && !bias_hold) fail("strobe with the output bias connected");
+      if (bias_hold && !sc_en) fail("output bias held outside calibration");
       if ($isunknown(outputs)) fail("unknown output");
     end
   end
+
+  // Give the length of each bit in cycles, MSB first
+  function automatic int bit_cycles(input int bit_number);
+    case (bit_number)
+      1:       return 24;
+      2:       return 20;
+      default: return 16;
+    endcase
+  endfunction
 
   task automatic fail(input string what);
     failed++;
@@ -98,14 +109,14 @@ module sakgm_sar_tb;
   task automatic count_unknown(input string when);
     int found;
     found = 0;
-    for (int i = 0; i < 12; i++) if ($isunknown(outputs[i])) found++;
+    for (int i = 0; i < 13; i++) if ($isunknown(outputs[i])) found++;
     unknown_outputs += found;
     check(found == 0, $sformatf("%0d unknown outputs %s", found, when));
   endtask
 
   task automatic check_reset_values(input string when);
     check(code == 6'd32, $sformatf("code %0d, not 32, %s", code, when));
-    check(!done && !strobe_en, $sformatf("done or strobe_en high %s", when));
+    check(!done && !strobe_en && !bias_hold, $sformatf("done, strobe_en or bias_hold high %s", when));
     check(!sc_en && !cmp_en && !ref_en, $sformatf("enables high %s", when));
     check(clk_en === 1'b1, $sformatf("clk_en low %s", when));
   endtask
@@ -145,7 +156,7 @@ module sakgm_sar_tb;
     logic [5:0] frozen_code;
     check(code == expected, $sformatf("%s: code %0d, expected %0d", what, code, expected));
     check(!sc_en && !cmp_en && !ref_en, $sformatf("%s: enables still high after done", what));
-    check(!clk_en && !strobe_en, $sformatf("%s: clk_en or strobe_en high after done", what));
+    check(!clk_en && !strobe_en && !bias_hold, $sformatf("%s: clk_en, strobe_en or bias_hold high after done", what));
     frozen_edges = gclk_edges;
     frozen_code = code;
     cycles(30);
@@ -187,7 +198,7 @@ module sakgm_sar_tb;
     cycles(after);
     core_ok = 1'b0;
     cycles(3);
-    check(code == 6'd32 && !strobe_en && !done, $sformatf("%s: search restarted", what));
+    check(code == 6'd32 && !strobe_en && !done && !bias_hold, $sformatf("%s: search restarted", what));
     check(sc_en, $sformatf("%s: calibration stays enabled", what));
     cycles(20);
     check(code == 6'd32 && !strobe_en, $sformatf("%s: search held while core_ok low", what));

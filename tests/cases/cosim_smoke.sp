@@ -3,7 +3,7 @@ sakgm SAR co-simulation smoke test
 * The SAR runs in Verilator through one d_cosim instance. vlnggen keeps the
 * port order of rtl/sakgm_sar.sv, and a bus enters its vector MSB first:
 *   input vector   [clk rst_n cmp core_ok]
-*   output vector  [code5 code4 code3 code2 code1 code0 strobe_en sc_en cmp_en ref_en done clk_en]
+*   output vector  [code5 code4 code3 code2 code1 code0 strobe_en sc_en cmp_en ref_en done clk_en bias_hold]
 * The library path begins at the project's root, which signoff writes
 * in before the run.
 
@@ -44,7 +44,7 @@ xcmp_top cmp code5 cmp_mid vdd 0 sg13g2_and2_1
 * SAR in co-simulation
 abridge_in [gclk rst_n cmp core_ok] [d_clk d_rst_n d_cmp d_core_ok] sar_in
 asar [d_clk d_rst_n d_cmp d_core_ok]
-+ [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_strobe_en d_sc_en d_cmp_en d_ref_en d_done d_clk_en] sar_cosim
++ [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_strobe_en d_sc_en d_cmp_en d_ref_en d_done d_clk_en d_bias_hold] sar_cosim
 abridge_out [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_strobe_en d_sc_en d_done d_clk_en]
 + [code5_bridge code4_bridge code3_bridge code2_bridge code1_bridge code0_bridge strobe_en_bridge sc_en_bridge done_bridge clk_en_bridge]
 + sar_out
