@@ -14,7 +14,9 @@ source benches/trim_search.ngs
 source benches/inputs_at_output.ngs
 let gm = 1e6*@n.xreplica.xinp.nsg13_lv_nmos[gm]
 let tail_margin = 1000*(@n.xreplica.xtaila.nsg13_lv_nmos[vds] - @n.xreplica.xtaila.nsg13_lv_nmos[vdss])
+let gm_cref = 100*(gm/(1e6*$fclk*$cref) - 1)
 echo "gm_us = $&gm"
+echo "gm_cref_pct = $&gm_cref"
 echo "tail_margin_mv = $&tail_margin"
 
 * differential gain over frequency

@@ -3,28 +3,51 @@
 .subckt sakgm_replica vdd vss iin inp inn outp outn
 
 * Tail mirror, twice iin
-* Degenerate the tail units, because the tail's Vds follows vdd through the output level and the
-* kit's NMOS gains several percent of current over the supply range. The cascode that would fix
-* this has no headroom at 1.08 V. Hold the degeneration to 60 mV, because the 43 kOhm loads leave
-* the tail about 40 mV above Vdsat at ss_cold.
-xreference iin iin reference_source vss sg13_lv_nmos w=48u l=8u ; tail unit, long for output resistance, wide for a low Vdsat
-xtaila tail iin taila_source vss sg13_lv_nmos w=48u l=8u ; tail unit 1 of 2
-xtailb tail iin tailb_source vss sg13_lv_nmos w=48u l=8u ; tail unit 2 of 2
-xdegeneration reference_source vss vss rppd w=1u l=23u ; 6 kOhm, 60 mV at 10 uA
-xdegenerationa taila_source vss vss rppd w=1u l=23u ; 6 kOhm, matches the reference
-xdegenerationb tailb_source vss vss rppd w=1u l=23u ; 6 kOhm, matches the reference
+* The tail is a low-voltage cascode mirror biased by the drop on xshift. Its sink devices run near
+* triode with their drains held at the reference's level, so the tail current stays at twice iin
+* while the tail node moves by 0.5 V between the hot low-supply corner and the cold high-supply one.
+* A degenerated single device needs about 100 mV more for the same accuracy.
+xshift iin bias vss rppd w=1u l=4u ; about 1 kOhm, sets the sinks' drains near 0.1 V
+xreference_cascode bias iin reference_mid vss sg13_lv_nmos w=96u l=4u ; wide for a low Vgs, so the sinks get their Vds
+xreference reference_mid bias vss vss sg13_lv_nmos w=32u l=8u ; long for matching, Vgs high enough to leave the cascode saturated
+xtaila tail iin taila_mid vss sg13_lv_nmos w=96u l=4u ; cascode unit 1 of 2, matches the reference cascode
+xsinka taila_mid bias vss vss sg13_lv_nmos w=32u l=8u ; sink unit 1 of 2, matches the reference
+xtailb tail iin tailb_mid vss sg13_lv_nmos w=96u l=4u ; cascode unit 2 of 2
+xsinkb tailb_mid bias vss vss sg13_lv_nmos w=32u l=8u ; sink unit 2 of 2
+
+* Bleed current sources
+* Each output gets 4/5 of iin from a PMOS source, so that the load carries only the rest and its
+* drop stays near 0.22 V at the largest branch current (17 uA, slow, hot, res and cap wcs). The
+* bleed sets no current of the pair, so its ratio moves only the output level.
+xbleed_cascode bleed_gate iin bleed_mid vss sg13_lv_nmos w=96u l=4u ; copy of iin, same unit as the tail
+xbleed_sink bleed_mid bias vss vss sg13_lv_nmos w=32u l=8u ; copy of iin, same unit as the tail
+xbleed_diode0 bleed_gate bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; diode unit 1 of 5, wide so the bleed saturates near 0.1 V
+xbleed_diode1 bleed_gate bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; diode unit 2 of 5
+xbleed_diode2 bleed_gate bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; diode unit 3 of 5
+xbleed_diode3 bleed_gate bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; diode unit 4 of 5
+xbleed_diode4 bleed_gate bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; diode unit 5 of 5
+xbleedp0 outp bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; bleed unit 1 of 4, short L keeps its drain capacitance low
+xbleedp1 outp bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; bleed unit 2 of 4
+xbleedp2 outp bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; bleed unit 3 of 4
+xbleedp3 outp bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; bleed unit 4 of 4
+xbleedn0 outn bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; bleed unit 1 of 4
+xbleedn1 outn bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; bleed unit 2 of 4
+xbleedn2 outn bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; bleed unit 3 of 4
+xbleedn3 outn bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; bleed unit 4 of 4
 
 * Input pair
 xinp outn inp tail vss sg13_lv_nmos w=6.3u l=4.1u ; same unit as M1
 xinn outp inn tail vss sg13_lv_nmos w=6.3u l=4.1u ; same unit as M1
 
 * Loads
-xloadp vdd outp vss rppd w=1u l=26.5u b=5 ; 43 kOhm, gain 3.2 at 90 uS and the low rppd corner
-xloadn vdd outn vss rppd w=1u l=26.5u b=5 ; 43 kOhm, gain 3.2 at 90 uS and the low rppd corner
-xcapp outp vss cap_cmim w=25.8u l=25.8u ; 1 pF, unity gain near 16 MHz at 100 uS
-xcapn outn vss cap_cmim w=25.8u l=25.8u ; 1 pF, unity gain near 16 MHz at 100 uS
+xloadp vdd outp vss rppd w=1u l=34u b=5 ; about 55 kOhm, gain above 3 with the bleed's output resistance at the low rppd corner
+xloadn vdd outn vss rppd w=1u l=34u b=5 ; about 55 kOhm, gain above 3 with the bleed's output resistance at the low rppd corner
+xcapp outp vss cap_cmim w=25.8u l=25.8u ; 1 pF, unity gain near 15 MHz at 100 uS
+xcapn outn vss cap_cmim w=25.8u l=25.8u ; 1 pF, unity gain near 15 MHz at 100 uS
 
-* Estimated wire load
+* Estimated wire loads
 cwire_tail tail vss 5f
+cwire_bias bias vss 5f
+cwire_bleed_gate bleed_gate vdd 5f
 
 .ends sakgm_replica
