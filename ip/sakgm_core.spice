@@ -130,10 +130,4 @@ xstart_pcascode2 pcascode_stack kick vss vss sg13_lv_nmos w=1u l=1u ; stacked li
 xokp core_ok kick vdd vdd sg13_lv_pmos w=1u l=0.13u ; logic inverter
 xokn core_ok kick vss vss sg13_lv_nmos w=0.5u l=0.13u ; logic inverter
 
-* Estimated wire loads
-cwire_pbias pbias vss 50f
-cwire_nbias nbias vss 10f
-cwire_vr vr vss 20f
-cwire_ok core_ok vss 5f
-
 .ends sakgm_core

@@ -1,0 +1,97 @@
+sakgm core start-up with its pbias load on a supply ramp
+
+.param vdd=1.2
+.param ramp=1e-6
+.include ip/sakgm_outputs.spice
+
+* Supply ramp through 1 Ohm
+vsupply supply 0 pwl(0 0 10n 0 {10n + ramp} {vdd})
+rsupply supply vdd 1
+
+* Read the ramp and the final supply in .control
+vramp ramp_value 0 {ramp}
+vlevel level_value 0 {vdd}
+
+* Trim code 32 through kit inverters
+xcode0 t0 0 vdd 0 sg13g2_inv_1
+xcode1 t1 0 vdd 0 sg13g2_inv_1
+xcode2 t2 0 vdd 0 sg13g2_inv_1
+xcode3 t3 0 vdd 0 sg13g2_inv_1
+xcode4 t4 0 vdd 0 sg13g2_inv_1
+xcode5 t5 vdd vdd 0 sg13g2_inv_1
+
+* Core and its core_ok load
+xcore vdd 0 pbias nbias vr core_ok t0 t1 t2 t3 t4 t5 sakgm_core
+xokbuffer core_ok_buffered core_ok vdd 0 sg13g2_buf_1
+
+* Four outputs into next-stage diodes
+xoutputs vdd 0 pbias 0 iout0 iout1 iout2 iout3 sakgm_outputs
+xtail0 iout0 iout0 0 0 sg13_lv_nmos w=24u l=8u
+xtail1 iout1 iout1 0 0 sg13_lv_nmos w=24u l=8u
+xtail2 iout2 iout2 0 0 sg13_lv_nmos w=24u l=8u
+xtail3 iout3 iout3 0 0 sg13_lv_nmos w=24u l=8u
+
+* Copy branch of the switched-capacitor reference, enabled
+* About 10 kOhm of rppd holds the copy's drain near 0.1 V, as the switched capacitor does.
+xcopy1 copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+xcopy2 copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+xcopy3 copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+xcopy4 copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+xcopy5 copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+xcopy6 copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+xcopy7 copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+xcopy8 copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+xcopy9 copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+xcopy10 copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+xcopy11 copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+xsense_load copy 0 0 rppd w=1u l=38u b=0
+
+* Preamplifier tail, enabled, into one of its 30 kOhm loads
+xswitch tail_source 0 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xtail tail pbias tail_source vdd sg13_lv_pmos w=24u l=1u ng=6
+xtail_load tail 0 0 rppd w=1u l=115u b=0
+
+.control
+set num_threads=1
+
+* Read the ramp and the final supply
+op
+let ramp = v(ramp_value)
+let level = v(level_value)
+set ramp = "$&ramp"
+set level = "$&level"
+
+* Run to 4 us past the ramp, steps no longer than 1% of the ramp, within 2 to 20 ns
+let stop = 10n + $ramp + 4u
+let step = $ramp / 100
+if step > 20n
+  let step = 20n
+end
+if step < 2n
+  let step = 2n
+end
+set stop = "$&stop"
+set step = "$&step"
+echo "progress: ramp $ramp s, stop $stop s, maximum step $step s"
+save v(vdd) v(vr) v(core_ok)
+tran 1n $stop 0 $step
+
+* Find the 90% crossing of the supply at the core
+meas tran t90 when v(vdd)=0.9*$level cross=1
+
+* Find when the branch current last leaves the 5% band around its final value
+* v(vr) is the branch current times the fixed code-32 resistance.
+let final = v(vr)[length(v(vr)) - 1]
+let error = abs(v(vr) / final - 1) - 0.05
+meas tran tband when error=0 cross=LAST
+
+* Report, counting a current that is already in band at the crossing as settled at once
+let settle_us = 1e6 * (tband - t90)
+if settle_us < 0
+  let settle_us = 0
+end
+echo "progress: final v(vr) $&final V, band left at $&tband s, crossing at $&t90 s"
+echo "settle_us = $&settle_us"
+.endc
+
+.end
