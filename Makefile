@@ -1,5 +1,8 @@
 # sakgm build and test targets
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 NGSPICE ?= ngspice
 IVERILOG ?= iverilog
 VVP ?= vvp
@@ -12,10 +15,12 @@ CORNER ?= tt
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
+export PYTHON_EXE ?= python3
+CORE_GDS := build/gds/sakgm_core.gds
 
-.PHONY: all setup check-tools sar test test-rtl test-python signoff calibrate cosim-smoke plots clean
+.PHONY: all setup check-tools sar gds layout-png layout-rules test test-rtl test-python signoff calibrate cosim-smoke plots mismatch crossings clean
 
-all: sar
+all: sar gds
 
 # Install the packages that the build and the tests use
 setup:
@@ -31,6 +36,7 @@ check-tools:
 	  command -v $$tool > /dev/null || { echo "missing tool: $$tool must be on PATH"; exit 1; }; \
 	done
 	@test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice || { echo "missing kit: no ihp-sg13g2 under $(PDK_ROOT)"; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout.db" || { echo "missing tool: PYTHON_EXE=$(PYTHON_EXE) has no klayout module"; exit 1; }
 	@echo "tools and kit found"
 
 sar: $(SAR_LIB)
@@ -48,23 +54,55 @@ $(SAR_LIB): $(SAR_RTL)
 	@test -f $@ || { tail -n 40 $(SAR_DIR)/vlnggen.log; echo "vlnggen built no $@"; exit 1; }
 	@echo "built $@"
 
+# Draw the core from the kit's PCells
+gds: $(CORE_GDS)
+
+$(CORE_GDS): layout/sakgm_core.py
+	$(PYTHON_EXE) layout/sakgm_core.py $@
+
+# Draw the layout picture for the datasheet
+layout-png: $(CORE_GDS)
+	$(PYTHON_EXE) layout/draw_png.py $(CORE_GDS) doc/sakgm_core_layout.png
+
+# Measure LU.b and the wide-metal spacing on the drawn core
+layout-rules: $(CORE_GDS)
+	$(PYTHON_EXE) layout/check_rules.py $(CORE_GDS) sakgm_core
+
 # Run every test, then the whole sign-off
-test: sar test-rtl test-python signoff
+test: sar gds test-rtl test-python layout-rules signoff
 
 # Run the tests of the project's own measurement scripts
 test-python:
 	python3 -m pytest -q tests
 
 # Run the sign-off and print what is still open
-signoff: sar
+signoff: sar gds
 	@echo "open items in signoff/pending:"
 	@grep -v '^#' signoff/pending | grep -v '^$$' | sed 's/^/  /'
+	signoff run signoff/sakgm_core.toml
 	signoff run signoff/sakgm.toml
 
 # Run the whole-circuit calibration at one corner and print the code and gm
 calibrate: sar
 	signoff sim signoff/sakgm.toml cal --corner $(CORNER) --out build/signoff/calibrate | \
 	  sed -n 's/.*\(code=[0-9]*\).*\(gm_us=[0-9.]*\).*\(gm_cref_pct=[-0-9.]*\).*/\1 \2 \3/p;/^row/p'
+
+# Run raw over 20 mismatch seeds at tt, outside CI
+mismatch: sar gds
+	signoff sim signoff/sakgm.toml raw --corner tt --samples 20 --out build/mismatch | tee build/mismatch.log
+
+# Run each block's shortest bench and the whole circuit at the crossings, outside CI
+CORES ?= 6
+CROSSINGS := ss_cold_low,ff_hot_low,ss_bcs_cold,ff_wcs_hot,ss_wcs_hot_low,fs_cold_low
+
+crossings: sar gds
+	signoff sim crossings/sakgm_crossings.toml raw --corner $(CROSSINGS) -j $(CORES) --out build/crossings/raw | tee build/crossings.log
+	signoff sim crossings/sakgm_crossings.toml startup --corner $(CROSSINGS) -j $(CORES) --at ramp=1e-8,1e-6,1e-4 --out build/crossings/startup | tee -a build/crossings.log
+	signoff sim crossings/sakgm_crossings.toml sense --corner $(CROSSINGS) -j $(CORES) --out build/crossings/sense | tee -a build/crossings.log
+	signoff sim crossings/sakgm_crossings.toml offset --corner $(CROSSINGS) -j $(CORES) --out build/crossings/offset | tee -a build/crossings.log
+	signoff sim crossings/sakgm_crossings.toml ugf --corner $(CROSSINGS) -j $(CORES) --out build/crossings/ugf | tee -a build/crossings.log
+	signoff sim crossings/sakgm_crossings.toml step --corner $(CROSSINGS) -j $(CORES) --out build/crossings/step | tee -a build/crossings.log
+	signoff sim crossings/sakgm_crossings.toml cal --corner $(CROSSINGS) -j $(CORES) --out build/crossings/cal | tee -a build/crossings.log
 
 # Draw the datasheet curves from the last sign-off run
 plots:
@@ -82,4 +120,4 @@ cosim-smoke: $(SAR_LIB)
 	signoff sim signoff/sakgm.toml cosim --corner $(CORNER)
 
 clean:
-	rm -rf $(SAR_DIR) $(TB_DIR) build/signoff
+	rm -rf $(SAR_DIR) $(TB_DIR) build/gds build/signoff build/mismatch build/crossings

@@ -75,7 +75,8 @@ alter @vdiffn[pulse] = [ $&half $&half 12n 100p 100p 1 2 ]
 tran 50p 37n
 let decision = v(q)[length(v(q)) - 1]
 if decision > $supply_half
-  echo "Error: the comparator reads high at the low end of the search range"
+  echo "error: the comparator reads high at the low end of the search range"
+  quit 1
 end
 destroy all
 let half = $high / 2
@@ -84,7 +85,8 @@ alter @vdiffn[pulse] = [ $&half $&half 12n 100p 100p 1 2 ]
 tran 50p 37n
 let decision = v(q)[length(v(q)) - 1]
 if decision < $supply_half
-  echo "Error: the comparator reads low at the high end of the search range"
+  echo "error: the comparator reads low at the high end of the search range"
+  quit 1
 end
 destroy all
 

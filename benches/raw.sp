@@ -16,7 +16,7 @@ xcode5 t5 vdd vdd 0 sg13g2_inv_1
 
 * Core, outputs and replica
 xcore vdd 0 pbias nbias vr core_ok t0 t1 t2 t3 t4 t5 sakgm_core
-xoutputs vdd pbias iout0 iout1 iout2 iout3 sakgm_outputs
+xoutputs vdd 0 pbias 0 iout0 iout1 iout2 iout3 sakgm_outputs
 xreplica vdd 0 iout0 inp inn outp outn sakgm_replica
 xokbuffer core_ok_buffered core_ok vdd 0 sg13g2_buf_1
 
@@ -27,6 +27,13 @@ vsense2 iout2 tail2 0
 xtail2 tail2 tail2 0 0 sg13_lv_nmos w=24u l=8u
 vsense3 iout3 tail3 0
 xtail3 tail3 tail3 0 0 sg13_lv_nmos w=24u l=8u
+
+* M1 probe
+* A unit equal to M1 sits at M1's gate and drain voltages, so its gm is M1's, read through the
+* nets alone. Its drain source takes v(nbias) before the reading. Under mismatch it carries its
+* own draw, not M1's.
+xprobe probe_drain nbias 0 0 sg13_lv_nmos w=6.3u l=4.1u
+vprobe probe_drain 0 0.5
 
 * Replica inputs at its own output level
 * The inputs take the outputs' mean, the level that the previous stage of a CML chain gives them.
@@ -89,11 +96,11 @@ foreach code 32 31 0 63
   echo "progress: code $code R $&ohms Ohm"
 end
 
-* Read gm of M1 from the device
-* nbias is both gate and drain of M1, so no port separates its gm from its gds (about 3% of gm
-* at L = 4 um). Read the device instead, and rename it here once the core is extracted.
+* Read gm of M1 on the probe
+let nbias_live = v(nbias)
+alter vprobe dc = $&nbias_live
 op
-let gm_m1 = @n.xcore.xm1.nsg13_lv_nmos[gm]
+let gm_m1 = @n.xprobe.nsg13_lv_nmos[gm]
 set gm_m1 = "$&gm_m1"
 
 * Measure gm of the replica at 1 kHz

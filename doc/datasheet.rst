@@ -38,8 +38,8 @@ Ports
 Reset
 -----
 
-The search takes 162 clock cycles after rst_n rises: two to synchronise the reset, 64 with the core's
-start-up sense high, and 16 for each of the six bits. You must release rst_n within this window:
+The search takes 162 clock cycles after rst_n rises: two to synchronise the reset, 52 with the core's
+start-up sense high, and 108 for the six bits. You must release rst_n within this window:
 
 .. list-table::
    :header-rows: 1
@@ -63,11 +63,17 @@ supply. The bench cal_low covers that case at every corner, where gm stays withi
 Calibration
 -----------
 
-After reset the IP waits until the core's start-up sense has been high for 64 cycles. If the sense
-falls, the wait starts again. The SAR then decides one bit every 16 cycles, MSB first from code 32,
-by comparing the drop across the trim resistor with the drop that a copy of the core current makes
-across the switched-capacitor resistor. After the LSB it raises done, turns off the copy branch, the
-comparator and the switched-capacitor clock, and closes the clock gate of its own flip-flops.
+After reset the IP waits until the core's start-up sense has been high for 52 cycles. If the sense
+falls, the wait starts again. The SAR then decides the six bits MSB first from code 32, by comparing
+the drop across the trim resistor with the drop that a copy of the core current makes across the
+switched-capacitor resistor. The bits last 16, 24, 20, 16, 16 and 16 cycles, because the core must
+settle the 16 and 8 LSB steps of the first two decisions to half an LSB before the next strobe.
+After the LSB it raises done, turns off the copy branch, the comparator and the switched-capacitor
+clock, and closes the clock gate of its own flip-flops.
+
+While the bits are decided (bias_hold high), the four outputs are switched off pbias and hold the
+current of code 32 on their own gates, so the core settles against a third of its gate load. They
+take the calibrated current when done rises.
 
 gm follows Cref. The kit's MIM corners move Cref by +10% (slow, cold) and -10% (fast, hot), and
 the calibrated gm moves with it. The replica stage's unity-gain frequency, whose load is also a MIM
@@ -84,9 +90,5 @@ with its own temperature in the supply sweep and its own supply in the temperatu
 .. image:: gm_supply.png
 
 .. image:: gm_temperature.png
-
-At slow process and 1.08 V the replica's tail enters triode from about -10 C upward, which is why the
-ss_cold curve falls steeply with temperature. The replica stands for the receiver's first CML stage,
-so a stage of this gain needs more supply than 1.08 V when it is hot on slow silicon.
 
 Results are listed in the README, each with the run that made it.

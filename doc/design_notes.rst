@@ -32,21 +32,56 @@ Preamp lag read as offset at ff_hot
    inputs track and released with the hold, so an early strobe sees a smaller signal but never a wrong
    sign, and the strobe waits four delay cells instead of two.
 
-Core still settling at the strobe (open)
+Core still settling at the strobe
    The sense bench steps the branch current ideally, but in the whole circuit the core itself settles
-   slowly after a code step. The pbias node carries about 100 mirror units, and the bit 0 shunt switch
-   (256 um wide) kicks the resistor string when it toggles. In cal at ff_hot the held vr was still drifting
-   by about 0.6 mV per 40 ns at the strobe after the 50 to 51 step, and the sense node, which follows the
-   copy current through the 60 ns time constant of the switched-capacitor resistor, lags that drift by
-   an estimated 0.9 mV. The search ended at code 51 where a static trim search gives 53, and gm came out 3.0%
-   over fclk·Cref against 1.7% for the static search (cal and ugf at ff_hot, schematic). The row gm_cref
-   still holds, and the item stays open in the pending list until a bench covers the core's own settling.
+   slowly after a code step. pbias carried about 86 mirror units of 16 um2 (the core, the copy, the four
+   outputs), and the current in M2 differs from the copy's by the charging current of that node while it
+   settles. The sense node also lagged the copy current by about 60 ns through Ch = 4 pF. In cal at ff_hot
+   the search ended at code 51 where a static trim search gives 53. The step bench, which drives the real
+   core, copy and switched-capacitor block through the first decisions' code steps, read 4.5 LSB (32 to
+   48), 2.4 LSB (48 to 40) and 5.2 LSB (32 to 16) of held error at the next strobe at ff_hot (schematic,
+   16-cycle bits). Three changes mend it. The outputs' mirror gates leave pbias through a switch while the
+   bits are decided and hold the bias of code 32, which removes 48 of the 86 units. Ch is 1 pF, so the
+   sense node keeps a third of an error each cycle instead of two thirds. The bits after the 16 and 8 LSB
+   steps last 24 and 20 cycles and the start-up wait 52, so the search still ends 160 cycles after
+   core_ok. Ch alone gave 3.1 to 3.8 LSB and the switch with Ch of 1 pF 1.0 to 1.1 LSB at 16 cycles
+   (step bench at ff_hot, schematic).
 
-Replica gain under 3 at ff_hot
+Replica tail in triode at the largest branch current
+   A constant gm needs a current of gm·Vov/2, so the branch runs at about 17 uA at slow process, 85 C and
+   1.08 V with the passives high. The 43 kOhm loads then dropped about 0.8 V, the tail sat up to 172 mV in
+   triode and gm came out 25% under fclk·Cref (ugf at ss_cold with 1.08 V and 85 C, schematic). tempco read
+   15.8% at ss_cold for the same reason. PMOS bleed sources now carry 4/5 of each side's current, so a
+   54 kOhm load drops about 0.22 V, and a low-voltage cascode tail needs less headroom for the same accuracy
+   than the degenerated one. The same run now reads a tail margin of 20 mV and gm 2.2% under fclk·Cref.
+
+Tail mirror error with the bleed
+   With the bleed the tail node moves by about 0.5 V between corners, and the degenerated single tail
+   device gave up to 9% more current (gm 5% over fclk·Cref at ff_hot, ugf, schematic). The cascode
+   mirror with 32u/8u sinks keeps the ratio within 3%. Narrower sinks were more accurate but left the
+   cascode in triode at the hot low-supply corner.
+
+Replica gain under 3 at ff_hot (earlier design)
    At ff_hot gm calibrates near 90 uS, because Cref is 10% low there, and rppd sits at its low corner, so
    38 kOhm loads gave a gain of 2.88. The loads are now 43 kOhm. The larger drop lowers the replica's
    common mode, so the tail units were widened to 48u/8u and their degeneration cut to 6 kOhm, which keeps
    the tail about 39 mV out of triode at ss_cold.
+
+Layout
+------
+
+pSD gaps between PMOS units
+   PMOS units placed 0.6 um apart left gaps of 0.22 to 0.24 um between the PCells' own pSD shapes, against
+   the 0.31 um of rule pSD.b. One pSD rectangle now covers each PMOS row.
+
+Floating sources at the first LVS
+   The vdd track of the NMOS cascode bias sources and the PMOS cascode bias diode had no Via2 to the vdd
+   column, so three source nets floated and LVS failed. The via is drawn now.
+
+Wide-metal check hid a gap behind its own edge
+   With shielding on, which is KLayout's default for space checks, a gap between a wide arm and a narrow
+   arm of the same shape was never flagged, because the wide part's own edge hid it. The project's rule
+   script runs its space checks without shielding.
 
 Benches and simulation
 ----------------------
@@ -111,7 +146,7 @@ Two-state start in Verilator
 
 Unknown test on a concatenation
    Icarus 13 returns 1 from ``$isunknown`` on any concatenation, so the reset test flagged every output. The
-   testbench tests a named 12-bit vector of the outputs instead.
+   testbench tests a named vector of the outputs instead.
 
 Testbench hang on a stopped clock
    One case waited for a rising sc_en with no limit, so a broken reset hung the testbench. Every wait now

@@ -46,8 +46,9 @@ covers it. "Exists" says whether that test or run is in the project now.
      - serious
      - Core NMOS units of 26 um2, PMOS mirror units of 16 um2, preamp input devices of 30 um2, latch input
        devices of 4 um2.
-     - offset (30 samples); model_mc and a 20-sample raw run come with the model
-     - offset only
+     - offset (30 samples); ``make mismatch`` runs raw over 20 seeds at tt outside CI and its spread is
+       recorded in the datasheet; model_mc comes with the model
+     - offset and make mismatch; model_mc not yet
    * - 5
      - The SAR's clock power after done (about 34 uA) is hidden in Verilator, so idd reads low.
      - serious
@@ -58,8 +59,8 @@ covers it. "Exists" says whether that test or run is in the project now.
    * - 6
      - An early reset on a slow ramp calibrates at low supply and holds a wrong code.
      - serious
-     - rst_n must be released after vdd crosses 90%. The SAR waits for core_ok to stay high for 64
-       cycles and starts over if it falls.
+     - rst_n must be released above 0.97 V and at most 1.5 us after vdd crosses 90% (R2-3). The SAR
+       waits for core_ok to stay high for 52 cycles and starts over if it falls.
      - startup prints core_ok_us at each ramp; the RTL bench drops core_ok mid-search and releases reset
        early
      - yes
@@ -74,10 +75,8 @@ covers it. "Exists" says whether that test or run is in the project now.
      - A replica gain near 2 lowers its unity-gain frequency by 13%, and a large load drop pushes the tail
        toward triode at ss_cold.
      - minor
-     - Loads of 43 kOhm for a gain above 3 at ff_hot, where gm and rppd are both low. Tail units of
-       48u/8u with 6 kOhm degeneration. Their Vdsat is 0.113 V at ss_cold, not under 0.1 V, and the tail
-       still keeps about 39 mV above it there (ugf, schematic). Project rows replica_gain and replica_tail.
-     - ugf prints gain and tail_margin_mv at every corner
+     - Gain of at least 3 at every corner. The load and tail now follow finding 11.
+     - ugf prints gain and tail_margin_mv at every corner, rows replica_gain and replica_tail
      - yes
    * - 9
      - The whole-circuit run takes 5 to 15 minutes, so CI fits its time only if the corners run side by side.
@@ -90,6 +89,32 @@ covers it. "Exists" says whether that test or run is in the project now.
      - minor
      - Budget raised to 5%, inside the 6% stretch limit.
      - tempco
+     - yes
+   * - 11
+     - The branch current spans about 7 to 17 uA, because a constant gm needs more current where mobility
+       falls. At slow process with res and cap wcs, 1.08 V and 85 C, the replica's 43 kOhm loads dropped
+       about 0.8 V, the tail sat 172 mV in triode and gm read 25% under fclk·Cref (ugf, schematic). At
+       fast transistors, 1.32 V and 85 C with wcs passives, cal landed 7.4% under fclk·Cref.
+     - serious
+     - PMOS bleed sources mirrored from iin carry 4/5 of each side's current, so the 54 kOhm loads drop
+       about 0.22 V at the top of the span and keep a gain above 3. The tail is a low-voltage cascode
+       mirror. The replica is budgeted at 1.08 V and 85 C on every process corner.
+     - ugf prints tail_margin_mv and gm_cref_pct; rows replica_tail and replica_gm_cref at every corner,
+       replica_tail_hot_low and replica_gm_cref_hot_low at 1.08 V and 85 C; tempco prints
+       tail_margin_min_mv; the crossings ff_wcs_hot and ss_wcs_hot_low
+     - yes
+   * - 12
+     - pbias carried about 86 PMOS units of 16 um2, so the core settled with a time constant near 250 ns
+       after a code step, and the current in M2 differed from the copy's by the charging current of pbias.
+       The held comparator input was 4.5 LSB off its settled value at the next strobe after the 32 to 48
+       step at ff_hot (step, schematic, 16-cycle bits), and cal ended 2 LSB from the static trim search.
+     - serious
+     - The outputs' mirror gates are switched off pbias while the bits are decided (bias_hold from the
+       SAR) and hold the bias of code 32. Ch is 1 pF, so the sense node lags the copy current by about
+       18 ns. The bits after the 16 and 8 LSB steps last 24 and 20 cycles, and the start-up wait is 52
+       cycles, so the search still ends 160 cycles after core_ok.
+     - step drives the real core, copy and switched-capacitor block through 32 to 48, 48 to 40 and 32 to
+       16, row core_step at every corner; the RTL testbench checks each bit's length and bias_hold
      - yes
    * - R2-1
      - No binding row checks the real calibration at ss_cold and ff_hot. A wrong bit there hides behind
