@@ -19,7 +19,10 @@ Choldp inp 0 200f
 Choldn inn 0 200f
 
 * Equalize and strobe, timed as in the switched-capacitor block
-Vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 20n)
+* The clock is high for 9.5 ns of 20 ns, about as long as phi2 there (9.7 ns at slow process, 0.97 V
+* and -40 C), so the strobe is as wide as in the whole circuit. With 4.9 ns it lasted 2 ns at that
+* crossing, too short for the latch to resolve.
+Vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p 9.5n 20n)
 Rclock clock_source clock 100
 Xclock_n clock_n clock vdd 0 sg13g2_inv_1
 Xequalize equalize clock_n vdd 0 sg13g2_buf_1
@@ -45,7 +48,7 @@ save v(q) v(strobe) v(outp) v(outn) v(vdd)
 op
 let supply = v(vdd)
 set supply = $&supply
-alter @vclock[pulse] = [ $supply $supply 5n 100p 100p 4.9n 20n ]
+alter @vclock[pulse] = [ $supply $supply 5n 100p 100p 9.5n 20n ]
 
 * Measure the preamp gain
 alter @vdiffp[pulse] = [ 0.5m 0.5m 12n 100p 100p 1 2 ]
@@ -62,7 +65,7 @@ set gain = $&gain
 let supply_half = v(vdd) / 2
 set supply_half = $&supply_half
 destroy all
-alter @vclock[pulse] = [ 0 $supply 5n 100p 100p 4.9n 20n ]
+alter @vclock[pulse] = [ 0 $supply 5n 100p 100p 9.5n 20n ]
 
 * Check that the range brackets the offset
 * Each step is a fresh transient with two strobes at one input, and the second decision is read
@@ -109,18 +112,20 @@ let offset = ($low + $high) / 2
 set offset = $&offset
 
 * Time a decision at 1 mV on the latch inputs
-* Strobe once 1 mV below the threshold, so that q falls, then step the input 1 mV above it.
+* Strobe once 1 mV below the threshold, so that q falls, then step the input 1 mV above it once
+* that strobe has ended and the preamp outputs are equalized.
 let overdrive = 1m / $gain
 let below = ($offset - overdrive) / 2
 let above = ($offset + overdrive) / 2
-alter @vdiffp[pulse] = [ $&below $&above 10.5n 100p 100p 1 2 ]
-alter @vdiffn[pulse] = [ $&below $&above 10.5n 100p 100p 1 2 ]
+alter @vdiffp[pulse] = [ $&below $&above 16n 100p 100p 1 2 ]
+alter @vdiffn[pulse] = [ $&below $&above 16n 100p 100p 1 2 ]
 tran 10p 37n
 meas tran q_before find v(q) at=24n
 meas tran strobe_edge when v(strobe)=$supply_half rise=2
 meas tran q_edge when v(q)=$supply_half rise=1 td=24n
 if q_before > $supply_half
-  echo "Error: the first strobe left q high"
+  echo "error: the first strobe left q high, so the decision time is not measured"
+  quit 1
 end
 let vos_mv = 1000 * $offset
 let decide_ns = 1e9 * (q_edge - strobe_edge)

@@ -11,7 +11,11 @@ sakgm held sense error after the first decisions' code steps
 .csparam third_strobe={(third_bit-1)/fclk}
 
 * supply through its source impedance, with on-chip decoupling
-vsupply vdd_source 0 {vdd}
+* Below 1.08 V it starts at 1.08 V and falls to the corner's supply in 100 ns, because ngspice finds
+* no operating point with the supply fixed at 0.97 V at slow process and -40 C (design notes,
+* Operating point lost at 0.97 V). A ramp from zero stopped the solver with 'timestep too small'
+* at tt. The core has settled long before bias_hold rises.
+vsupply vdd_source 0 pwl(0 {max(vdd, 1.08)} 100n {vdd})
 rsupply vdd_source vdd 1
 cdecouple vdd 0 100p
 

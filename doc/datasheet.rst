@@ -27,7 +27,7 @@ Ports
      - power-on reset, active low (see Reset)
    * - iout0 to iout3
      - output
-     - PMOS current sources, one branch current each (11.0 uA at tt in cal, schematic), compliance 0 to vdd - 0.25 V
+     - PMOS current sources, one branch current each (11.05 uA at tt in cal, extracted core, sign-off run of 2026-12-25), compliance 0 to vdd - 0.25 V
    * - code[5:0]
      - output
      - trim code, for test
@@ -55,10 +55,10 @@ start-up sense high, and 108 for the six bits. You must release rst_n within thi
 A power-on reset whose threshold lies between 0.97 and 0.985 V meets both limits on every ramp of
 up to 100 us, whatever the final supply, because on the slowest ramp to 1.08 V the supply is still
 under 0.988 V 1.5 us after its 90% point. Released at the latest, the code is final 4.76 us after
-the 90% crossing (cal_late at tt, schematic). Released at 0.97 V, the search may run well below the
+the 90% crossing (cal_late at tt, on the schematic and on the extracted core alike). Released at 0.97 V, the search may run well below the
 final supply, and the held code then carries the supply sensitivity of gm from 0.97 V to the final
-supply. The bench cal_low covers that case at every corner, where gm stays within 3.2% of fclk·Cref
-(schematic).
+supply. The bench cal_low covers that case at every corner, where gm stays within 5.0% of
+fclk·Cref on the schematic and 4.2% on the extracted core (runs of 2026-12-25).
 
 Calibration
 -----------
@@ -79,11 +79,60 @@ gm follows Cref. The kit's MIM corners move Cref by +10% (slow, cold) and -10% (
 the calibrated gm moves with it. The replica stage's unity-gain frequency, whose load is also a MIM
 capacitor, follows the clock and not Cref.
 
+Spread before calibration
+-------------------------
+
+``make mismatch`` runs the raw bench at tt with code 32 held, over 20 fixed mismatch seeds, on the
+extracted core (capacitance only) with every other block from its schematic. Its run on 2026-12-25
+(build/mismatch) read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure, code 32
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+   * - Replica gm, uncalibrated
+     - 99.83 uS
+     - 0.81 uS (0.81%)
+     - 98.07 uS
+     - 101.19 uS
+   * - Core M1 gm·R
+     - 0.919
+     - 0.0099
+     - 0.896
+     - 0.937
+   * - Replica gm·R
+     - 0.946
+     - 0.0076
+     - 0.929
+     - 0.957
+   * - Branch current
+     - 10.34 uA
+     - 0.12 uA
+     - 10.15 uA
+     - 10.54 uA
+   * - R step at the 31 to 32 carry
+     - 1.09 LSB
+     - 0.12 LSB
+     - 0.95 LSB
+     - 1.38 LSB
+
+The process corners move the uncalibrated gm far more than mismatch does: 94.9 uS at ss_cold and
+107.3 uS at ff_hot (raw in the sign-off run of 2026-12-25, extracted core). Calibration trims out
+the resistor's share of either. What it cannot see (the copy mirror's ratio, the replica against the
+core and the comparator's offset) stays in the calibrated gm; the spread after calibration is not
+measured yet and comes with the model's mismatch runs.
+
 Curves
 ------
 
 The curves below are drawn by ``doc/plot_curves.py`` (``make plots``) from the supply and tempco
-benches of a ``signoff run`` on the schematic. Each bench first trims the code at its corner (at 25 C
+benches of the sign-off run of 2026-12-25, which simulates the extracted core (capacitance only) and
+every other block from its schematic. Each bench first trims the code at its corner (at 25 C
 for tempco), then holds it while it sweeps. Each corner keeps its own process and passive corners,
 with its own temperature in the supply sweep and its own supply in the temperature sweep.
 

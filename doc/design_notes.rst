@@ -47,6 +47,12 @@ Core still settling at the strobe
    core_ok. Ch alone gave 3.1 to 3.8 LSB and the switch with Ch of 1 pF 1.0 to 1.1 LSB at 16 cycles
    (step bench at ff_hot, schematic).
 
+Hold switch slowing start-up
+   The first hold switch between pbias and the outputs' mirror gates was a 1u/0.13u transmission gate.
+   At power-up the 48 output units charge through it, and core_startup read 0.81 us to 95% at ss_cold
+   (extracted core), close to the 1 us row. The switch is now 16u (NMOS) and 8u (PMOS), two fingers each,
+   and the same bench reads 0.54 us at worst.
+
 Replica tail in triode at the largest branch current
    A constant gm needs a current of gm·Vov/2, so the branch runs at about 17 uA at slow process, 85 C and
    1.08 V with the passives high. The 43 kOhm loads then dropped about 0.8 V, the tail sat up to 172 mV in
@@ -93,6 +99,17 @@ Replica bias passes that never settled
    point. The passes now step 0.3 of the way, run until the level agrees within 0.1 mV, and stop the run
    with an error if it never does.
 
+Offset bench strobe too short at the slow, cold, low-supply crossing
+   The offset bench made its strobe from a clock high for 4.9 ns, where phi2 in the switched-capacitor
+   block lasts about 9.7 ns. At slow process, -40 C and 0.97 V (``make crossings``, corner
+   ss_cold_low) six delay cells left a strobe of about 2 ns, the latch's outputs reached only 0.35 to
+   0.42 V before it ended, and the bench stopped with the first strobe leaving q high. The whole
+   circuit was not affected: its strobe there is 5.9 ns wide and starts 4.1 ns after phi2 (a run of
+   the sense deck at that corner). The bench's clock is now high for 9.5 ns and its overdrive step
+   comes after the first strobe. The latch then decides 1 mV in 2.38 ns at that crossing, and the
+   project row comparator_decide_low holds it to 4 ns at ss_cold and 0.97 V. The offset at tt reads
+   0.997 mV sigma over 30 samples, where it read 0.998 mV.
+
 Strobe edges stopped the solver at a stiff supply
    With the supply fed through 1 Ohm and nothing else on vdd, the latch's strobe edges stopped ngspice with
    'timestep too small'. Every bench that clocks the comparator puts 100 pF of decoupling on vdd, as the
@@ -102,6 +119,10 @@ Operating point lost at 0.97 V
    The sense bench with its supply fixed at 0.97 V at ss_cold found no operating point ('timestep too
    small' after gmin and source stepping). The cause was not traced. Runs at that supply ramp the supply
    from zero instead, as the calibration benches do, and the bench in CI runs at the corner's supply.
+   The step bench met the same at the crossing ss_cold_low (``make crossings``). A 100 ns ramp from zero
+   then stopped ngspice with 'timestep too small' on vdd at tt (extracted core) and at ss_cold
+   (schematic), so the step bench's supply starts at 1.08 V wherever the corner's supply is lower and
+   falls to it in 100 ns; at 1.08 V and above it is fixed, as before.
 
 Measurement windows tied to the 90% crossing
    cal_low holds the supply below the 90% point through the search, so a Cref window counted from the

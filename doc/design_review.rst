@@ -116,6 +116,37 @@ covers it. "Exists" says whether that test or run is in the project now.
      - step drives the real core, copy and switched-capacitor block through 32 to 48, 48 to 40 and 32 to
        16, row core_step at every corner; the RTL testbench checks each bit's length and bias_hold
      - yes
+   * - C-1
+     - At slow process, -40 C and 0.97 V (crossing ss_cold_low) the offset bench's strobe lasted about
+       2 ns, because its clock was high for 4.9 ns where phi2 lasts about 9.7 ns, and the latch did not
+       resolve: the bench stopped with the first strobe leaving q high. The whole circuit's strobe there
+       is 5.9 ns wide.
+     - minor (bench)
+     - The bench's clock is high for 9.5 ns, as phi2 is, and its overdrive step follows the first
+       strobe. The latch decides 1 mV in 2.38 ns there.
+     - offset at ss_cold with vdd = 0.97 V, project row comparator_decide_low (at most 4 ns);
+       ``make crossings``
+     - yes
+   * - C-2
+     - The step bench found no operating point with its supply fixed at 0.97 V at slow process and
+       -40 C (crossing ss_cold_low), as the sense bench had before.
+     - minor (bench)
+     - The step bench's supply starts at 1.08 V where the corner's supply is lower and falls to it in
+       100 ns.
+     - step in ``make crossings`` at ss_cold_low
+     - yes
+   * - C-3
+     - The crossings of the specification's ranges that no sign-off corner holds: slow and cold at
+       0.97 V, fast and hot at 1.08 V, slow transistors with low passives (code toward 63), fast
+       transistors with high passives (code toward 0), the largest branch current (slow, 85 C,
+       1.08 V, high passives) and fast NMOS with slow PMOS, cold at 1.08 V.
+     - serious
+     - Each block's shortest bench and the whole-circuit calibration run once at each of them outside
+       CI. Every figure meets the project's limits there; the figures are in the document Crossings.
+       The largest branch current is also a sign-off case, at every corner with 1.08 V and 85 C (rows
+       replica_tail_hot_low and replica_gm_cref_hot_low).
+     - ``make crossings`` (raw, startup, sense, offset, ugf, step, cal)
+     - yes
    * - R2-1
      - No binding row checks the real calibration at ss_cold and ff_hot. A wrong bit there hides behind
        the accepted Cref miss.
