@@ -53,6 +53,22 @@ Hold switch slowing start-up
    (extracted core), close to the 1 us row. The switch is now 16u (NMOS) and 8u (PMOS), two fingers each,
    and the same bench reads 0.54 us at worst.
 
+Held sense voltage under I/(fclk·Cref) (open)
+   cal ends 2 LSB below the static trim search at all three corners (codes 30, 14 and 51 against 32,
+   16 and 53, sign-off run of 2026-12-25), while the step bench reads 0.28 LSB at most, so it is not
+   the core's settling. Runs of the sense deck at tt (schematic switched-capacitor block, copy current
+   measured through a 0 V source) read a held sense voltage of 67.90 mV for 7.042 uA, where
+   I/(fclk·Cref) is 70.45 mV (-3.6%); 68.34 mV with ideal switches in place of the two Cref switches
+   (-3.0%); and 71.10 mV with those and an ideal switch in place of the sense node's track-and-hold
+   switch (+1.0%). The track-and-hold switch thus takes 2.8 mV off the held voltage. Part of that is
+   its pedestal, which the matched switch on vr cancels in the comparison. The rest is lag, by hand
+   estimate about 1.5 mV: the sense node still rises during phi1 at I/(Ch + Cref), about 2.3 mV/ns,
+   and the 0.5u/0.13u switch with its 216 fF has a time constant near 0.65 ns. That lag is about 2%
+   of V1 whatever the current, and vr, which holds a steady voltage, has none to cancel it. The
+   separation into pedestal and lag was not simulated. The calibrated gm carries it: +1.9% to +2.9%
+   against fclk·Cref (cal, extracted core), inside the row gm_cref. Not mended yet; the choices are a
+   faster matched track-and-hold or a copy ratio that includes the lag.
+
 Replica tail in triode at the largest branch current
    A constant gm needs a current of gm·Vov/2, so the branch runs at about 17 uA at slow process, 85 C and
    1.08 V with the passives high. The 43 kOhm loads then dropped about 0.8 V, the tail sat up to 172 mV in

@@ -116,6 +116,16 @@ covers it. "Exists" says whether that test or run is in the project now.
      - step drives the real core, copy and switched-capacitor block through 32 to 48, 48 to 40 and 32 to
        16, row core_step at every corner; the RTL testbench checks each bit's length and bias_hold
      - yes
+   * - 13
+     - Found in the sign-off runs, not in the plan's review. The sense node's track-and-hold switch lags
+       the node's ramp during phi1, so the held sense voltage is about 3% under I/(fclk·Cref) at tt,
+       and cal ends 2 LSB below the static trim search at every corner.
+     - minor
+     - None yet. The calibrated gm carries about +2% from it, inside the row gm_cref. A faster matched
+       track-and-hold, or a copy ratio that includes the lag, are the open choices.
+     - cal (gm_cref_pct) against the static trim search of supply and ugf; sense deck runs with the
+       copy current measured and ideal switches, run by hand and not in CI
+     - partly
    * - C-1
      - At slow process, -40 C and 0.97 V (crossing ss_cold_low) the offset bench's strobe lasted about
        2 ns, because its clock was high for 4.9 ns where phi2 lasts about 9.7 ns, and the latch did not

@@ -81,6 +81,15 @@ wiring on 2026-12-25. The spread of the uncalibrated gm over 20 mismatch seeds i
 (section Spread before calibration), and the runs at the crossings of the specification's ranges are
 in the document Crossings.
 
+The calibration ends 2 LSB below the static trim search of the supply and ugf benches at all three
+corners (codes 30, 14 and 51 against 32, 16 and 53, both views), while the step bench holds the
+core's settling error at the strobe to 0.28 LSB. This systematic part of the calibration error is
+inside the gm_cref row (+1.9% to +2.9% extracted). Runs of the sense deck at tt trace it to the
+sense node's track-and-hold switch: with ideal switches the held voltage is 1.0% over
+I/(fclk·Cref), with the real track-and-hold switch 3.0% under, and by hand estimate most of that is
+the switch's lag behind the node's ramp during phi1, which the vr side does not share (design notes,
+Held sense voltage under I/(fclk·Cref)). It is not mended yet.
+
 Rows not listed (the model, the SAR bench around the model and the OpenROAD flow) are not built yet
 and stand in `signoff/pending` with the two gm goals, whose miss is the kit's own MIM corner: gm
 follows Cref, which moves by +10% and -10% at the slow and fast corners.
@@ -97,7 +106,12 @@ make setup test           # RTL testbench, script tests, then signoff run on eve
 ```
 
 `make calibrate CORNER=ss_cold` runs another corner. `make setup` installs the Debian and Python
-packages that the build uses and stops with a message when a tool or the kit is missing.
+packages that the build uses and stops with a message when a tool or the kit is missing. KLayout's
+Python module must be importable by `$PYTHON_EXE` (default `python3`) to draw the core.
+
+Two runs stay outside CI: `make mismatch` runs raw over 20 mismatch seeds at tt (under a minute on
+8 cores), and `make crossings` runs each block's bench and the whole-circuit calibration at the
+crossings of the specification's ranges (about 35 minutes on 8 cores).
 
 ## Sign-off
 
@@ -115,10 +129,11 @@ netlist, and the planted layout fault. It takes about 20 seconds. The Makefile d
 from `layout/sakgm_core.py` before either sign-off run, and `make layout-rules` measures the kit's
 latch-up and wide-metal spacing rules that the DRC deck leaves out (`layout/check_rules.py`).
 
-`signoff run signoff/sakgm.toml` took 24 minutes on 8 cores on 2026-12-25. Most of it goes to the
-seven whole-circuit calibrations (cal at three corners, cal_low at three, cal_late at tt), about 13
-minutes of CPU time each on one thread with the extracted core, and to the three step runs, about 8
-minutes each. Every other bench takes under 2 minutes a corner.
+`signoff run signoff/sakgm.toml` took 24 minutes on 8 cores on 2026-12-25, and the whole of CI
+(`.ci/run` on a clean clone with an empty HOME: set-up, RTL testbench, script tests, layout rules and
+both sign-off runs) 26.7 minutes. Most of it goes to the seven whole-circuit calibrations (cal at
+three corners, cal_low at three, cal_late at tt), about 13 minutes of CPU time each on one thread
+with the extracted core, and to the three step runs, about 8 minutes each. Every other bench takes under 2 minutes a corner.
 
 ## Files
 
