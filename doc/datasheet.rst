@@ -73,7 +73,11 @@ clock, and closes the clock gate of its own flip-flops.
 
 While the bits are decided (bias_hold high), the four outputs are switched off pbias and hold the
 current of code 32 on their own gates, so the core settles against a third of its gate load. They
-take the calibrated current when done rises.
+take the calibrated current when done rises, and need about 1 us after done to settle: in a run of
+the cal deck at tt on the extracted core (2026-12-25, final code 30) iout0 read 9.51 uA 50 ns after
+done, 10.52 uA at 300 ns, 10.95 uA at 600 ns and 11.09 uA at 1 us, and the replica's gm dipped to
+96.3 uS at 100 to 200 ns and read 100.9 uS at 600 ns and 102.0 uS at 1 us. Wait at least 1 us
+after done before relying on the bias to within 1%.
 
 gm follows Cref. The kit's MIM corners move Cref by +10% (slow, cold) and -10% (fast, hot), and
 the calibrated gm moves with it. The replica stage's unity-gain frequency, whose load is also a MIM

@@ -69,6 +69,17 @@ Held sense voltage under I/(fclk·Cref) (open)
    against fclk·Cref (cal, extracted core), inside the row gm_cref. Not mended yet; the choices are a
    faster matched track-and-hold or a copy ratio that includes the lag.
 
+Output current dip after done (open)
+   A run of the cal deck at tt (extracted core, 2026-12-25) with the output current and the replica's
+   gm read after done shows that the outputs do not step cleanly onto the calibrated current when the
+   hold switch closes: iout0 read 9.51 uA 50 ns after done, against 11.09 uA at 1 us, and the
+   replica's gm dipped to 96.3 uS before it rose to 102.0 uS at 1 us, still rising by about 0.2% per
+   100 ns. The held gates sit at the bias of code 32, the copy branch and the comparator turn off at
+   the same edge, and the core then settles against its whole gate load again; which of these makes
+   the dip was not separated. cal averages gm and the supply current from 0.64 to 1.22 us after done,
+   so its gm figure may read a few tenths of a percent under the settled value. The datasheet asks
+   for 1 us after done. Not mended yet.
+
 Replica tail in triode at the largest branch current
    A constant gm needs a current of gm·Vov/2, so the branch runs at about 17 uA at slow process, 85 C and
    1.08 V with the passives high. The 43 kOhm loads then dropped about 0.8 V, the tail sat up to 172 mV in

@@ -126,6 +126,14 @@ covers it. "Exists" says whether that test or run is in the project now.
      - cal (gm_cref_pct) against the static trim search of supply and ugf; sense deck runs with the
        copy current measured and ideal switches, run by hand and not in CI
      - partly
+   * - 14
+     - Found in a run of the cal deck, not in the plan's review. When done closes the hold switch, the
+       outputs' current dips (9.51 uA 50 ns after done against 11.09 uA at 1 us at tt) and needs about
+       1 us to settle.
+     - minor
+     - None yet. The datasheet asks for 1 us after done before the bias is relied on to 1%.
+     - cal deck with iout0 and gm read after done, run by hand at tt and not in CI
+     - partly
    * - C-1
      - At slow process, -40 C and 0.97 V (crossing ss_cold_low) the offset bench's strobe lasted about
        2 ns, because its clock was high for 4.9 ns where phi2 lasts about 9.7 ns, and the latch did not
