@@ -131,7 +131,7 @@ latch-up and wide-metal spacing rules that the DRC deck leaves out (`layout/chec
 
 `signoff run signoff/sakgm.toml` took 24 minutes on 8 cores on 2026-12-25, and the whole of CI
 (`.ci/run` on a clean clone with an empty HOME: set-up, RTL testbench, script tests, layout rules and
-both sign-off runs) 26.7 minutes. Most of it goes to the seven whole-circuit calibrations (cal at
+both sign-off runs) 26.7 and 27.6 minutes in its two runs of that day. Most of it goes to the seven whole-circuit calibrations (cal at
 three corners, cal_low at three, cal_late at tt), about 13 minutes of CPU time each on one thread
 with the extracted core, and to the three step runs, about 8 minutes each. Every other bench takes under 2 minutes a corner.
 
