@@ -63,7 +63,9 @@ XMs1 vsc phi1_sw cref_top vss sg13_lv_nmos w=3u l=0.13u
 XMs2 cref_top phi2_sw vss vss sg13_lv_nmos w=3u l=0.13u
 * Ch = 1 pF keeps a third of an error each cycle, so the node follows the copy current with
 * about 18 ns of lag while the core settles after a code step. The node then ripples from about
-* 0.7 to 2 times V1, which the hold at the end of phi1 never sees.
+* 0.7 to 2 times V1. The hold samples it at the end of phi1, but the node still rises there at
+* about 2.3 mV/ns, and the track-and-hold below lags that rise (design notes, Held sense voltage
+* under I/(fclk·Cref)), which the calibrated gm carries as about +2%.
 XChold vsc vss cap_cmim w=25.8u l=25.8u
 
 * matched track and hold

@@ -12,6 +12,8 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "check_rules.py"
 
+# The layers and rules are typed in here independently of the script's own
+# table, so that a slip in the script's table fails these tests instead of agreeing with itself.
 ACTIV = (1, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
