@@ -16,9 +16,10 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= python3
+export FLOW_HOME ?= /opt/orfs/flow
 CORE_GDS := build/gds/sakgm_core.gds
 
-.PHONY: all setup check-tools sar gds layout-png layout-rules test test-rtl test-python signoff calibrate cosim-smoke plots mismatch crossings clean
+.PHONY: all setup check-tools sar gds layout-png layout-rules test test-rtl test-python signoff calibrate cosim-smoke plots mismatch crossings model model-mismatch test-sar-model flow clean
 
 all: sar gds
 
@@ -32,10 +33,11 @@ setup:
 
 # Stop with a clear message when a tool or the kit is missing
 check-tools:
-	@for tool in $(NGSPICE) verilator $(IVERILOG) $(VVP) signoff; do \
+	@for tool in $(NGSPICE) verilator $(IVERILOG) $(VVP) yosys openroad signoff; do \
 	  command -v $$tool > /dev/null || { echo "missing tool: $$tool must be on PATH"; exit 1; }; \
 	done
 	@test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice || { echo "missing kit: no ihp-sg13g2 under $(PDK_ROOT)"; exit 1; }
+	@test -f $(FLOW_HOME)/platforms/ihp-sg13g2/config.mk || { echo "missing flow: no ihp-sg13g2 platform under FLOW_HOME=$(FLOW_HOME)"; exit 1; }
 	@$(PYTHON_EXE) -c "import klayout.db" || { echo "missing tool: PYTHON_EXE=$(PYTHON_EXE) has no klayout module"; exit 1; }
 	@echo "tools and kit found"
 
@@ -114,6 +116,25 @@ test-rtl:
 	mkdir -p $(TB_DIR)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(TB_DIR)/sakgm_sar_tb.vvp -s sakgm_sar_tb tb/sakgm_sar_tb.sv $(SAR_RTL)
 	$(VVP) -N $(TB_DIR)/sakgm_sar_tb.vvp
+
+# Run the SAR benches on the model and stop on a failed check or an unknown output
+test-sar-model:
+	mkdir -p build
+	tb/run_sar.sh | tee build/sar_model.log
+	@grep -qx 'failures = 0' build/sar_model.log && grep -qx 'unknown_outputs = 0' build/sar_model.log \
+	  || { echo "SAR benches on the model: failures or unknown outputs"; exit 1; }
+
+# Run the model bench at one corner, block runs, model calibration and transistor search
+model: sar gds
+	signoff sim signoff/sakgm.toml model --corner $(CORNER) --out build/model
+
+# Run the model's mismatch bench over its 20 seeds
+model-mismatch: sar gds
+	signoff sim signoff/sakgm.toml model_mc --corner tt --samples 20 -j $(CORES) --out build/model_mc
+
+# Run the SAR through the OpenROAD flow into build/flow
+flow:
+	flow/run_flow.sh
 
 # Run the co-simulation smoke deck, at tt unless CORNER is given
 cosim-smoke: $(SAR_LIB)

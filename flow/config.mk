@@ -1,0 +1,32 @@
+# sakgm SAR flow settings
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+SAR_RTL ?= $(FLOW_DIR)/../rtl/sakgm_sar.sv
+
+export DESIGN_NAME = sakgm_sar
+export PLATFORM = ihp-sg13g2
+export VERILOG_FILES = $(SAR_RTL)
+export SDC_FILE = $(FLOW_DIR)/sakgm_sar.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Floorplan
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
+export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
+
+# Corners and repair
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# Clock tree
+# Liberty limits every net to a fanout of 8, the clock included.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Routing
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# Fill without decaps, whose Metal1 reaches into the cell where wires are already routed
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

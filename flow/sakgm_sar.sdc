@@ -1,0 +1,40 @@
+# sakgm SAR constraints
+
+# Take the low phase at 9 ns, the short end of the 45 to 55% duty, for the half-cycle path from cmp
+create_clock -name clk -period 20 -waveform {0 11} [get_ports clk]
+
+# Derate cells and nets by 5%
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Drive and load the ports
+set_driving_cell -lib_cell sg13g2_lgcp_1 -pin GCLK [get_ports clk]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n cmp core_ok}]
+set_load 0.01 [all_outputs]
+
+# Port delays count from the clk port, not from the registers, because the latch, the
+# strobe gate and the clock gate outside are all clocked ahead of the SAR's tree.
+
+# Time cmp from the falling edge
+# The latch fires late in phi2 and cmp is sampled at the next rising edge, so this is a
+# half-cycle path. The strobe starts about 5 ns after the falling edge and the latch decides
+# in 2.4 ns at slow process, -40 C and 0.97 V, the slowest case met; the fastest is about 2 ns.
+set_input_delay -clock clk -clock_fall -min 2 [get_ports cmp]
+set_input_delay -clock clk -clock_fall -max 7.5 [get_ports cmp]
+
+# Bound the asynchronous inputs
+# rst_n and core_ok each enter a two-stage synchroniser, so they keep a bound of one
+# period and no hold check.
+set_input_delay -clock clk 0 [get_ports {rst_n core_ok}]
+set_max_delay 20 -ignore_clock_latency -from [get_ports {rst_n core_ok}]
+set_false_path -hold -from [get_ports {rst_n core_ok}]
+
+# Budget the outputs
+set outputs [get_ports {code[*] strobe_en sc_en cmp_en ref_en done bias_hold}]
+set_output_delay -clock clk -max 2 $outputs
+set_output_delay -clock clk -min 0 $outputs
+
+# clk_en sets the kit clock gate's latch, which is open while clk is low. Its delay
+# counts from the falling edge, so it settles within the high half of the cycle.
+set_output_delay -clock clk -clock_fall -max 0.5 [get_ports clk_en]
+set_output_delay -clock clk -clock_fall -min 0 [get_ports clk_en]

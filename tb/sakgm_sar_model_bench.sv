@@ -1,0 +1,349 @@
+// sakgm SAR and model harness
+
+`timescale 1ns / 1ps
+
+module sakgm_sar_model_bench #(
+  parameter bit PowerUpUnknown = 1'b0
+);
+
+  localparam real Period = 20.0;
+  localparam int CoreToDone = 162;
+  localparam int ReleaseToDone = 164;
+  localparam int DoneTimeout = 400;
+  localparam int Bits = 6;
+  localparam real CorePhase = 2.0;
+  localparam real MarginLsb = 0.1;
+  localparam real GmTolerance = 1e-9;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        gate_open;
+  logic        gclk;
+  logic        model_cmp, core_ok;
+  logic        sar_clk, sar_rst_n, sar_cmp, sar_core_ok;
+  logic [5:0]  code;
+  logic        strobe_en, sc_en, cmp_en, ref_en, done, clk_en, bias_hold;
+  logic [12:0] outputs;
+
+  // Inputs that the reset test drives to X
+  bit clk_unknown = PowerUpUnknown;
+  bit rst_n_unknown = PowerUpUnknown;
+  bit cmp_unknown = PowerUpUnknown;
+  bit core_ok_unknown = PowerUpUnknown;
+
+  int  passed = 0;
+  int  failed = 0;
+  int  gclk_edges = 0;
+  int  decisions = 0;
+  int  last_decision = 0;
+  int  release_edge = 0;
+  int  core_edge = 0;
+  int  done_edge = 0;
+  bit  monitoring = 1'b0;
+  bit  strobe_before = 1'b0;
+  real nominal_cref = 0.0;
+  real supply = 0.0;
+
+  sakgm_model model (
+    .clk       (clk),
+    .code      (code),
+    .sc_en     (sc_en),
+    .ref_en    (ref_en),
+    .cmp_en    (cmp_en),
+    .strobe_en (strobe_en),
+    .cmp       (model_cmp),
+    .core_ok   (core_ok)
+  );
+
+  sakgm_sar sar (
+    .clk       (sar_clk),
+    .rst_n     (sar_rst_n),
+    .cmp       (sar_cmp),
+    .core_ok   (sar_core_ok),
+    .code      (code),
+    .strobe_en (strobe_en),
+    .sc_en     (sc_en),
+    .cmp_en    (cmp_en),
+    .ref_en    (ref_en),
+    .done      (done),
+    .clk_en    (clk_en),
+    .bias_hold (bias_hold)
+  );
+
+  // Gather outputs into one vector
+  //
+  // Test $isunknown on this named vector only, because Icarus returns 1 for
+  // $isunknown of any concatenation.
+  assign outputs = {code, strobe_en, sc_en, cmp_en, ref_en, done, clk_en, bias_hold};
+
+  // Run the 50 MHz reference through the kit clock gate
+  always #(Period / 2) clk = ~clk;
+  always @(clk or clk_en) if (!clk) gate_open = clk_en;
+  assign gclk = clk & gate_open;
+
+  // Feed the SAR, or X in place of an input
+  assign sar_clk     = clk_unknown ? 1'bx : gclk;
+  assign sar_rst_n   = rst_n_unknown ? 1'bx : rst_n;
+  assign sar_cmp     = cmp_unknown ? 1'bx : model_cmp;
+  assign sar_core_ok = core_ok_unknown ? 1'bx : core_ok;
+
+  // Count gated clock edges and decisions
+  always @(posedge gclk) begin
+    gclk_edges <= gclk_edges + 1;
+    strobe_before <= strobe_en;
+    if (monitoring && strobe_en && strobe_before) fail("strobe_en high for more than one cycle");
+    if (strobe_en) begin
+      if (decisions > 0 && decisions < Bits && monitoring && gclk_edges - last_decision != bit_cycles(decisions))
+        fail($sformatf("decision %0d came %0d cycles after the last", decisions + 1, gclk_edges - last_decision));
+      decisions <= decisions + 1;
+      last_decision <= gclk_edges;
+    end
+  end
+
+  // Note the gated edge count when core_ok rises
+  always @(posedge core_ok) core_edge = gclk_edges;
+
+  // Check invariants on every gated clock edge
+  always @(posedge gclk) begin
+    if (monitoring) begin
+      if (done) fail("gated clock still running after done");
+      if (sc_en !== cmp_en || sc_en !== ref_en) fail("sc_en, cmp_en and ref_en differ");
+      if (strobe_en && !sc_en) fail("strobe outside calibration");
+      if (strobe_en && !bias_hold) fail("strobe with the output bias connected");
+      if (bias_hold && !sc_en) fail("output bias held outside calibration");
+      if ($isunknown(outputs)) fail("unknown output");
+    end
+  end
+
+  // Give the length of each bit in cycles, MSB first
+  function automatic int bit_cycles(input int bit_number);
+    case (bit_number)
+      1:       return 24;
+      2:       return 20;
+      default: return 16;
+    endcase
+  endfunction
+
+  task automatic fail(input string what);
+    failed++;
+    if (failed <= 20) $display("  FAIL at %0.1f ns: %s", $realtime, what);
+    if (failed == 20) $display("  further failures counted, not shown");
+  endtask
+
+  task automatic check(input bit ok, input string what);
+    if (ok) passed++;
+    else    fail(what);
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(negedge clk);
+  endtask
+
+  // Model equations at any code
+  function automatic real over_code(input int value, input real y0, input real y32, input real y63);
+    return model.quadratic(real'(value), 0.0, 32.0, 63.0, y0, y32, y63);
+  endfunction
+
+  function automatic real trim_resistance(input int value);
+    return (model.r_base + value[0] * model.r_bit0 + value[1] * model.r_bit1
+            + value[2] * model.r_bit2 + value[3] * model.r_bit3
+            + value[4] * model.r_bit4 + value[5] * model.r_bit5)
+         * model.drift(model.r_vdd_low, model.r_vdd_mid, model.r_vdd_high,
+                       model.r_temp_low, model.r_temp_mid, model.r_temp_high);
+  endfunction
+
+  function automatic real branch_current(input int value);
+    return over_code(value, model.i_code0, model.i_code32, model.i_code63)
+         * model.drift(model.i_vdd_low, model.i_vdd_mid, model.i_vdd_high,
+                       model.i_temp_low, model.i_temp_mid, model.i_temp_high);
+  endfunction
+
+  function automatic real copy_ratio(input int value);
+    return over_code(value, model.k_code0, model.k_code32, model.k_code63)
+         * model.drift(model.k_vdd_low, model.k_vdd_mid, model.k_vdd_high,
+                       model.k_temp_low, model.k_temp_mid, model.k_temp_high);
+  endfunction
+
+  function automatic real gm_at(input int value);
+    return over_code(value, model.g_code0, model.g_code32, model.g_code63)
+         * model.drift(model.g_vdd_low, model.g_vdd_mid, model.g_vdd_high,
+                       model.g_temp_low, model.g_temp_mid, model.g_temp_high)
+         / trim_resistance(value);
+  endfunction
+
+  // Give the held vr side less the comparator's own offset
+  function automatic real reference_side(input int value);
+    return branch_current(value) * trim_resistance(value) + model.ped_r - model.vos;
+  endfunction
+
+  // Give the settled sense level times Cref
+  function automatic real sense_charge(input int value);
+    return model.eta * copy_ratio(value) * branch_current(value) * model.period;
+  endfunction
+
+  // Give the comparator input at a code, positive when the code is too large
+  function automatic real comparator_input(input int value, input real offset);
+    return reference_side(value) - sense_charge(value) / model.cref - offset;
+  endfunction
+
+  function automatic real lsb_at(input int value);
+    int low;
+    low = value > 62 ? 62 : value;
+    return comparator_input(low + 1, 0.0) - comparator_input(low, 0.0);
+  endfunction
+
+  // Set Cref so that the comparator input crosses zero at a fractional code
+  //
+  // Both sides are taken linearly between the two nearest codes, and beyond
+  // the ends from the last two.
+  task automatic place_level(input real position);
+    int low;
+    real weight, reference, charge;
+    low = $floor(position);
+    if (low < 0) low = 0;
+    if (low > 62) low = 62;
+    weight = position - low;
+    reference = (1.0 - weight) * reference_side(low) + weight * reference_side(low + 1);
+    charge = (1.0 - weight) * sense_charge(low) + weight * sense_charge(low + 1);
+    model.cref = charge / reference;
+  endtask
+
+  // Run the trim search on the model's equations
+  task automatic ideal_code(input real offset, output int value, output real margin);
+    int trial;
+    real difference;
+    value = 0;
+    margin = 1.0;
+    for (int b = Bits - 1; b >= 0; b--) begin
+      trial = value | (1 << b);
+      difference = comparator_input(trial, offset);
+      if ((difference < 0.0 ? -difference : difference) < margin)
+        margin = difference < 0.0 ? -difference : difference;
+      if (!(difference > 0.0)) value = trial;
+    end
+  endtask
+
+  // Check the code that the model's equations give, clear of every decision edge
+  task automatic expect_code(input int goal, input real offset, input string what);
+    int value;
+    real margin, lsb;
+    ideal_code(offset, value, margin);
+    lsb = lsb_at(goal);
+    check(value == goal, $sformatf("%s: model equations give code %0d, expected %0d", what, value, goal));
+    check(margin >= MarginLsb * lsb,
+          $sformatf("%s: %0.3f LSB from a decision edge", what, margin / lsb));
+  endtask
+
+  task automatic set_conditions(input real volts, input real celsius);
+    supply = volts;
+    model.vdd = volts;
+    model.temp = celsius;
+  endtask
+
+  // Raise the supply so that core_ok rises just after a falling clk edge
+  //
+  // core_ok then never changes on the rising edge that samples it, whatever
+  // startup_ns the table gives, and the edge counts stay exact.
+  task automatic supply_on;
+    real delay;
+    delay = CorePhase - model.startup_ns;
+    while (delay < 0.0) delay += Period;
+    @(negedge clk);
+    #(delay) model.vdd = supply;
+  endtask
+
+  // Pull the supply below the start-up sense
+  task automatic supply_drop;
+    model.vdd = model.vdd_core_ok - 0.1;
+  endtask
+
+  task automatic wait_core_ok(input string what);
+    int waited;
+    waited = 0;
+    while (core_ok !== 1'b1 && waited < DoneTimeout) begin
+      @(negedge clk);
+      waited++;
+    end
+    check(core_ok === 1'b1, $sformatf("%s: core_ok rose", what));
+  endtask
+
+  task automatic check_reset_values(input string when);
+    check(code == 6'd32, $sformatf("code %0d, not 32, %s", code, when));
+    check(!done && !strobe_en && !bias_hold, $sformatf("done, strobe_en or bias_hold high %s", when));
+    check(!sc_en && !cmp_en && !ref_en, $sformatf("enables high %s", when));
+    check(clk_en === 1'b1, $sformatf("clk_en low %s", when));
+  endtask
+
+  task automatic assert_reset;
+    @(negedge clk);
+    #3 rst_n = 1'b0;
+    decisions = 0;
+    #1;
+    check_reset_values("at once after rst_n fell");
+    cycles(3);
+    check_reset_values("with rst_n held low");
+  endtask
+
+  task automatic release_reset;
+    #4 rst_n = 1'b1;
+    release_edge = gclk_edges;
+  endtask
+
+  // Wait for done and check its edge against the later of release and core_ok
+  task automatic wait_done(input string what);
+    int waited, expected;
+    waited = 0;
+    while (!done && waited < DoneTimeout) begin
+      @(negedge clk);
+      waited++;
+    end
+    done_edge = gclk_edges;
+    expected = release_edge + ReleaseToDone;
+    if (core_edge + CoreToDone > expected) expected = core_edge + CoreToDone;
+    check(done === 1'b1, $sformatf("%s: done rose", what));
+    check(done_edge == expected,
+          $sformatf("%s: done after %0d cycles from release, expected %0d",
+                    what, done_edge - release_edge, expected - release_edge));
+    check(decisions == Bits, $sformatf("%s: %0d decisions, expected %0d", what, decisions, Bits));
+  endtask
+
+  task automatic check_final(input int expected, input string what);
+    int frozen_edges;
+    logic [5:0] frozen_code;
+    real gm_expected, gm_error;
+    check(code == expected, $sformatf("%s: code %0d, expected %0d", what, code, expected));
+    check(!sc_en && !cmp_en && !ref_en, $sformatf("%s: enables still high after done", what));
+    check(!clk_en && !strobe_en && !bias_hold,
+          $sformatf("%s: clk_en, strobe_en or bias_hold high after done", what));
+    frozen_edges = gclk_edges;
+    frozen_code = code;
+    cycles(30);
+    check(gclk_edges == frozen_edges, $sformatf("%s: gated clock ran on after done", what));
+    check(code == frozen_code && done, $sformatf("%s: code or done moved after done", what));
+    gm_expected = gm_at(expected);
+    gm_error = (model.gm - gm_expected) / gm_expected;
+    check(model.gm > 0.0 && gm_error < GmTolerance && gm_error > -GmTolerance,
+          $sformatf("%s: gm %0.4f uS, expected %0.4f uS at code %0d",
+                    what, 1e6 * model.gm, 1e6 * gm_expected, expected));
+  endtask
+
+  // Run one calibration from a reset with the core already up
+  task automatic calibrate(input int expected, input string what);
+    assert_reset();
+    release_reset();
+    cycles(4);
+    check(sc_en && cmp_en && ref_en, $sformatf("%s: enables high after reset", what));
+    wait_done(what);
+    check_final(expected, what);
+  endtask
+
+  // Wait until the table is read and the model has a clock period
+  task automatic start;
+    wait (model.loaded === 1'b1);
+    nominal_cref = model.cref;
+    supply = model.vdd;
+    cycles(3);
+    if (model.period <= 0.0) $fatal(1, "sakgm_sar_model_bench: the model has no clock period");
+  endtask
+
+endmodule
