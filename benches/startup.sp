@@ -79,6 +79,9 @@ let core_ok_us = 1e6 * (tok - t90)
 echo "progress: final v(vr) $&final V, band left at $&tband s, crossing at $&t90 s"
 echo "settle_us = $&settle_us"
 echo "core_ok_us = $&core_ok_us"
+
+* Write the waveforms for the datasheet's start-up curve
+wrdata startup_wave.txt v(vdd) v(vr) v(core_ok)
 .endc
 
 .end

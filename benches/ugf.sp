@@ -22,6 +22,7 @@ echo "tail_margin_mv = $&tail_margin"
 * differential gain over frequency
 ac dec 50 10k 1g
 let gain = mag(v(outp) - v(outn))
+wrdata ugf_gain.txt gain
 meas ac gain_dc find gain at=10k
 meas ac ugf when gain=1 fall=1
 let ugf_mhz = ugf/1e6

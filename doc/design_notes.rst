@@ -80,6 +80,37 @@ Output current dip after done (open)
    so its gm figure may read a few tenths of a percent under the settled value. The datasheet asks
    for 1 us after done. Not mended yet.
 
+Calibrated gm at ss_cold and ff_hot against the typical (out of reach)
+   The goals gm_ss_cold_pct and gm_ff_hot_pct ask for the calibrated gm within 7% of its typical
+   value. Calibration sets gm to fclk·Cref, and the kit's MIM corners move Cref to 2.198 pF at
+   ss_cold and 1.800 pF at ff_hot against 1.999 pF at tt (Cref measured in cal, 2026-12-25), that is
+   +10.0% and -10.0%. With no calibration error at all gm would miss both goals by 3%. Three recorded
+   attempts:
+
+   1. Plan, by hand from the kit's corner files: +12% and -11%, with the copy ratio and the
+      track-and-hold errors then expected.
+   2. Whole circuit on the schematic (``signoff sim signoff/sakgm.toml cal --schematic``,
+      2026-12-25): +10.3% and -9.1%, with the calibration's own error against fclk·Cref held to
+      +3.0% and +3.7% (row gm_cref).
+   3. Whole circuit on the extracted core (``signoff run signoff/sakgm.toml``, 2026-12-25): +10.1%
+      and -9.1%, with +2.0% and +2.9% against fclk·Cref.
+
+   Both goals stay in signoff/pending with this record. The specification names a cap_cmim for
+   Cref, and gm following Cref is the IP's function, so no circuit within it meets them.
+
+Held levels taken at one code
+   The model first took eta and the vr side's pedestal from the held levels at code 32 alone, and
+   ended 5 LSB below the whole circuit's search at ff_hot (code 46 against cal's 51), 2 LSB above
+   at ss_cold and 1 LSB below at tt. Held-level runs at the codes around each corner's result, with
+   the strobe in the 20th cycle and the latch's decision read, put the whole circuit's trip at 50,
+   13 and 29, and showed that the held difference is not a fixed fraction of the sense level: at
+   tt the vr side's pedestal moves from +1.2 mV at code 16 to -1.9 mV at code 48, and eta from
+   0.958 to 0.973. The model bench now runs the held-level deck at codes 16, 32 and 48 and the model
+   follows both figures through them. The model then lands on 29, 13 and 50 at tt, ss_cold and
+   ff_hot, 1 LSB below cal at each corner (about 0.9% of gm). That last LSB is open: the held-level
+   deck starts from an operating point and the search from the previous code, and the two were not
+   separated.
+
 Replica tail in triode at the largest branch current
    A constant gm needs a current of gm·Vov/2, so the branch runs at about 17 uA at slow process, 85 C and
    1.08 V with the passives high. The 43 kOhm loads then dropped about 0.8 V, the tail sat up to 172 mV in
@@ -157,6 +188,37 @@ Measurement windows tied to the 90% crossing
    step. The calibration benches now measure Cref over a window set by the ramp itself and gm and idd over
    the last 0.6 us of the run, and stop with an error if done rises inside that window.
 
+
+Temperature ignored in a sourced script
+   ``option temp`` inside a script read with ``source`` left the temperature unchanged, while the same
+   line in the deck's own control block took effect, so the model's points at -40 C and 85 C first
+   read the 25 C figures. The model's block deck sets the temperature in its own control block.
+
+User functions with floor
+   A ``define`` function built on ``floor`` returned 0 for every code bit, so every trim code read as
+   code 0 on the meter. The decks write the bit expression out where it is used.
+
+Strobing every cycle moved the held levels
+   The first held-level deck strobed the latch in every cycle. Its kickback reaches the hold
+   capacitors and, in the next phi1, vr and the sense node, and moved their difference by about
+   0.8 mV at tt. The search strobes once a bit, so the deck now raises strobe_en for its last cycle
+   only.
+
+Pedestal read at the clock edge
+   The vr side's hold pedestal was first taken against vr at the falling clock edge, where the hold
+   capacitor's charging dips vr, and read -1.5 mV; the model's code then came out one LSB high. It
+   is now taken against vr averaged over the cycle before the strobe, and reads -0.8 mV.
+
+Nominal tables built from a sample's held levels
+   To save a run, the mismatch bench first gave the mismatch-free table the sample's eta. eta is the
+   held level over the copy's current, so it carries the sample's mismatch, and the mismatch-free
+   code moved between samples (28 to 32 at tt). Each pass now runs its own held-level deck, 10
+   cycles long, where the corner bench waits 20.
+
+Shorting capacitors in a transient
+   The first transistor trim search ran a transient per trial code with the replica's 1 F AC shorts
+   in the deck, and ngspice stopped at the first time point. The search now runs on operating points,
+   and its AC run is the only one that sees the shorts.
 
 Loop counters lost in trim searches
    A ``let`` vector lives in the plot that was current when it was made, so a loop counter vanished at the

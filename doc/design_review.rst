@@ -46,23 +46,24 @@ covers it. "Exists" says whether that test or run is in the project now.
      - serious
      - Core NMOS units of 26 um2, PMOS mirror units of 16 um2, preamp input devices of 30 um2, latch input
        devices of 4 um2.
-     - offset (30 samples); ``make mismatch`` runs raw over 20 seeds at tt outside CI and its spread is
-       recorded in the datasheet; model_mc comes with the model
-     - offset and make mismatch; model_mc not yet
+     - offset (30 samples); model_mc, the calibrated gm over 20 seeds with each seed's core, mirrors,
+       copy and comparator, row model_mc; ``make mismatch`` runs raw over 20 seeds at tt outside CI for
+       the spread before calibration
+     - yes
    * - 5
      - The SAR's clock power after done (about 34 uA) is hidden in Verilator, so idd reads low.
      - serious
      - The SAR's clock passes through a transistor-level sg13g2_lgcp_1 that done closes. The logic's
-       leakage comes from Liberty, as an estimate, when the flow is built.
-     - cal prints idd_ua with the clock gate in the deck
+       leakage after done is the routed SAR's total from Liberty at the typical corner.
+     - cal prints idd_ua with the clock gate in the deck; flow prints leakage_nw
      - yes
    * - 6
      - An early reset on a slow ramp calibrates at low supply and holds a wrong code.
      - serious
      - rst_n must be released above 0.97 V and at most 1.5 us after vdd crosses 90% (R2-3). The SAR
        waits for core_ok to stay high for 52 cycles and starts over if it falls.
-     - startup prints core_ok_us at each ramp; the RTL bench drops core_ok mid-search and releases reset
-       early
+     - startup prints core_ok_us at each ramp; the RTL bench and sar_bench (on the model) drop core_ok
+       in the wait and mid-search and release reset early; cal_low and cal_late
      - yes
    * - 7
      - Trim switch resistance at the 31 to 32 carry makes a step of several LSB.
@@ -121,19 +122,20 @@ covers it. "Exists" says whether that test or run is in the project now.
        the node's ramp during phi1, so the held sense voltage is about 3% under I/(fclk·Cref) at tt,
        and cal ends 2 LSB below the static trim search at every corner.
      - minor
-     - None yet. The calibrated gm carries about +2% from it, inside the row gm_cref. A faster matched
-       track-and-hold, or a copy ratio that includes the lag, are the open choices.
-     - cal (gm_cref_pct) against the static trim search of supply and ugf; sense deck runs with the
-       copy current measured and ideal switches, run by hand and not in CI
-     - partly
+     - Not mended in the circuit. The calibrated gm carries about +2% from it, inside the row gm_cref.
+       The model carries it as eta, simulated at codes 16, 32 and 48 at every corner.
+     - model prints eta at every corner in CI; cal (gm_cref_pct) against the static trim search of
+       supply and ugf; the runs with ideal switches were made by hand and are not in CI
+     - yes
    * - 14
      - Found in a run of the cal deck, not in the plan's review. When done closes the hold switch, the
        outputs' current dips (9.51 uA 50 ns after done against 11.09 uA at 1 us at tt) and needs about
        1 us to settle.
      - minor
-     - None yet. The datasheet asks for 1 us after done before the bias is relied on to 1%.
-     - cal deck with iout0 and gm read after done, run by hand at tt and not in CI
-     - partly
+     - Not mended. The datasheet asks for 1 us after done before the bias is relied on to 1%.
+     - cal prints iout0 50 ns and 1 us after done and gm 1 us after done, at every corner in CI
+       (reported, no row)
+     - yes
    * - C-1
      - At slow process, -40 C and 0.97 V (crossing ss_cold_low) the offset bench's strobe lasted about
        2 ns, because its clock was high for 4.9 ns where phi2 lasts about 9.7 ns, and the latch did not
@@ -192,3 +194,24 @@ covers it. "Exists" says whether that test or run is in the project now.
        cal_late at the latest.
      - cal_low at every corner; cal_late at tt, project row code_time_late
      - yes
+   * - M-1
+     - Found while building the model. With eta and the vr pedestal taken at code 32 alone, the model
+       ended 5 LSB below the whole circuit's search at ff_hot, because neither scales with the
+       current.
+     - serious
+     - The model bench simulates the held levels at codes 16, 32 and 48 and the model follows them
+       through the code. It lands 1 LSB below cal at every corner; that LSB is open (design notes,
+       Held levels taken at one code).
+     - model at every corner, row model_gm against the static trim search; the datasheet compares
+       model and cal
+     - yes
+   * - M-2
+     - Found while building the model. A systematic comparator offset (one preamp load 9% long) moves
+       the calibrated gm by several percent, and the static trim search on operating points, which
+       compares with an ideal comparator, does not see it.
+     - serious
+     - The model carries the comparator's offset from its own deck, so model_gm catches such an
+       offset against the static search.
+     - planted fault tests/faults/preamp_load_length.patch, caught by model_gm
+     - yes
+

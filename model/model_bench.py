@@ -15,7 +15,8 @@ FCLK = 50e6
 TABLE = [
     "vdd0", "temp0", "r_base", "r_bit0", "r_bit1", "r_bit2", "r_bit3", "r_bit4", "r_bit5",
     "g_code0", "g_code32", "g_code63", "i_code0", "i_code32", "i_code63",
-    "k_code0", "k_code32", "k_code63", "cref", "eta", "ped_r", "vos", "share",
+    "k_code0", "k_code32", "k_code63", "cref", "vos", "share",
+    "eta_code16", "eta_code32", "eta_code48", "ped_r_code16", "ped_r_code32", "ped_r_code48",
     "vdd_core_ok", "startup_ns",
     "vdd_low", "vdd_mid", "vdd_high", "temp_low", "temp_mid", "temp_high",
 ] + [f"{q}_{axis}_{end}" for q in "rgik" for axis in ("vdd", "temp") for end in ("low", "mid", "high")]
@@ -74,7 +75,7 @@ class Runner:
         self.header = header
         self.tag = tag
 
-    def deck(self, name, params):
+    def deck(self, name, params, tag=""):
         """Write a block deck with the corner's header, the netlist and the run's parameters."""
         body = (DECKS / f"{name}.sp").read_text().splitlines()
         lines = [body[0], f".include {self.header}", f".include {self.env['SIGNOFF_NETLIST']}"]
@@ -84,26 +85,30 @@ class Runner:
             lines.append(f".param {key}={value}")
             lines.append(f".csparam {key}={{{key}}}")
         lines += body[1:]
-        path = self.folder / f"{self.tag}_{name}.sp"
+        path = self.folder / f"{self.tag}_{name}{'_' + tag if tag else ''}.sp"
         path.write_text("\n".join(lines) + "\n")
         return path
 
-    def spice(self, name, params=None):
-        path = self.deck(name, params or {"fclk": FCLK})
+    def spice(self, name, params=None, tag=""):
+        path = self.deck(name, params or {"fclk": FCLK}, tag)
         log = path.with_suffix(".log")
+        notes = path.with_suffix(".err")
         print(f"progress: {self.tag} {name}", flush=True)
-        with open(log, "w") as out:
+
+        # Keep ngspice's messages apart, because they can land inside a printed line
+        with open(log, "w") as out, open(notes, "w") as err:
             result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder, stdout=out,
-                                    stderr=subprocess.STDOUT, timeout=1800)
+                                    stderr=err, timeout=1800)
         text = log.read_text(errors="replace")
+        messages = notes.read_text(errors="replace")
         for line in text.splitlines():
             if line.startswith("progress:"):
                 print(f"  {line}", flush=True)
         if result.returncode != 0:
-            raise BenchError(f"ngspice exited {result.returncode} on {path.name}; see {log}")
+            raise BenchError(f"ngspice exited {result.returncode} on {path.name}; see {log} and {notes}")
         for marker in ("error:", "Error:", "fatal", "simulation(s) aborted", "no such vector"):
-            if marker in text:
-                raise BenchError(f"{path.name}: '{marker}' in {log}")
+            if marker in text or marker in messages:
+                raise BenchError(f"{path.name}: '{marker}' in {log} or {notes}")
         return read_figures(text)
 
 
@@ -113,12 +118,13 @@ def need(figures, names, where):
         raise BenchError(f"{where} printed no " + ", ".join(missing))
 
 
-def held_sense(runner, cycles):
-    """Run the switched-capacitor block on the core at code 32 and return its held levels.
+def held_sense(runner, cycles, code):
+    """Run the switched-capacitor block on the core at a code and return its held levels.
 
     The strobe falls in the given cycle from the operating point, as the search strobes once a bit.
     """
-    held = runner.spice("sense_hold", {"fclk": FCLK, "strobe_cycle": cycles})
+    held = runner.spice("sense_hold", {"fclk": FCLK, "strobe_cycle": cycles, "code": code},
+                        tag=f"code{code}")
     need(held, ["held_sense", "ped_r"], "sense_hold")
     return held
 
@@ -126,24 +132,31 @@ def held_sense(runner, cycles):
 def block_runs(runner, held, startup, full):
     """Run the blocks at the corner and return the model's parameter table and the deck's figures.
 
-    The full pass adds the points over supply and temperature, the start-up sense's lowest supply
-    and the static trim search on the transistors.
+    held maps codes 16, 32 and 48 to their held levels; where it holds code 32 alone, eta and the
+    vr pedestal are taken flat over code. The full pass adds the points over supply and
+    temperature, the start-up sense's lowest supply and the static trim search on the transistors.
     """
-    blocks = runner.spice("blocks_dc", {"fclk": FCLK, "vsense_level": held["held_sense"],
-                                        "held_sense": held["held_sense"], "ped_r": held["ped_r"],
-                                        "full_pass": 1 if full else 0})
-    need(blocks, ["i_code32", "eta"], "blocks_dc")
-    comparator = runner.spice("comparator", {"fclk": FCLK, "vsense_level": held["held_sense"],
+    levels = {code: held.get(code, held[32]) for code in (16, 32, 48)}
+    params = {"fclk": FCLK, "vsense_level": held[32]["held_sense"], "full_pass": 1 if full else 0,
+              "flat_eta": 0 if len(held) == 3 else 1}
+    for code, figures in levels.items():
+        params[f"held_code{code}"] = figures["held_sense"]
+        params[f"ped_r_code{code}"] = figures["ped_r"]
+    blocks = runner.spice("blocks_dc", params)
+    need(blocks, ["i_code32", "eta_code16", "eta_code32", "eta_code48"], "blocks_dc")
+    comparator = runner.spice("comparator", {"fclk": FCLK, "vsense_level": held[32]["held_sense"],
                                              "branch_current": blocks["i_code32"]})
     need(comparator, ["vos"], "comparator")
 
     table = {"vdd0": float(runner.env["SIGNOFF_VDD"]), "temp0": float(runner.env["SIGNOFF_TEMP"]),
              "vdd_low": 1.08, "vdd_mid": 1.2, "vdd_high": 1.32,
              "temp_low": -40.0, "temp_mid": 25.0, "temp_high": 85.0,
-             "ped_r": held["ped_r"], "vos": comparator["vos"], "startup_ns": startup}
+             "vos": comparator["vos"], "startup_ns": startup}
+    for code, figures in levels.items():
+        table[f"ped_r_code{code}"] = figures["ped_r"]
     table.update({name: blocks[name] for name in TABLE if name in blocks and name not in table})
-    print(f"progress: {runner.tag} held sense {1e3 * held['held_sense']:.3f} mV, eta {table['eta']:.4f}, "
-          f"offset {1e3 * table['vos']:.3f} mV", flush=True)
+    print(f"progress: {runner.tag} eta {table['eta_code16']:.4f} {table['eta_code32']:.4f} "
+          f"{table['eta_code48']:.4f} at codes 16, 32, 48, offset {1e3 * table['vos']:.3f} mV", flush=True)
     return table, blocks
 
 
@@ -173,7 +186,8 @@ def calibrate(binary, table_path):
     if result.returncode != 0 or "FATAL" in text:
         raise BenchError(f"the model's calibration failed:\n{text}")
     figures = read_figures(text)
-    need(figures, ["code", "gm_us"], "the model's calibration")
+    need(figures, ["code", "gm_us", "supply_pct", "tempco_pct"], "the model's calibration")
+    figures["log"] = text
     return figures
 
 
@@ -187,7 +201,8 @@ def bench_gm(env):
     folder = Path(env["SIGNOFF_DIR"])
     runner = Runner(env, env["SIGNOFF_HEADER"], "corner")
     startup = start_up(runner)
-    table, blocks = block_runs(runner, held_sense(runner, 20), startup, full=True)
+    held = {code: held_sense(runner, 20, code) for code in (16, 32, 48)}
+    table, blocks = block_runs(runner, held, startup, full=True)
     need(table, TABLE, "the block runs")
     need(blocks, ["code_transistors", "gm_transistors_us"], "blocks_dc")
     table_path = folder / "model_params.txt"
@@ -195,14 +210,21 @@ def bench_gm(env):
 
     model = calibrate(compile_model(folder), table_path)
     error = 100.0 * (model["gm_us"] / blocks["gm_transistors_us"] - 1.0)
+    sweep = [line for line in model["log"].splitlines() if line.startswith("code_sweep ")]
+    if len(sweep) != 64:
+        raise BenchError(f"the model listed gm at {len(sweep)} codes, not 64")
+    (folder / "model_gm_code.txt").write_text("# code gm_us resistance_ohm, from the model at this corner\n"
+                                               + "\n".join(line.split(" ", 1)[1] for line in sweep) + "\n")
 
     print(f"code_model = {model['code']:.0f}")
     print(f"code_transistors = {blocks['code_transistors']:.0f}")
     print(f"gm_model_us = {model['gm_us']:.4f}")
     print(f"gm_transistors_us = {blocks['gm_transistors_us']:.4f}")
     print(f"gm_cref_pct = {100.0 * (1e-6 * model['gm_us'] / (FCLK * table['cref']) - 1.0):.3f}")
-    print(f"eta = {table['eta']:.5f}")
+    print(f"eta = {table['eta_code32']:.5f}")
     print(f"vos_mv = {1e3 * table['vos']:.4f}")
+    print(f"supply_pct = {model['supply_pct']:.3f}")
+    print(f"tempco_pct = {model['tempco_pct']:.3f}")
     print(f"gm_error_pct = {error:.3f}")
 
 
@@ -216,11 +238,12 @@ def bench_mc(env):
     nominal = Runner(env, str(nominal_path), "nominal")
 
     # Take the start-up time from the sample for both tables, since it only times core_ok
-    # The held levels come 12 cycles from the operating point, where the corner bench waits 20,
-    # because both passes settle alike and the deviation is their ratio.
+    # The held levels come at code 32 alone and 10 cycles from the operating point, where the
+    # corner bench takes codes 16, 32 and 48 and waits 20 cycles, because the search ends near
+    # code 32 at tt and both passes settle alike.
     startup = start_up(sampled)
-    sample_table, _ = block_runs(sampled, held_sense(sampled, 12), startup, full=False)
-    nominal_table, _ = block_runs(nominal, held_sense(nominal, 12), startup, full=False)
+    sample_table, _ = block_runs(sampled, {32: held_sense(sampled, 10, 32)}, startup, full=False)
+    nominal_table, _ = block_runs(nominal, {32: held_sense(nominal, 10, 32)}, startup, full=False)
 
     # The ratios over supply and temperature cancel at the corner's own supply and temperature,
     # where this bench runs, so both tables take them flat.

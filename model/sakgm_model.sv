@@ -14,7 +14,7 @@ module sakgm_model (
 );
 
   localparam real DecisionNs = 2.0;
-  localparam int Entries = 55;
+  localparam int Entries = 59;
   localparam int Name = 16;
 
   // Operating conditions, set by the bench
@@ -28,7 +28,9 @@ module sakgm_model (
   real g_code0, g_code32, g_code63;
   real i_code0, i_code32, i_code63;
   real k_code0, k_code32, k_code63;
-  real cref, eta, ped_r, vos, share;
+  real eta_code16, eta_code32, eta_code48;
+  real ped_r_code16, ped_r_code32, ped_r_code48;
+  real cref, vos, share;
   real vdd_core_ok, startup_ns;
 
   // Code-32 figures over supply at temp0 and over temperature at vdd0
@@ -39,7 +41,7 @@ module sakgm_model (
   real k_vdd_low, k_vdd_mid, k_vdd_high, k_temp_low, k_temp_mid, k_temp_high;
 
   // Present state
-  real resistance, branch, copy_ratio, gm_r;
+  real resistance, branch, copy_ratio, gm_r, eta, ped_r;
   real gm = 0.0;
   real vr = 0.0;
   real v1 = 0.0;
@@ -63,6 +65,15 @@ module sakgm_model (
   // Follow code 0, 32 and 63
   function automatic real over_code(input real y0, input real y32, input real y63);
     return quadratic(real'(code), 0.0, 32.0, 63.0, y0, y32, y63);
+  endfunction
+
+  // Follow codes 16, 32 and 48, where the held levels are simulated
+  function automatic real eta_at(input int value);
+    return quadratic(real'(value), 16.0, 32.0, 48.0, eta_code16, eta_code32, eta_code48);
+  endfunction
+
+  function automatic real pedestal_at(input int value);
+    return quadratic(real'(value), 16.0, 32.0, 48.0, ped_r_code16, ped_r_code32, ped_r_code48);
   endfunction
 
   // Scale a code-32 figure from (vdd0, temp0) to the present conditions
@@ -96,8 +107,12 @@ module sakgm_model (
       "k_code32":     k_code32 = value;
       "k_code63":     k_code63 = value;
       "cref":         cref = value;
-      "eta":          eta = value;
-      "ped_r":        ped_r = value;
+      "eta_code16":   eta_code16 = value;
+      "eta_code32":   eta_code32 = value;
+      "eta_code48":   eta_code48 = value;
+      "ped_r_code16": ped_r_code16 = value;
+      "ped_r_code32": ped_r_code32 = value;
+      "ped_r_code48": ped_r_code48 = value;
       "vos":          vos = value;
       "share":        share = value;
       "vdd_core_ok":  vdd_core_ok = value;
@@ -179,6 +194,8 @@ module sakgm_model (
                  * drift(i_vdd_low, i_vdd_mid, i_vdd_high, i_temp_low, i_temp_mid, i_temp_high);
       copy_ratio = over_code(k_code0, k_code32, k_code63)
                  * drift(k_vdd_low, k_vdd_mid, k_vdd_high, k_temp_low, k_temp_mid, k_temp_high);
+      eta = eta_at(code);
+      ped_r = pedestal_at(code);
       gm = core_ok ? gm_r / resistance : 0.0;
       vr = core_ok ? branch * resistance : 0.0;
     end
@@ -209,7 +226,8 @@ module sakgm_model (
   //
   // Each cycle the node keeps share = Ch/(Ch + Cref) of its error. eta carries the
   // track-and-hold's lag behind the node's rise in phi1 and the sense side's pedestal, and
-  // ped_r is the pedestal on the vr side. The latch holds cmp between strobes.
+  // ped_r is the pedestal on the vr side, both simulated at codes 16, 32 and 48, because
+  // neither scales with the current. The latch holds cmp between strobes.
   initial cmp = 1'b0;
 
   always @(negedge clk) begin

@@ -46,17 +46,10 @@ module sakgm_model_run;
   always @(clk or clk_en) if (!clk) gate_open = clk_en;
   assign gclk = clk & gate_open;
 
-  initial begin
+  // Release reset once the core is up, and wait for done
+  task automatic calibrate;
     int waited;
-    real vdd_run, temp_run;
-
-    // Take the corner's supply and temperature unless others are given
-    #1;
-    if ($value$plusargs("vdd=%f", vdd_run)) model.vdd = vdd_run;
-    if ($value$plusargs("temp=%f", temp_run)) model.temp = temp_run;
-    $display("progress: model at %0.3f V, %0.1f C", model.vdd, model.temp);
-
-    // Release reset once the core is up
+    rst_n = 1'b0;
     repeat (4) @(negedge clk);
     rst_n = 1'b1;
     waited = 0;
@@ -65,11 +58,65 @@ module sakgm_model_run;
       waited++;
     end
     if (!done) $fatal(1, "sakgm_model_run: no done after %0d cycles", DoneTimeout);
+  endtask
 
+  // Give gm in uS at a supply and temperature with the code held
+  task automatic gm_at(input real supply, input real celsius, output real gm_us);
+    model.vdd = supply;
+    model.temp = celsius;
+    #1;
+    gm_us = 1e6 * model.gm;
+  endtask
+
+  initial begin
+    real vdd_run, temp_run, gm_low, gm_high, gm_ref, gm_now, drift;
+
+    // Take the corner's supply and temperature unless others are given
+    #1;
+    if ($value$plusargs("vdd=%f", vdd_run)) model.vdd = vdd_run;
+    if ($value$plusargs("temp=%f", temp_run)) model.temp = temp_run;
+    vdd_run = model.vdd;
+    temp_run = model.temp;
+    $display("progress: model at %0.3f V, %0.1f C", model.vdd, model.temp);
+
+    calibrate();
     $display("code = %0d", code);
     $display("gm_us = %0.4f", 1e6 * model.gm);
     $display("resistance_ohm = %0.2f", model.resistance);
     $display("v1_mv = %0.4f", 1e3 * model.v1);
+
+    // Sweep the supply with the code held, as the supply bench does
+    gm_low = 1e9;
+    gm_high = 0.0;
+    for (int step = 0; step <= 12; step++) begin
+      gm_at(1.08 + 0.02 * step, temp_run, gm_now);
+      if (gm_now < gm_low) gm_low = gm_now;
+      if (gm_now > gm_high) gm_high = gm_now;
+    end
+    gm_at(1.2, temp_run, gm_ref);
+    $display("supply_pct = %0.4f", 100.0 * (gm_high - gm_low) / gm_ref);
+
+    // Trim at 25 C and sweep the temperature with the code held, as the tempco bench does
+    model.vdd = vdd_run;
+    model.temp = 25.0;
+    calibrate();
+    gm_at(vdd_run, 25.0, gm_ref);
+    drift = 0.0;
+    for (int step = 0; step <= 25; step++) begin
+      gm_at(vdd_run, -40.0 + 5.0 * step, gm_now);
+      if ((gm_now / gm_ref - 1.0) * (gm_now / gm_ref - 1.0) > drift * drift) drift = gm_now / gm_ref - 1.0;
+    end
+    $display("tempco_pct = %0.4f", 100.0 * (drift < 0.0 ? -drift : drift));
+
+    // List gm against code at the corner, for the datasheet
+    model.vdd = vdd_run;
+    model.temp = temp_run;
+    for (int value = 0; value < 64; value++) begin
+      force model.code = value[5:0];
+      #1;
+      $display("code_sweep %0d %0.4f %0.2f", value, 1e6 * model.gm, model.resistance);
+    end
+    release model.code;
     $finish(0);
   end
 

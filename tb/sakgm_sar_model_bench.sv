@@ -173,12 +173,12 @@ module sakgm_sar_model_bench #(
 
   // Give the held vr side less the comparator's own offset
   function automatic real reference_side(input int value);
-    return branch_current(value) * trim_resistance(value) + model.ped_r - model.vos;
+    return branch_current(value) * trim_resistance(value) + model.pedestal_at(value) - model.vos;
   endfunction
 
   // Give the settled sense level times Cref
   function automatic real sense_charge(input int value);
-    return model.eta * copy_ratio(value) * branch_current(value) * model.period;
+    return model.eta_at(value) * copy_ratio(value) * branch_current(value) * model.period;
   endfunction
 
   // Give the comparator input at a code, positive when the code is too large

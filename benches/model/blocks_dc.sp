@@ -77,9 +77,14 @@ set num_threads=1
 set supply = "$&supply_start"
 set corner_temp = "$&corner_temp"
 set fclk = "$&fclk"
-set held_sense = "$&held_sense"
-set ped_r = "$&ped_r"
 set full_pass = "$&full_pass"
+set flat_eta = "$&flat_eta"
+set held_code16 = "$&held_code16"
+set held_code32 = "$&held_code32"
+set held_code48 = "$&held_code48"
+set ped_r_code16 = "$&ped_r_code16"
+set ped_r_code32 = "$&ped_r_code32"
+set ped_r_code48 = "$&ped_r_code48"
 
 * Values that outlive an analysis are kept in variables, because each analysis starts a new plot.
 * The temperature is set here and not in a sourced script, where ngspice ignores 'option temp'.
@@ -149,10 +154,29 @@ foreach code 0 32 63
   source benches/model/blocks_point.ngs
 end
 
-* held-sense factor eta from the held level at code 32
-let eta_found = $held_sense*$fclk*$cref_value/$copy_code32
-set eta = "$&eta_found"
-echo "eta = $eta"
+* codes 16 and 48 for the held levels' copy currents
+if $flat_eta eq 0
+  foreach code 16 48
+    set point = code$code
+    source benches/model/blocks_point.ngs
+  end
+end
+
+* held-sense factor eta, the held level over the copy's current times T/Cref
+* With the held level at code 32 alone, eta is taken flat over code.
+let found = $held_code32*$fclk*$cref_value/$copy_code32
+set eta_code32 = "$&found"
+set eta_code16 = $eta_code32
+set eta_code48 = $eta_code32
+if $flat_eta eq 0
+  let found = $held_code16*$fclk*$cref_value/$copy_code16
+  set eta_code16 = "$&found"
+  let found = $held_code48*$fclk*$cref_value/$copy_code48
+  set eta_code48 = "$&found"
+end
+echo "eta_code16 = $eta_code16"
+echo "eta_code32 = $eta_code32"
+echo "eta_code48 = $eta_code48"
 
 * the rest only in the full pass
 if $full_pass > 0
@@ -180,12 +204,14 @@ end
 option temp=$corner_temp
 alter vsupply dc = $supply
 
-* lowest supply, in 0.1 V steps, at which the start-up sense holds core_ok high with the core on
+* lowest supply, in 50 mV steps down to 0.6 V, at which the start-up sense holds core_ok high with
+* the core on
+* The sweep stops at 0.6 V, because lower supplies can leave ngspice without an operating point.
 let vr_on = 0.5*$vr_live
 set vr_on = "$&vr_on"
 set vdd_core_ok = 0
 set holding = 1
-foreach level_now 1.0 0.9 0.8 0.7 0.6 0.5
+foreach level_now 0.9 0.85 0.8 0.75 0.7 0.65 0.6
   if $holding > 0
     alter vsupply dc = $level_now
     foreach k 0 1 2 3 4 5
@@ -203,7 +229,7 @@ foreach level_now 1.0 0.9 0.8 0.7 0.6 0.5
   end
 end
 if $vdd_core_ok eq 0
-  echo "error: core_ok is low at 1.0 V"
+  echo "error: core_ok is low at 0.9 V"
   quit 1
 end
 echo "vdd_core_ok = $vdd_core_ok"
@@ -212,7 +238,8 @@ alter vsupply dc = $supply
 * static trim search on the operating points
 * A bit stays set when vr, with the hold's pedestal on that side, is below the held sense
 * level that the copy's current makes on the switched-capacitor resistor, eta/(fclk Cref).
-* The comparator is ideal here.
+* eta and the pedestal follow the code through their values at 16, 32 and 48. The comparator is
+* ideal here.
 set code = 0
 foreach weight 32 16 8 4 2 1
   let trial_value = $code + $weight
@@ -222,8 +249,14 @@ foreach weight 32 16 8 4 2 1
     alter vcode$k dc = $&level
   end
   op
-  let sense = $eta*i(vforce)/($fclk*$cref_value)
-  let split = 1e3*(v(vr) + $ped_r - sense)
+  let x = $trial
+  let w16 = (x - 32)*(x - 48)/((16 - 32)*(16 - 48))
+  let w32 = (x - 16)*(x - 48)/((32 - 16)*(32 - 48))
+  let w48 = (x - 16)*(x - 32)/((48 - 16)*(48 - 32))
+  let eta_trial = w16*$eta_code16 + w32*$eta_code32 + w48*$eta_code48
+  let ped_trial = w16*$ped_r_code16 + w32*$ped_r_code32 + w48*$ped_r_code48
+  let sense = eta_trial*i(vforce)/($fclk*$cref_value)
+  let split = 1e3*(v(vr) + ped_trial - sense)
   if split < 0
     set code = $trial
   end

@@ -64,10 +64,10 @@ if decision < $half_supply
 end
 destroy all
 
-* halve the 40 mV range down to 40 uV
+* halve the 40 mV range down to 78 uV, under a tenth of an LSB
 set low = -20m
 set high = 20m
-repeat 10
+repeat 9
   let middle = ($low + $high)/2
   let half = middle/2
   alter vdiffp dc = $&half

@@ -22,7 +22,7 @@ XMload3 iout3 iout3 0 0 sg13_lv_nmos w=8u l=4u
 .control
 set num_threads=1
 save v(vdd) v(core_ok_loaded)
-tran 0.5n 1.5u
+tran 0.5n 0.6u
 let level = $&supply_start
 meas tran t90 when v(vdd)=$&level*0.9 rise=1
 let ok_margin = v(core_ok_loaded) - 0.5*v(vdd)
