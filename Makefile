@@ -28,7 +28,7 @@ setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends make g++ python3 python3-venv patch > /dev/null
 	/usr/bin/python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q --disable-pip-version-check pytest
+	$(VENV)/bin/pip install -q --disable-pip-version-check pytest matplotlib
 	@$(MAKE) --no-print-directory check-tools
 
 # Stop with a clear message when a tool or the kit is missing
@@ -108,7 +108,6 @@ crossings: sar gds
 
 # Draw the datasheet curves from the last sign-off run
 plots:
-	$(VENV)/bin/pip install -q --disable-pip-version-check matplotlib
 	$(VENV)/bin/python doc/plot_curves.py --runs build/signoff/sakgm/spec --out doc
 
 # Run the self-checking testbench in Icarus
