@@ -113,7 +113,161 @@ unity-gain frequency, whose load is also a MIM capacitor, follows the clock and 
 Electrical characteristics
 --------------------------
 
-@TABLE@
+Each cell gives the minimum, typical and maximum over the corners tt (1.2 V, 25 C), ss_cold
+(1.08 V, -40 C, resistor and MIM corners wcs) and ff_hot (1.32 V, 85 C, bcs), the typical value
+being tt's; a single value is at the corner that the parameter names. The views and their runs:
+
+- Extracted: ``signoff run signoff/sakgm.toml`` in the CI run of 2026-12-26 (commit 40c5e85), with
+  the core from its extracted netlist (wiring capacitance, no wire resistance) and every other block
+  from its SPICE netlist with junction areas and estimated wire loads. core_startup comes from
+  ``signoff run signoff/sakgm_core.toml`` in the same run.
+- Schematic: ``signoff sim signoff/sakgm.toml <benches> --schematic --samples 0`` of 2026-12-25,
+  with the core's schematic, on the same circuits. The offset and sense benches hold no core, and
+  their figures, from the CI run, stand in this column.
+- Model: the model bench and the mismatch bench in the same CI run, the model calibrated by the RTL
+  in Icarus with the table that the bench wrote at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 18 18 18
+
+   * - Parameter (bench)
+     - Limit
+     - Schematic
+     - Extracted
+     - Model
+   * - Replica gm after calibration (cal; model: model)
+     - 90 to 110 uS at tt
+     - 93.3 / 102.6 / 113.2 uS
+     - 92.6 / 101.8 / 112.1 uS
+     - 92.9 / 103.2 / 114.1 uS
+   * - gm against fclk·Cref of that corner (cal; model: model)
+     - within 7%
+     - 2.7 / 2.7 / 3.7 %
+     - 1.9 / 1.9 / 2.9 %
+     - 3.2 / 3.2 / 3.8 %
+   * - Final code (cal; model: model)
+     - at least 1 LSB from either end
+     - 14 / 30 / 51
+     - 14 / 30 / 51
+     - 13 / 29 / 50
+   * - Code final after the 90% crossing (cal)
+     - at most 5 us
+     - 3.46 / 3.46 / 3.46 us
+     - 3.46 / 3.46 / 3.46 us
+     - —
+   * - Code final with the latest release (cal_late, tt)
+     - at most 5 us
+     - 4.76 us
+     - 4.76 us
+     - —
+   * - Supply current after calibration, outputs excluded (cal)
+     - at most 50 uA at tt
+     - 30.1 uA
+     - 25.0 / 29.8 / 33.9 uA
+     - —
+   * - gm against fclk·Cref, search at 0.97 V (cal_low)
+     - within 7%
+     - 4.8 / 5.0 / 5.0 %
+     - 3.8 / 4.2 / 4.2 %
+     - —
+   * - Output current iout0 1 us after done (cal)
+     - reported
+     - —
+     - 9.47 / 11.09 / 12.28 uA
+     - —
+   * - Replica gm before calibration, code 32 (raw)
+     - reported
+     - 95.8 / 101.2 / 108.1 uS
+     - 94.9 / 100.4 / 107.3 uS
+     - —
+   * - R step at the 31 to 32 carry (raw)
+     - 0.5 to 1.5 LSB
+     - 1.05 / 1.08 / 1.33 LSB
+     - 1.05 / 1.08 / 1.33 LSB
+     - —
+   * - Whole circuit at 95% after the 90% crossing, worst of 10 ns, 1 us and 100 us ramps (startup)
+     - at most 1 us
+     - 0.35 / 0.37 / 0.57 us
+     - 0.37 / 0.39 / 0.55 us
+     - —
+   * - Core alone at 95%, worst ramp (core_startup)
+     - at most 1 us
+     - 0.40 / 0.40 / 0.57 us
+     - 0.43 / 0.43 / 0.54 us
+     - —
+   * - Replica unity-gain frequency (ugf)
+     - within 10% of tt
+     - 14.15 / 14.49 / 14.79 MHz
+     - 14.01 / 14.37 / 14.65 MHz
+     - —
+   * - Replica gain (ugf)
+     - at least 3
+     - 3.14 / 4.04 / 4.91
+     - 3.11 / 4.00 / 4.87
+     - —
+   * - Replica tail Vds - Vdsat (ugf)
+     - at least 0
+     - 281 / 361 / 445 mV
+     - 284 / 364 / 449 mV
+     - —
+   * - Replica tail Vds - Vdsat at 1.08 V, 85 C (ugf)
+     - at least 0
+     - 20 / 129 / 232 mV
+     - 23 / 133 / 236 mV
+     - —
+   * - Replica gm against fclk·Cref at 1.08 V, 85 C (ugf)
+     - within 7%
+     - -2.2 / -0.5 / 1.1 %
+     - -2.7 / -1.2 / 0.3 %
+     - —
+   * - gm change over 1.08 to 1.32 V, code held (supply; model: model)
+     - at most 4%
+     - 0.81 / 0.95 / 1.24 %
+     - 0.86 / 0.96 / 1.25 %
+     - 0.91 / 0.96 / 1.09 %
+   * - gm drift over -40 to 85 C, code held (tempco; model: model)
+     - at most 6% (stretch)
+     - 3.26 / 3.36 / 3.52 %
+     - 3.15 / 3.23 / 3.32 %
+     - 3.15 / 3.23 / 3.33 %
+   * - Comparator offset, sigma over 30 samples at tt (offset, no core in the bench)
+     - at most 1.5 mV
+     - 0.997 mV
+     - —
+     - —
+   * - Comparator decision at 1 mV on the latch, ss_cold at 0.97 V (offset)
+     - at most 4 ns
+     - 2.38 ns
+     - —
+     - —
+   * - Held sense error after an MSB step (sense, no core in the bench)
+     - at most 0.25 LSB
+     - 0.003 / 0.003 / 0.008 LSB
+     - —
+     - —
+   * - Held comparator input after the first code steps (step)
+     - at most 0.5 LSB
+     - 0.21 / 0.24 / 0.27 LSB
+     - 0.23 / 0.25 / 0.28 LSB
+     - —
+   * - Calibrated gm against its mismatch-free value, 20 seeds at tt (model_mc)
+     - within 7%
+     - —
+     - —
+     - -3.12 / 0.66 / 5.15 %
+   * - Model's calibrated gm against the transistors' static trim search (model)
+     - within 2%
+     - —
+     - —
+     - -0.03 / -0.03 / -0.03 %
+
+The supply current is simulated with the SAR's flip-flops in Verilator, so it leaves out their
+leakage after done, 35.0 nW at the typical Liberty corner (flow), about 0.03 uA. The output current
+settles after done: 50 ns after done iout0 reads 9.51 uA at tt, 7.28 uA at ss_cold and 12.92 uA at
+ff_hot, against the values 1 us after done above, and the replica's gm 1 us after done reads
+101.99, 112.46 and 92.52 uS.
+
 
 Logic
 -----
@@ -127,7 +281,32 @@ and core_ok enter two-stage synchronisers and carry a one-period bound and no ho
 corner is reported with only its own Liberty loaded. The flow's ``make lvs`` fails as installed and
 is not called.
 
-@LOGIC@
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Figure (flow, CI run of 2026-12-26)
+     - Value
+   * - Router DRC and antenna violations
+     - 0
+   * - Setup slack, slow corner (1.08 V, 125 C), 5% derate
+     - 0.825 ns
+   * - Hold slack, slow corner
+     - 0.272 ns
+   * - Setup slack, fast corner (1.32 V, -40 C), 5% derate
+     - 1.230 ns
+   * - Hold slack, fast corner
+     - 0.116 ns
+   * - Standard-cell area, fill left out
+     - 3074 um2
+   * - Leakage at the typical corner (1.2 V, 25 C)
+     - 35.0 nW
+
+The SAR's self-checking bench around the model (sar_bench, ``tb/run_sar.sh``) sweeps the target
+code over 0 to 63 at both supply and temperature ends, applies comparator offsets of either sign,
+drops the start-up sense in the wait and in the search, and releases and repeats reset; it ends
+with 0 failures in 16,100 checks. The reset test (sar_reset) drives every input to X and back and
+finds 0 unknown outputs after reset in 774 checks.
 
 The logic's leakage after calibration is the routed SAR's total at the typical Liberty corner, an
 average over the cells' states, not a simulation of the state it holds after done.
@@ -158,14 +337,40 @@ held-level figures and an ideal comparator. The mismatch bench (``model_mc``, ``
 model-mismatch``) runs the block decks with each seed's mismatch and again without it and
 calibrates the model with both tables.
 
-@MODEL@
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15 15
 
-The model and the static search take the comparator's offset from a deck that holds its inputs at
-DC. The whole circuit's search ends 1 LSB above the model at tt, 2 LSB below at ss_cold and 5 LSB
-above at ff_hot. Read as an offset at the comparator that is about +0.5, -1.8 and +5 mV, which the
-preamp's inputs would carry from tracking the sense node's ramp in phi1 (design notes, Model's
-offset and the whole circuit's decisions). Until that term is in the model, use the model's final
-gm within about 5% of the transistors' at ff_hot.
+   * - Figure (model, CI run of 2026-12-26)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Model's final code and gm
+     - 29, 103.15 uS
+     - 13, 114.10 uS
+     - 50, 92.87 uS
+   * - Static trim search on the transistors
+     - 29, 103.19 uS
+     - 13, 114.14 uS
+     - 50, 92.90 uS
+   * - model_gm, model against the static search
+     - -0.034%
+     - -0.033%
+     - -0.030%
+   * - Whole circuit's search (cal, extracted)
+     - 30, 101.81 uS
+     - 14, 112.12 uS
+     - 51, 92.58 uS
+   * - eta at codes 16, 32 and 48
+     - 0.958, 0.968, 0.973
+     - 0.964, 0.973, 0.977
+     - 0.961, 0.959, 0.966
+
+The whole circuit's search ends 1 LSB above the model at every corner, so the model's gm reads
+0.3% (ff_hot) to 1.8% (ss_cold) over cal's. The held-level deck starts from an operating point and the search
+from the previous code, and the two were not separated (design notes, Held levels taken at one
+code). The model's comparator offset comes from a deck that holds the comparator's inputs at DC
+and reads under 0.05 mV at every corner.
 
 Spread over mismatch
 --------------------
@@ -214,7 +419,12 @@ Electrical characteristics). Calibration trims out the resistor's share of eithe
 see, the copy mirror's ratio, the replica against the core and the comparator's offset, stays in
 the calibrated gm.
 
-@MC@
+After calibration, the mismatch bench (model_mc, CI run of 2026-12-26) calibrates the model with
+each of 20 fixed seeds' block figures (core pair, mirrors, copy, comparator, track-and-hold) and
+again without mismatch. The calibrated gm deviates from its mismatch-free value (103.15 uS, code 29)
+by -3.12% to +5.15%, mean +0.66% and sigma 2.49%, against the specification's 7%. The comparator's
+offset over the same seeds has a sigma of 1.00 mV, and one millivolt moves the code by about one
+LSB (0.9% of gm), so the offset and the code's quantization make most of the spread.
 
 Curves
 ------

@@ -83,6 +83,8 @@ covers it. "Exists" says whether that test or run is in the project now.
      - The whole-circuit run takes 5 to 15 minutes, so CI fits its time only if the corners run side by side.
      - minor
      - Few saved nodes, default tolerances with gear integration, no 100 us ramp of the whole circuit.
+       The corners run side by side, but CI took 36.1 minutes on 2026-12-26, over its 30-minute aim,
+       because the whole-circuit runs of the project's rows start after the locked rows' runs.
      - CI time, recorded with each landing
      - yes
    * - 10
