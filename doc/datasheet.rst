@@ -164,7 +164,7 @@ being tt's; a single value is at the corner that the parameter names. The views 
    * - Supply current after calibration, outputs excluded (cal)
      - at most 50 uA at tt
      - 30.1 uA
-     - 25.0 / 29.8 / 33.9 uA
+     - 25.0 / 29.7 / 33.9 uA
      - —
    * - gm against fclk·Cref, search at 0.97 V (cal_low)
      - within 7%

@@ -48,7 +48,7 @@ schematic. "Model" is the real-number model, calibrated by the RTL in Icarus, in
 | gm against fclk·Cref of that corner (cal; model: model) | within 7% | 2.7 / 2.7 / 3.7 % | 1.9 / 1.9 / 2.9 % | 3.2 / 3.2 / 3.8 % |
 | Final code (cal; model: model) | at least 1 LSB from either end | 14 / 30 / 51 | 14 / 30 / 51 | 13 / 29 / 50 |
 | Code final after the 90% crossing (cal) | at most 5 us | 3.46 / 3.46 / 3.46 us | 3.46 / 3.46 / 3.46 us | — |
-| Supply current after calibration, outputs excluded (cal) | at most 50 uA at tt | 30.1 uA | 25.0 / 29.8 / 33.9 uA | — |
+| Supply current after calibration, outputs excluded (cal) | at most 50 uA at tt | 30.1 uA | 25.0 / 29.7 / 33.9 uA | — |
 | Replica gm before calibration, code 32 (raw) | reported | 95.8 / 101.2 / 108.1 uS | 94.9 / 100.4 / 107.3 uS | — |
 | Whole circuit at 95% after the 90% crossing, worst of 10 ns, 1 us and 100 us ramps (startup) | at most 1 us | 0.35 / 0.37 / 0.57 us | 0.37 / 0.39 / 0.55 us | — |
 | Core alone at 95%, worst ramp (core_startup) | at most 1 us | 0.40 / 0.40 / 0.57 us | 0.43 / 0.43 / 0.54 us | — |
