@@ -246,7 +246,8 @@ def bench_mc(env):
     nominal_table, _ = block_runs(nominal, {32: held_sense(nominal, 10, 32)}, startup, full=False)
 
     # The ratios over supply and temperature cancel at the corner's own supply and temperature,
-    # where this bench runs, so both tables take them flat.
+    # where this bench runs, so both tables take them flat. The supply never dips here either, so
+    # core_ok's lowest supply, which this pass does not search, only has to lie under the corner's.
     for table in (sample_table, nominal_table):
         for name in TABLE:
             if name.startswith(("r_vdd", "g_vdd", "i_vdd", "k_vdd", "r_temp", "g_temp", "i_temp", "k_temp")):
