@@ -220,6 +220,16 @@ Shorting capacitors in a transient
    in the deck, and ngspice stopped at the first time point. The search now runs on operating points,
    and its AC run is the only one that sees the shorts.
 
+Figures cut by ngspice's messages
+   The model bench first wrote ngspice's output and its messages into one log. A gmin-stepping note
+   landed inside a printed line (``r_Note: ... bit2 = 332.99``), the bench found no r_bit2 and the
+   planted-fault run at ff_hot stopped with an error instead of a figure. The bench now keeps the
+   messages in a file of their own and reads figures from the output alone.
+
+Operating point lost in the start-up threshold sweep
+   The sweep for core_ok's lowest supply went down to 0.5 V, where the operating point failed with
+   'timestep too small' at ss_cold in one run and passed in another. The sweep now stops at 0.6 V.
+
 Loop counters lost in trim searches
    A ``let`` vector lives in the plot that was current when it was made, so a loop counter vanished at the
    first ``op`` inside the loop. The trim search keeps its counters and the code in ``set`` variables and
@@ -257,6 +267,10 @@ Two-state start in Verilator
 Unknown test on a concatenation
    Icarus 13 returns 1 from ``$isunknown`` on any concatenation, so the reset test flagged every output. The
    testbench tests a named vector of the outputs instead.
+
+Curve tests without matplotlib
+   The curve script's tests import matplotlib, which ``make setup`` did not install, so CI stopped at
+   the script tests. ``make setup`` now installs it with pytest.
 
 Testbench hang on a stopped clock
    One case waited for a rising sc_en with no limit, so a broken reset hung the testbench. Every wait now

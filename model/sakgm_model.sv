@@ -62,9 +62,9 @@ module sakgm_model (
          + y2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1));
   endfunction
 
-  // Follow code 0, 32 and 63
-  function automatic real over_code(input real y0, input real y32, input real y63);
-    return quadratic(real'(code), 0.0, 32.0, 63.0, y0, y32, y63);
+  // Follow codes 0, 32 and 63
+  function automatic real over_code(input int value, input real y0, input real y32, input real y63);
+    return quadratic(real'(value), 0.0, 32.0, 63.0, y0, y32, y63);
   endfunction
 
   // Follow codes 16, 32 and 48, where the held levels are simulated
@@ -83,6 +83,30 @@ module sakgm_model (
          / quadratic(vdd0, vdd_low, vdd_mid, vdd_high, v_low, v_mid, v_high)
          * quadratic(temp, temp_low, temp_mid, temp_high, t_low, t_mid, t_high)
          / quadratic(temp0, temp_low, temp_mid, temp_high, t_low, t_mid, t_high);
+  endfunction
+
+  // Core figures at a code and the present conditions
+  function automatic real resistance_at(input int value);
+    logic [5:0] bits;
+    bits = value[5:0];
+    return (r_base + bits[0] * r_bit0 + bits[1] * r_bit1 + bits[2] * r_bit2
+            + bits[3] * r_bit3 + bits[4] * r_bit4 + bits[5] * r_bit5)
+         * drift(r_vdd_low, r_vdd_mid, r_vdd_high, r_temp_low, r_temp_mid, r_temp_high);
+  endfunction
+
+  function automatic real gm_r_at(input int value);
+    return over_code(value, g_code0, g_code32, g_code63)
+         * drift(g_vdd_low, g_vdd_mid, g_vdd_high, g_temp_low, g_temp_mid, g_temp_high);
+  endfunction
+
+  function automatic real branch_at(input int value);
+    return over_code(value, i_code0, i_code32, i_code63)
+         * drift(i_vdd_low, i_vdd_mid, i_vdd_high, i_temp_low, i_temp_mid, i_temp_high);
+  endfunction
+
+  function automatic real copy_ratio_at(input int value);
+    return over_code(value, k_code0, k_code32, k_code63)
+         * drift(k_vdd_low, k_vdd_mid, k_vdd_high, k_temp_low, k_temp_mid, k_temp_high);
   endfunction
 
   // Read one table entry
@@ -153,7 +177,7 @@ module sakgm_model (
 
   // Read the table named by +model_params, one "name value" a line, # for comments
   task automatic load(input string path);
-    int file, status, count;
+    int file, status;
     string line;
     logic [8*Name-1:0] name;
     real value;
@@ -185,15 +209,10 @@ module sakgm_model (
   // Core: R from the trim string, gm = (gm R of the pair) / R
   always @(code or core_ok or vdd or temp or loaded) begin
     if (loaded) begin
-      resistance = (r_base + code[0] * r_bit0 + code[1] * r_bit1 + code[2] * r_bit2
-                    + code[3] * r_bit3 + code[4] * r_bit4 + code[5] * r_bit5)
-                 * drift(r_vdd_low, r_vdd_mid, r_vdd_high, r_temp_low, r_temp_mid, r_temp_high);
-      gm_r       = over_code(g_code0, g_code32, g_code63)
-                 * drift(g_vdd_low, g_vdd_mid, g_vdd_high, g_temp_low, g_temp_mid, g_temp_high);
-      branch     = over_code(i_code0, i_code32, i_code63)
-                 * drift(i_vdd_low, i_vdd_mid, i_vdd_high, i_temp_low, i_temp_mid, i_temp_high);
-      copy_ratio = over_code(k_code0, k_code32, k_code63)
-                 * drift(k_vdd_low, k_vdd_mid, k_vdd_high, k_temp_low, k_temp_mid, k_temp_high);
+      resistance = resistance_at(code);
+      gm_r       = gm_r_at(code);
+      branch     = branch_at(code);
+      copy_ratio = copy_ratio_at(code);
       eta = eta_at(code);
       ped_r = pedestal_at(code);
       gm = core_ok ? gm_r / resistance : 0.0;

@@ -140,35 +140,20 @@ module sakgm_sar_model_bench #(
   endtask
 
   // Model equations at any code
-  function automatic real over_code(input int value, input real y0, input real y32, input real y63);
-    return model.quadratic(real'(value), 0.0, 32.0, 63.0, y0, y32, y63);
-  endfunction
-
   function automatic real trim_resistance(input int value);
-    return (model.r_base + value[0] * model.r_bit0 + value[1] * model.r_bit1
-            + value[2] * model.r_bit2 + value[3] * model.r_bit3
-            + value[4] * model.r_bit4 + value[5] * model.r_bit5)
-         * model.drift(model.r_vdd_low, model.r_vdd_mid, model.r_vdd_high,
-                       model.r_temp_low, model.r_temp_mid, model.r_temp_high);
+    return model.resistance_at(value);
   endfunction
 
   function automatic real branch_current(input int value);
-    return over_code(value, model.i_code0, model.i_code32, model.i_code63)
-         * model.drift(model.i_vdd_low, model.i_vdd_mid, model.i_vdd_high,
-                       model.i_temp_low, model.i_temp_mid, model.i_temp_high);
+    return model.branch_at(value);
   endfunction
 
   function automatic real copy_ratio(input int value);
-    return over_code(value, model.k_code0, model.k_code32, model.k_code63)
-         * model.drift(model.k_vdd_low, model.k_vdd_mid, model.k_vdd_high,
-                       model.k_temp_low, model.k_temp_mid, model.k_temp_high);
+    return model.copy_ratio_at(value);
   endfunction
 
   function automatic real gm_at(input int value);
-    return over_code(value, model.g_code0, model.g_code32, model.g_code63)
-         * model.drift(model.g_vdd_low, model.g_vdd_mid, model.g_vdd_high,
-                       model.g_temp_low, model.g_temp_mid, model.g_temp_high)
-         / trim_resistance(value);
+    return model.gm_r_at(value) / model.resistance_at(value);
   endfunction
 
   // Give the held vr side less the comparator's own offset
