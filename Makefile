@@ -19,6 +19,9 @@ export PYTHON_EXE ?= python3
 export FLOW_HOME ?= /opt/orfs/flow
 CORE_GDS := build/gds/sakgm_core.gds
 
+# Every bench simulates the SAR through d_cosim and the drawn core from its GDS
+BENCH_INPUTS := $(SAR_LIB) $(CORE_GDS)
+
 .PHONY: all setup check-tools sar gds layout-png layout-rules test test-rtl test-python signoff calibrate cosim-smoke plots mismatch crossings model model-mismatch test-sar-model flow clean
 
 all: sar gds
@@ -78,26 +81,26 @@ test-python:
 	python3 -m pytest -q tests
 
 # Run the sign-off and print what is still open
-signoff: sar gds
+signoff: $(BENCH_INPUTS)
 	@echo "open items in signoff/pending:"
 	@grep -v '^#' signoff/pending | grep -v '^$$' | sed 's/^/  /'
 	signoff run signoff/sakgm_core.toml
 	signoff run signoff/sakgm.toml
 
 # Run the whole-circuit calibration at one corner and print the code and gm
-calibrate: sar
+calibrate: $(BENCH_INPUTS)
 	signoff sim signoff/sakgm.toml cal --corner $(CORNER) --out build/signoff/calibrate | \
 	  sed -n 's/.*\(code=[0-9]*\).*\(gm_us=[0-9.]*\).*\(gm_cref_pct=[-0-9.]*\).*/\1 \2 \3/p;/^row/p'
 
 # Run raw over 20 mismatch seeds at tt, outside CI
-mismatch: sar gds
+mismatch: $(BENCH_INPUTS)
 	signoff sim signoff/sakgm.toml raw --corner tt --samples 20 --out build/mismatch | tee build/mismatch.log
 
 # Run each block's shortest bench and the whole circuit at the crossings, outside CI
 CORES ?= 6
 CROSSINGS := ss_cold_low,ff_hot_low,ss_bcs_cold,ff_wcs_hot,ss_wcs_hot_low,fs_cold_low
 
-crossings: sar gds
+crossings: $(BENCH_INPUTS)
 	signoff sim crossings/sakgm_crossings.toml raw --corner $(CROSSINGS) -j $(CORES) --out build/crossings/raw | tee build/crossings.log
 	signoff sim crossings/sakgm_crossings.toml startup --corner $(CROSSINGS) -j $(CORES) --at ramp=1e-8,1e-6,1e-4 --out build/crossings/startup | tee -a build/crossings.log
 	signoff sim crossings/sakgm_crossings.toml sense --corner $(CROSSINGS) -j $(CORES) --out build/crossings/sense | tee -a build/crossings.log
@@ -124,11 +127,11 @@ test-sar-model:
 	  || { echo "SAR benches on the model: failures or unknown outputs"; exit 1; }
 
 # Run the model bench at one corner, block runs, model calibration and transistor search
-model: sar gds
+model: $(BENCH_INPUTS)
 	signoff sim signoff/sakgm.toml model --corner $(CORNER) --out build/model
 
 # Run the model's mismatch bench over its 20 seeds
-model-mismatch: sar gds
+model-mismatch: $(BENCH_INPUTS)
 	signoff sim signoff/sakgm.toml model_mc --corner tt --samples 20 -j $(CORES) --out build/model_mc
 
 # Run the SAR through the OpenROAD flow into build/flow
@@ -136,7 +139,7 @@ flow:
 	flow/run_flow.sh
 
 # Run the co-simulation smoke deck, at tt unless CORNER is given
-cosim-smoke: $(SAR_LIB)
+cosim-smoke: $(BENCH_INPUTS)
 	signoff sim signoff/sakgm.toml cosim --corner $(CORNER)
 
 clean:

@@ -4,7 +4,9 @@ sakgm core start-up on a supply ramp
 .param ramp=1e-6
 
 * Supply ramp through 1 Ohm
-vsupply supply 0 pwl(0 0 10n 0 {10n + ramp} {vdd})
+* The operating point takes the dc value and the transient the ramp, so the core's own operating
+* point at the final supply is the reference that the ramp must reach.
+vsupply supply 0 dc {vdd} pwl(0 0 10n 0 {10n + ramp} {vdd})
 rsupply supply vdd 1
 
 * Read the ramp and the final supply in .control
@@ -35,12 +37,14 @@ raverage2 outn average 100k
 .control
 set num_threads=1
 
-* Read the ramp and the final supply
+* Read the ramp, the final supply and the core's operating point there
 op
 let ramp = v(ramp_value)
 let level = v(level_value)
+let reference = v(vr)
 set ramp = "$&ramp"
 set level = "$&level"
+set reference = "$&reference"
 
 * Run to 4 us past the ramp, steps no longer than 1% of the ramp, within 2 to 20 ns
 let stop = 10n + $ramp + 4u
@@ -60,10 +64,11 @@ tran 1n $stop 0 $step
 * Find the 90% crossing of the supply at the core
 meas tran t90 when v(vdd)=0.9*$level cross=1
 
-* Find when the branch current last leaves the 5% band around its final value
-* v(vr) is the branch current times the fixed code-32 resistance.
+* Find when the branch current last leaves the 5% band around the operating point
+* v(vr) is the branch current times the fixed code-32 resistance. A core left in a wrong state
+* never enters the band, so the measurement fails and voids the run.
 let final = v(vr)[length(v(vr)) - 1]
-let error = abs(v(vr) / final - 1) - 0.05
+let error = abs(v(vr) / $reference - 1) - 0.05
 meas tran tband when error=0 cross=LAST
 
 * Find when core_ok last rises past half the supply
@@ -76,7 +81,7 @@ if settle_us < 0
   let settle_us = 0
 end
 let core_ok_us = 1e6 * (tok - t90)
-echo "progress: final v(vr) $&final V, band left at $&tband s, crossing at $&t90 s"
+echo "progress: operating point v(vr) $reference V, last v(vr) $&final V, band left at $&tband s, crossing at $&t90 s"
 echo "settle_us = $&settle_us"
 echo "core_ok_us = $&core_ok_us"
 
