@@ -14,8 +14,11 @@ Core current moved with the supply
 Preamp tail at a sixth of its current
    The preamp's tail was sized against a one-unit pbias diode at 10 uA, but the core's diode has twelve
    4u/4u units, so the tail carried about 2/12 of the branch current. The tail is now
-   24u/1u (six fingers) for about 17 uA, with the enable switch in its source. The offset bench (schematic)
-   now reads a gain of 5.3 at tt and 6.6 at ss_cold.
+   24u/1u (six fingers), with the enable switch in its source. The offset bench (schematic)
+   now reads a gain of 5.3 at tt and 6.6 at ss_cold. An operating point of the preamp on the extracted
+   core at code 32, run by hand outside CI, gives a tail current of 18.1 uA at tt, 11.4 uA at ss_cold
+   and 28.1 uA at ff_hot, about 1.7 times the branch current, because the tail's 1 um channel and
+   the diode's 4 um ones do not scale exactly.
 
 Switched-capacitor resistor short of charge at low supply
    With 1u/0.13u switches Cref settled for fewer than three time constants a phase at 0.97 V, slow and cold
@@ -127,9 +130,11 @@ Tail mirror error with the bleed
 
 Replica gain under 3 at ff_hot (earlier design)
    At ff_hot gm calibrates near 90 uS, because Cref is 10% low there, and rppd sits at its low corner, so
-   38 kOhm loads gave a gain of 2.88. The loads are now 43 kOhm. The larger drop lowers the replica's
-   common mode, so the tail units were widened to 48u/8u and their degeneration cut to 6 kOhm, which keeps
-   the tail about 39 mV out of triode at ss_cold.
+   38 kOhm loads gave a gain of 2.88. The loads then went to 43 kOhm, with the tail units widened to 48u/8u
+   and their degeneration cut to 6 kOhm. Both were replaced when the tail was found in triode at the
+   largest branch current (previous note): the loads are now about 55 kOhm (rppd, 1u by 34u) with PMOS
+   bleeds carrying 4/5 of each side's current, and the tail is a low-voltage cascode mirror of 32u/8u
+   sinks under 96u/4u cascodes.
 
 Layout
 ------

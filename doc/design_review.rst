@@ -44,7 +44,7 @@ covers it. "Exists" says whether that test or run is in the project now.
    * - 4
      - Mismatch that calibration cannot see (core pair, PMOS mirror) and an undersized comparator.
      - serious
-     - Core NMOS units of 26 um2, PMOS mirror units of 16 um2, preamp input devices of 30 um2, latch input
+     - Core NMOS units of 26 um2, PMOS mirror units of 16 um2, preamp input devices of 60 um2, latch input
        devices of 4 um2.
      - offset (30 samples); model_mc, the calibrated gm over 20 seeds with each seed's core, mirrors,
        copy and comparator, row model_mc; ``make mismatch`` runs raw over 20 seeds at tt outside CI for

@@ -7,10 +7,10 @@
 * see only about 0.48 V of drive at ss_cold on a 0.97 V supply.
 XMenable_p en_n en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ enable inverter
 XMenable_n en_n en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable inverter
-XMswitch tail_source en_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ drops about 5 mV at 20 uA
+XMswitch tail_source en_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ drops about 5 mV at 18 uA
 
 * Tail current
-XMtail tail pbias tail_source vdd sg13_lv_pmos w=24u l=1u ng=6 $ about twice the branch from the 12-unit pbias diode, short L keeps pbias's load to 0.2 pF
+XMtail tail pbias tail_source vdd sg13_lv_pmos w=24u l=1u ng=6 $ about 1.7 times the branch from the 12-unit pbias diode (18 uA at tt), short L keeps pbias's load to 0.2 pF
 
 * Input pair
 * Keep the wells at vdd. The body effect lifts the tail node so that the pair stays saturated at ff_hot

@@ -3,11 +3,13 @@
 .subckt sakgm_replica vdd vss iin inp inn outp outn
 
 * Tail mirror, twice iin
-* The tail is a low-voltage cascode mirror biased by the drop on xshift. Its sink devices run near
+* The tail is a low-voltage cascode mirror. The wide cascodes take their gates at iin and the long
+* sinks theirs at bias, 8 to 16 mV lower across xshift. The sinks' drains then sit at about 0.09 to
+* 0.16 V, set mostly by the difference between the sinks' and the cascodes' Vgs. The sinks run near
 * triode with their drains held at the reference's level, so the tail current stays at twice iin
 * while the tail node moves by 0.5 V between the hot low-supply corner and the cold high-supply one.
 * A degenerated single device needs about 100 mV more for the same accuracy.
-xshift iin bias vss rppd w=1u l=4u ; about 1 kOhm, with the wide cascodes holds the sinks' drains near 0.12 V (ugf at tt)
+xshift iin bias vss rppd w=1u l=4u ; about 1 kOhm, 12 mV at tt with code 32, keeps the cascodes' gates above the sinks'
 xreference_cascode bias iin reference_mid vss sg13_lv_nmos w=96u l=4u ; wide for a low Vgs, so the sinks get their Vds
 xreference reference_mid bias vss vss sg13_lv_nmos w=32u l=8u ; long for matching, Vgs high enough to leave the cascode saturated
 xtaila tail iin taila_mid vss sg13_lv_nmos w=96u l=4u ; cascode unit 1 of 2, matches the reference cascode
