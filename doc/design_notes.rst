@@ -132,7 +132,7 @@ Replica gain under 3 at ff_hot (earlier design)
    At ff_hot gm calibrates near 90 uS, because Cref is 10% low there, and rppd sits at its low corner, so
    38 kOhm loads gave a gain of 2.88. The loads then went to 43 kOhm, with the tail units widened to 48u/8u
    and their degeneration cut to 6 kOhm. Both were replaced when the tail was found in triode at the
-   largest branch current (previous note): the loads are now about 55 kOhm (rppd, 1u by 34u) with PMOS
+   largest branch current (Replica tail in triode at the largest branch current): the loads are now about 55 kOhm (rppd, 1u by 34u) with PMOS
    bleeds carrying 4/5 of each side's current, and the tail is a low-voltage cascode mirror of 32u/8u
    sinks under 96u/4u cascodes.
 
