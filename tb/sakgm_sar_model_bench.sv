@@ -7,8 +7,10 @@ module sakgm_sar_model_bench #(
 );
 
   localparam real Period = 20.0;
-  localparam int CoreToDone = 162;
-  localparam int ReleaseToDone = 164;
+  localparam int RejoinAfter = 8;
+  localparam int DoneAfter = 60;
+  localparam int CoreToDone = 162 + DoneAfter;
+  localparam int ReleaseToDone = 164 + DoneAfter;
   localparam int DoneTimeout = 400;
   localparam int Bits = 6;
   localparam real CorePhase = 2.0;
@@ -110,7 +112,11 @@ module sakgm_sar_model_bench #(
       if (sc_en !== cmp_en || sc_en !== ref_en) fail("sc_en, cmp_en and ref_en differ");
       if (strobe_en && !sc_en) fail("strobe outside calibration");
       if (strobe_en && !bias_hold) fail("strobe with the output bias connected");
-      if (bias_hold && !sc_en) fail("output bias held outside calibration");
+      if (!sc_en && decisions == Bits && gclk_edges - last_decision <= DoneAfter
+          && bias_hold !== (gclk_edges - last_decision <= RejoinAfter))
+        fail($sformatf("bias_hold %b %0d cycles after the last decision", bias_hold, gclk_edges - last_decision));
+      if (bias_hold && !sc_en && !(decisions == Bits && gclk_edges - last_decision <= RejoinAfter))
+        fail("output bias held outside calibration");
       if ($isunknown(outputs)) fail("unknown output");
     end
   end
