@@ -81,28 +81,28 @@ xbit0a seg0 seg1 vss rppd w=2u l=2.62u ; trim unit, 4 LSB
 xbit0b seg0 seg1 vss rppd w=2u l=2.62u ; trim unit, 4 LSB
 xbit0c seg0 seg1 vss rppd w=2u l=2.62u ; trim unit, 4 LSB
 xbit0d seg0 seg1 vss rppd w=2u l=2.62u ; trim unit, 4 LSB
-xshunt0 seg0 t0 seg1 vss sg13_lv_nmos w=256u l=0.13u ng=64 ; 64 switch fingers, Ron a fixed fraction of its segment
+xshunt0 seg0 t0 seg1 vss sg13_lv_nmos w=256u l=0.13u ng=16 ; 16 fingers of 16 um, Ron a fixed fraction of its segment
 
 * Bit 1 segment, two units in parallel
 xbit1a seg1 seg2 vss rppd w=2u l=2.62u ; trim unit, 4 LSB
 xbit1b seg1 seg2 vss rppd w=2u l=2.62u ; trim unit, 4 LSB
-xshunt1 seg1 t1 seg2 vss sg13_lv_nmos w=128u l=0.13u ng=32 ; 32 switch fingers, Ron a fixed fraction of its segment
+xshunt1 seg1 t1 seg2 vss sg13_lv_nmos w=128u l=0.13u ng=8 ; 8 fingers of 16 um, Ron a fixed fraction of its segment
 
 * Bit 2 segment, one unit
 xbit2 seg2 seg3 vss rppd w=2u l=2.62u ; trim unit, 4 LSB
-xshunt2 seg2 t2 seg3 vss sg13_lv_nmos w=64u l=0.13u ng=16 ; 16 switch fingers, Ron a fixed fraction of its segment
+xshunt2 seg2 t2 seg3 vss sg13_lv_nmos w=64u l=0.13u ng=4 ; 4 fingers of 16 um, Ron a fixed fraction of its segment
 
 * Bit 3 segment, two units in series
 xbit3a seg3 bit3 vss rppd w=2u l=2.62u ; trim unit, 4 LSB
 xbit3b bit3 seg4 vss rppd w=2u l=2.62u ; trim unit, 4 LSB
-xshunt3 seg3 t3 seg4 vss sg13_lv_nmos w=32u l=0.13u ng=8 ; 8 switch fingers, Ron a fixed fraction of its segment
+xshunt3 seg3 t3 seg4 vss sg13_lv_nmos w=32u l=0.13u ng=4 ; 4 fingers of 8 um, Ron a fixed fraction of its segment
 
 * Bit 4 segment, four units in series
 xbit4a seg4 bit4a vss rppd w=2u l=2.62u ; trim unit, 4 LSB
 xbit4b bit4a bit4b vss rppd w=2u l=2.62u ; trim unit, 4 LSB
 xbit4c bit4b bit4c vss rppd w=2u l=2.62u ; trim unit, 4 LSB
 xbit4d bit4c seg5 vss rppd w=2u l=2.62u ; trim unit, 4 LSB
-xshunt4 seg4 t4 seg5 vss sg13_lv_nmos w=16u l=0.13u ng=4 ; 4 switch fingers, Ron a fixed fraction of its segment
+xshunt4 seg4 t4 seg5 vss sg13_lv_nmos w=16u l=0.13u ng=2 ; 2 fingers of 8 um, Ron a fixed fraction of its segment
 
 * Bit 5 segment at the ground end, eight units in series
 * Place the MSB switch lowest, because its source then stays at vss and its Ron weighs 32 LSB.
@@ -114,7 +114,7 @@ xbit5e bit5d bit5e vss rppd w=2u l=2.62u ; trim unit, 4 LSB
 xbit5f bit5e bit5f vss rppd w=2u l=2.62u ; trim unit, 4 LSB
 xbit5g bit5f bit5g vss rppd w=2u l=2.62u ; trim unit, 4 LSB
 xbit5h bit5g vss vss rppd w=2u l=2.62u ; trim unit, 4 LSB
-xshunt5 seg5 t5 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; 2 switch fingers, Ron near 3% of its segment
+xshunt5 seg5 t5 vss vss sg13_lv_nmos w=8u l=0.13u ; one finger, Ron near 3% of its segment
 
 * Start-up
 * kick stays high only while nbias carries no current, and then pulls pbias and pcascode low.

@@ -60,6 +60,17 @@ def stack(x, y):
     box("Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
+def via_array(layer, x0, y0, x1, y1):
+    # Fill the rectangle with cuts at the minimum pitch, on the 5 nm grid
+    count_x = max(1, int((x1 - x0 - 0.29) / 0.41) + 1)
+    count_y = max(1, int((y1 - y0 - 0.29) / 0.41) + 1)
+    for column in range(count_x):
+        for row in range(count_y):
+            cx = round(((x0 + x1) / 2 + (column - (count_x - 1) / 2) * 0.41) / 0.005) * 0.005
+            cy = round(((y0 + y1) / 2 + (row - (count_y - 1) / 2) * 0.41) / 0.005) * 0.005
+            box(layer, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+
+
 def pcell(name, x, y, params):
     cell = layout.create_cell(name, "SG13_dev", params)
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
@@ -111,6 +122,18 @@ class Mos:
         x = self.reach(index, self.gate_y + BAR if self.gate_y > self.top else self.gate_y - BAR)
         box("Metal1", x, self.gate_y - BAR, min(max(x, self.gate_left), self.gate_right), self.gate_y + BAR)
 
+    def strap(self, a_parity, a_top, b_top):
+        # Line every strip with Metal2, and the other terminal's strips with Metal3 as well
+        for index, x in enumerate(self.strips):
+            box("Metal1", x - 0.145, self.bottom, x + 0.145, self.top)
+            via_array("Via1", x - 0.145, self.bottom, x + 0.145, self.top)
+            if index % 2 == a_parity:
+                box("Metal2", x - 0.145, self.bottom, x + 0.145, a_top)
+                continue
+            box("Metal2", x - 0.145, self.bottom, x + 0.145, self.top)
+            via_array("Via2", x - 0.145, self.bottom, x + 0.145, self.top)
+            box("Metal3", x - 0.3, self.bottom, x + 0.3, b_top)
+
     def dummy(self):
         for index in range(len(self.strips)):
             self.reach(index, self.gate_y)
@@ -145,8 +168,8 @@ class Resistor:
         box("Metal1", self.x + 0.7, self.low, self.x + 1.3, self.high)
 
 
-# Floor plan in um, from the lower left of the shunt switches
-SHUNT_Y, ROW_B_Y, ROW_A_Y = 0.0, 5.8, 10.14
+# Floor plan in um, from the lower left of the trim resistors
+ROW_B_Y, ROW_A_Y = 5.8, 10.14
 NMOS_Y, NMOS_TOP = 16.5, 22.8
 PMOS_Y, MIRROR_Y, MIRROR2_Y = 27.5, 33.2, 38.02
 VSS_X, VDD_X = -2.2, -1.4
@@ -155,7 +178,7 @@ tracks = []
 
 # Draw the substrate and well ties
 print("drawing the substrate and well ties")
-bottom_tie = tie("ptap1", -2.5, 70.5, -1.8)
+bottom_tie = tie("ptap1", -2.5, 66.0, -15.0)
 middle_tie = tie("ptap1", -2.5, 88.0, 14.5)
 upper_tie = tie("ptap1", -2.5, 88.0, 23.65)
 lower_well = tie("ntap1", -1.8, 88.0, 25.3)
@@ -171,68 +194,98 @@ for y in (lower_well, upper_well):
 vwire("Metal3", VSS_X, bottom_tie, upper_tie)
 vwire("Metal3", VDD_X, lower_well, upper_well)
 
-# Place the shunt switches, gates on the lower edge
-print("drawing the shunt switches and trim resistors")
-shunts, x = [], 0.0
-for fingers in (64, 32, 16, 8, 4, 2):
-    shunts.append(Mos("nmos", x, SHUNT_Y, 4 * fingers, 0.13, ng=fingers, gate="bottom"))
-    x = shunts[-1].right + 0.8
-
-# Place the trim resistors, row A above row B
+# Place the trim resistors, the fixed part in row A and the six bits in row B
+print("drawing the trim resistors and shunt switches")
 PITCH = 2.9
 row_a = [Resistor(index * PITCH, ROW_A_Y) for index in range(23)]
-row_b = {index: Resistor(index * PITCH, ROW_B_Y) for index in range(4, 23)}
-fixed, bit0 = row_a[1:18], row_a[18:22]
-bit1, bit2 = [row_b[21], row_b[20]], row_b[19]
-bit3, bit4 = [row_b[18], row_b[17]], [row_b[16], row_b[15], row_b[14], row_b[13]]
-bit5 = [row_b[index] for index in range(12, 4, -1)]
+row_b = [Resistor(index * PITCH, ROW_B_Y) for index in range(23)]
+fixed = row_a[5:22]
+bit0, bit1, bit2 = row_b[18:22], row_b[16:18], row_b[15]
+bit3, bit4 = [row_b[14], row_b[13]], [row_b[12], row_b[11], row_b[10], row_b[9]]
+bit5 = [row_b[index] for index in range(8, 0, -1)]
 
-# Chain the fixed part at alternate ends, into the bit 0 units in parallel
+# Chain the fixed part from vr at its first high end to seg0 at its last low end
 for index in range(len(fixed) - 1):
-    fixed[index].join(fixed[index + 1], "high" if index % 2 == 0 else "low")
-fixed[-1].join(bit0[-1], "high")
-bit0[0].join(bit0[-1], "low")
+    fixed[index].join(fixed[index + 1], "low" if index % 2 == 0 else "high")
 
-# Chain bits 1 to 5 in row B, right to left
-box("Metal1", bit1[0].centre - 0.3, bit1[0].high, bit1[0].centre + 0.3, bit0[-1].low)
-bit1[0].join(bit1[1], "high")
-bit1[0].join(bit2, "low")
-bit2.join(bit3[0], "high")
-bit3[0].join(bit3[1], "low")
-bit3[1].join(bit4[0], "high")
-chain = bit4 + bit5
-for index in range(len(chain) - 1):
-    chain[index].join(chain[index + 1], "low" if index % 2 == 0 else "high")
+# Chain the series bits, each from and to a low end
+for series in (bit3, bit4, bit5):
+    for index in range(len(series) - 1):
+        series[index].join(series[index + 1], "high" if index % 2 == 0 else "low")
+
+# Join the high ends of seg0 and seg2 in the channel between the rows, each with a via stack to Metal3
+PLATE_LOW, PLATE_HIGH = 8.55, 9.45
+# The seg0 plate reaches over the gap beside the dummy on Metal2 and Metal3 only, clear of its head.
+top_plates = {"seg0": (bit0[0].x + 0.02, bit0[-1].x + 1.98, bit0[-1].x + 2.8),
+              "seg2": (bit2.x + 0.02, bit1[-1].x + 1.98, bit1[-1].x + 1.98)}
+for x0, x1, metal_x1 in top_plates.values():
+    box("Metal1", x0, PLATE_LOW, x1, PLATE_HIGH)
+    via_array("Via1", x0, PLATE_LOW, x1, PLATE_HIGH)
+    for layer in ("Metal2", "Metal3"):
+        box(layer, x0, PLATE_LOW, metal_x1, PLATE_HIGH)
+    via_array("Via2", x0, PLATE_LOW, metal_x1, PLATE_HIGH)
+box("Metal1", fixed[-1].x + 0.02, PLATE_HIGH, fixed[-1].x + 1.98, fixed[-1].low)
+
+# Join the low ends of seg1, seg3, seg4, seg5 and vss on Metal1 and Metal2 plates
+HEAD_LOW, PLATE_BOTTOM = 4.95, 3.05
+bottom_plates = {"seg1": (bit1[0], bit0[-1]), "seg3": (bit3[0], bit2), "seg4": (bit4[0], bit3[-1]),
+                 "seg5": (bit5[0], bit4[-1]), "vss": (row_b[0], bit5[-1])}
+for net, (first, last) in bottom_plates.items():
+    x0, x1 = first.x + 0.02, last.x + 1.98
+    bottom_plates[net] = (x0, x1)
+    box("Metal1", x0, HEAD_LOW, x1, first.low + 0.15)
+    via_array("Via1", x0, HEAD_LOW, x1, first.low + 0.15)
+    box("Metal2", x0, PLATE_BOTTOM, x1, first.low + 0.15)
+
+# Bring seg0 and seg2 down between the row B units on Metal3
+BAR_LOW, BAR_HIGH = 3.9, 4.9
+for unit in bit0 + bit1[:1] + [bit2]:
+    gap = unit.x + 2.45
+    box("Metal3", gap - 0.35, BAR_LOW, gap + 0.35, PLATE_HIGH)
+
+# Place each shunt switch under its own segment, 16 um fingers, gates on the lower edge
+# Each terminal rises on its own strips: one on Metal2 into the plate above, the other on
+# Metal3 into a bar that either meets the columns from the high ends or lands on its plate.
+SHUNT_TOP, A_TOP = 2.8, 3.65
+placement = [(0, 53.77, 16.0, 16, 0, "seg1", "seg0"), (1, 46.66, 16.0, 8, 0, "seg1", "seg2"),
+             (2, 43.6, 16.0, 4, 0, "seg3", "seg2"), (3, 40.84, 8.0, 4, 0, "seg3", "seg4"),
+             (4, 32.5, 8.0, 2, 0, "seg4", "seg5"), (5, 21.5, 8.0, 1, 1, "seg5", "vss")]
+shunts = []
+for bit, x, finger, fingers, a_parity, a_net, b_net in placement:
+    shunt = Mos("nmos", x, SHUNT_TOP - finger, finger * fingers, 0.13, ng=fingers, gate="bottom")
+    shunt.strap(a_parity, A_TOP, BAR_HIGH)
+    if fingers == 1:
+        box("Metal1", shunt.gate_left - 0.1, shunt.gate_y - BAR, shunt.gate_right + 0.1, shunt.gate_y + BAR)
+    shunts.append(shunt)
+    a_strips = shunt.strips[a_parity::2]
+    b_strips = shunt.strips[1 - a_parity::2]
+    plate_x0, plate_x1 = bottom_plates[a_net]
+    box("Metal2", min(a_strips[0] - 0.145, plate_x0), PLATE_BOTTOM, max(a_strips[-1] + 0.145, plate_x1), A_TOP)
+    if b_net in top_plates:
+        box("Metal3", b_strips[0] - 0.3, BAR_LOW, max(b_strips[-1] + 0.3, top_plates[b_net][2]), BAR_HIGH)
+        continue
+    plate_x0, plate_x1 = bottom_plates[b_net]
+    if b_net != "vss":
+        box("Metal3", plate_x0, BAR_LOW, b_strips[-1] + 0.3, BAR_HIGH)
+        via_array("Via2", plate_x0, BAR_LOW, plate_x1, BAR_HIGH)
+        continue
+
+    # Give the MSB bypass a narrow bar and two cuts onto the vss plate, its share of the wiring.
+    # Every lower switch pays about 3.5 Ohm for each of its terminals' strips in the resistance
+    # extraction, so with few fingers their wiring adds up to more than the MSB's own.
+    box("Metal3", plate_x1 - 0.9, 4.25, b_strips[-1] + 0.3, 4.55)
+    via_array("Via2", plate_x1 - 0.9, 4.2, plate_x1, 4.6)
+
+# Join the vss plate to the vss column
+box("Metal2", VSS_X - 0.3, PLATE_BOTTOM, bottom_plates["vss"][0], row_b[0].low + 0.15)
+via_array("Via2", VSS_X - 0.15, PLATE_BOTTOM, VSS_X + 0.15, row_b[0].low + 0.15)
 
 # Tie the dummy resistors to vss
-for unit in (row_a[0], row_a[22], row_b[4], row_b[22]):
+for unit in row_a[:5] + [row_a[22], row_b[0], row_b[22]]:
     unit.short()
-row_b[4].join(bit5[-1], "high")
-box("Metal1", row_a[0].x - 2.5, row_a[0].low - 0.15, row_a[0].x + 0.5, row_a[0].low + 0.15)
-stack(VSS_X, row_a[0].low)
+for unit in row_a[:5] + [row_a[22]]:
+    box("Metal1", unit.centre - 0.3, unit.high, unit.centre + 0.3, middle_tie)
 box("Metal1", row_b[22].centre - 0.3, row_b[22].high, row_b[22].centre + 0.3, row_a[22].low)
-
-# Run one shunt track a node, up to the resistor heads on Metal3
-level = {f"seg{bit}": SHUNT_Y + 0.35 + 0.55 * bit for bit in range(6)}
-level["vss"] = SHUNT_Y + 3.65
-reach = {net: [] for net in level}
-for bit, shunt in enumerate(shunts):
-    nets = (f"seg{bit}", "vss" if bit == 5 else f"seg{bit + 1}")
-    for index in range(len(shunt.strips)):
-        net = nets[index % 2]
-        reach[net].append(shunt.via(index, level[net]))
-heads = [("seg0", row_a[18].x + 0.5, row_a[18].high), ("seg1", bit1[1].centre, bit1[1].high),
-         ("seg2", bit2.centre, bit2.low), ("seg3", row_a[18].x + 1.5, bit3[0].high),
-         ("seg4", bit3[1].centre, bit3[1].high), ("seg5", bit5[0].centre, bit5[0].high),
-         ("vss", bit5[-1].centre, bit5[-1].high), ("vss", row_b[22].centre, row_b[22].low),
-         ("vss", VSS_X, None)]
-for net, x, y in heads:
-    via2(x, level[net])
-    reach[net].append(x)
-    if y is not None:
-        stack(x, y)
-        vwire("Metal3", x, level[net], y)
-tracks += [(level[net], xs) for net, xs in reach.items()]
 
 # Place the NMOS pair, B B A B B with a dummy at each end
 print("drawing the NMOS pair, bias and start-up devices")
@@ -290,7 +343,7 @@ drain_reach += [cascode_n.via(index, M2_DRAIN_Y) for index in (0, 2, 4)]
 pbias_reach = [cascode_n.via(index, PBIAS_Y) for index in (1, 3)] + [start_pbias.via(1, PBIAS_Y)]
 pcascode_reach = [pbias_sink.strips[0], start_pcascode.via(1, PCASCODE_Y)]
 kick_reach = [sense.via(1, KICK_Y), KICK_X]
-tracks += [(VR_Y, vr_reach + [row_a[1].centre]), (M2_DRAIN_Y, drain_reach), (PBIAS_Y, pbias_reach),
+tracks += [(VR_Y, vr_reach + [fixed[0].centre]), (M2_DRAIN_Y, drain_reach), (PBIAS_Y, pbias_reach),
            (PCASCODE_Y, pcascode_reach), (KICK_Y, kick_reach)]
 
 # Place the PMOS cascodes, cascode bias and nbias sources
@@ -369,7 +422,7 @@ columns = [
     (NCASCODE_X, [NCASCODE_Y], [nmos_gate_y]),
     (KICK_X, [KICK_Y], [nmos_gate_y, kickcap.gate_y]),
     (okn.strips[1], [], [NMOS_TOP - 0.25, okp.bottom + 0.5]),
-    (row_a[1].centre, [VR_Y], [row_a[1].low]),
+    (fixed[0].centre, [VR_Y], [fixed[0].high]),
 ]
 for x, landings, stacks in columns:
     for y in landings:
