@@ -22,7 +22,7 @@ CORE_GDS := build/gds/sakgm_core.gds
 # Every bench simulates the SAR through d_cosim and the drawn core from its GDS
 BENCH_INPUTS := $(SAR_LIB) $(CORE_GDS)
 
-.PHONY: all setup check-tools sar gds layout-png layout-rules test test-rtl test-python signoff calibrate cosim-smoke plots mismatch crossings model model-mismatch test-sar-model flow clean
+.PHONY: all setup check-tools sar gds layout-png layout-rules trim-rc test test-rtl test-python signoff calibrate cosim-smoke plots mismatch crossings model model-mismatch test-sar-model flow clean
 
 all: sar gds
 
@@ -72,6 +72,24 @@ layout-png: $(CORE_GDS)
 # Measure LU.b and the wide-metal spacing on the drawn core
 layout-rules: $(CORE_GDS)
 	$(PYTHON_EXE) layout/check_rules.py $(CORE_GDS) sakgm_core
+
+# Extract the core with wire resistance and run raw on it at three corners, outside CI
+#
+# The copies in build/ keep their paths relative to the project's root. The
+# whole-circuit copy takes the core from the extracted netlist in place of its
+# own capacitance-only extraction.
+TRIM_RC := build/trim_rc
+TRIM_CORNERS := tt,ss_cold,ff_hot
+
+trim-rc: $(BENCH_INPUTS)
+	mkdir -p $(TRIM_RC)
+	sed '/^\[library\]/a parasitics = "rc"' signoff/sakgm_core.toml > $(TRIM_RC)/sakgm_core.toml
+	sed '/^layout = "build\/gds\/sakgm_core.gds"/a extracted = "$(TRIM_RC)/extracted/sakgm_core.spice"' signoff/sakgm.toml > $(TRIM_RC)/sakgm.toml
+	@grep -qx 'parasitics = "rc"' $(TRIM_RC)/sakgm_core.toml && grep -q '^extracted = ' $(TRIM_RC)/sakgm.toml \
+	  || { echo "trim-rc: the configuration copies did not take the rc settings"; exit 1; }
+	signoff extract $(TRIM_RC)/sakgm_core.toml --to $(TRIM_RC)/extracted
+	signoff sim $(TRIM_RC)/sakgm.toml raw --corner $(TRIM_CORNERS) -j $(CORES) --out $(TRIM_RC)/raw | tee $(TRIM_RC)/raw.log
+	python3 benches/trim_table.py signoff/sakgm.toml $(TRIM_RC)/raw $(TRIM_CORNERS)
 
 # Run every test, then the whole sign-off
 test: sar gds test-rtl test-python layout-rules signoff

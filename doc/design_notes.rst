@@ -152,6 +152,29 @@ Wide-metal check hid a gap behind its own edge
    arm of the same shape was never flagged, because the wide part's own edge hid it. The project's rule
    script runs its space checks without shielding.
 
+Trim carry broken by the switch wiring
+   The first drawing ran each switch node of the trim string on one 0.3 um Metal2 track of 53 to 72 um
+   with single vias, and placed the 64-finger bit 0 switch 20 to 50 um from its segment's heads. The
+   sign-off extracts capacitance only and read a carry of 1.08 to 1.33 LSB. Extracted with
+   resistance, raw read 1.60 LSB at tt, 1.53 at ss_cold and 1.91 at ff_hot, against the row's
+   1.5 LSB, because the wiring in the bypass of bits 0 to 4 did not scale with their switches.
+   The six bits now share row B with each switch under its own segment. The heads of a node are
+   joined by a Metal1 and Metal2 plate with two rows of vias, the two nodes at the far ends of the
+   units reach the switches on Metal3 columns between the units, and every switch strip carries
+   Metal2 (and Metal3 on one terminal) over its whole length. Metal3 now covers no rppd unit. The
+   fixed part moved to row A, and dummies fill the rows' ends and the row B places that were empty.
+   ``make trim-rc`` reads 1.09, 1.05 and 1.37 LSB (extracted with resistance), against 1.07, 1.04
+   and 1.34 LSB with capacitance only.
+
+Few wide switch fingers in the resistance extraction
+   The switches were redrawn with fewer, wider fingers (16 um, and 8 um for bits 3 to 5), 35 devices
+   where there were 126, to shorten the whole-circuit runs. Magic's resistance extraction charges
+   each finger's source or drain strip about 3.5 Ohm wherever its length, so a switch of few fingers
+   gets more wiring than its Ron would scale to. With one-finger bits 4 and 5 the carry read 1.49 LSB
+   at ff_hot (extracted with resistance). Bits 3 and 4 now have four and two 8 um fingers, and the
+   MSB switch reaches the vss plate through a narrow Metal3 bar and two Via2 cuts, about 8 Ohm more,
+   which is its share of the wiring next to the lower bits.
+
 Benches and simulation
 ----------------------
 

@@ -90,6 +90,13 @@ the model bench at one corner, `make model-mismatch` the model over its 20 seeds
 test-sar-model` the SAR benches on the model, `make flow` the SAR through the OpenROAD flow into
 `build/flow`, and `make plots` redraws the datasheet's curves from the last sign-off run.
 
+`make trim-rc` checks the trim string with wire resistance, which the capacitance-only extraction of
+CI cannot see. It extracts the core with `parasitics = "rc"` through a copy of
+`signoff/sakgm_core.toml` in `build/trim_rc/`, runs raw at tt, ss_cold and ff_hot on that netlist
+through a copy of `signoff/sakgm.toml`, and prints the 31 to 32 carry, the LSB and R at codes 0, 31,
+32 and 63. It fails when the carry leaves the range of the row trim_carry. It takes under a minute on
+2 cores.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs
@@ -130,7 +137,7 @@ about 4 minutes each.
 | `model/sakgm_model.sv` | real-number model of the core, the switched-capacitor resistor and the comparator |
 | `model/sakgm_model_run.sv`, `model/model_bench.py` | the model's calibration run, and the command benches `model` and `model_mc` that simulate the blocks, write the model's table and run it |
 | `flow/` | the SAR through the OpenROAD flow for sg13g2_stdcell, its constraints and corner reports (bench `flow`) |
-| `benches/` | ngspice benches, the trim-search scripts and the sweep figure script; `benches/model/` holds the model bench's block decks |
+| `benches/` | ngspice benches, the trim-search scripts, the sweep figure script and the trim table of `make trim-rc`; `benches/model/` holds the model bench's block decks |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tests of the project's own scripts, and their inputs in `tests/cases/` |
 | `doc/datasheet.rst` | the product datasheet: ports, reset window, calibration, electrical characteristics, logic, model and curves |
