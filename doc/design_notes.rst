@@ -169,8 +169,8 @@ Trim carry broken by the switch wiring
 Few wide switch fingers in the resistance extraction
    The switches were redrawn with fewer, wider fingers (16 um, and 8 um for bits 3 to 5), 35 devices
    where there were 126, to shorten the whole-circuit runs. Magic's resistance extraction charges
-   each finger's source or drain strip about 3.5 Ohm wherever its length, so a switch of few fingers
-   gets more wiring than its Ron would scale to. With one-finger bits 4 and 5 the carry read 1.49 LSB
+   each finger's source or drain strip about 3 to 3.5 Ohm, nearly whatever its length, so a switch
+   of few fingers gets more wiring than its Ron would scale to. With one-finger bits 4 and 5 the carry read 1.49 LSB
    at ff_hot (extracted with resistance). Bits 3 and 4 now have four and two 8 um fingers, and the
    MSB switch reaches the vss plate through a narrow Metal3 bar and two Via2 cuts, about 8 Ohm more,
    which is its share of the wiring next to the lower bits.
