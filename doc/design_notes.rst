@@ -173,7 +173,9 @@ Few wide switch fingers in the resistance extraction
    of few fingers gets more wiring than its Ron would scale to. With one-finger bits 4 and 5 the carry read 1.49 LSB
    at ff_hot (extracted with resistance). Bits 3 and 4 now have four and two 8 um fingers, and the
    MSB switch reaches the vss plate through a narrow Metal3 bar and two Via2 cuts, about 8 Ohm more,
-   which is its share of the wiring next to the lower bits.
+   which is its share of the wiring next to the lower bits. Two runs of cal at tt side by side
+   (capacitance-only extraction) took 955 CPU seconds with the new drawing and 1162 with the old
+   one, for the same code 30 and gm within 0.03%.
 
 Benches and simulation
 ----------------------
