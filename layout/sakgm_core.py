@@ -243,15 +243,15 @@ for unit in bit0 + bit1[:1] + [bit2]:
     gap = unit.x + 2.45
     box("Metal3", gap - 0.35, BAR_LOW, gap + 0.35, PLATE_HIGH)
 
-# Place each shunt switch under its own segment, 16 um fingers, gates on the lower edge
+# Place each shunt switch under its own segment, gates on the lower edge
 # Each terminal rises on its own strips: one on Metal2 into the plate above, the other on
 # Metal3 into a bar that either meets the columns from the high ends or lands on its plate.
 SHUNT_TOP, A_TOP = 2.8, 3.65
-placement = [(0, 53.77, 16.0, 16, 0, "seg1", "seg0"), (1, 46.66, 16.0, 8, 0, "seg1", "seg2"),
-             (2, 43.6, 16.0, 4, 0, "seg3", "seg2"), (3, 40.84, 8.0, 4, 0, "seg3", "seg4"),
-             (4, 32.5, 8.0, 2, 0, "seg4", "seg5"), (5, 21.5, 8.0, 1, 1, "seg5", "vss")]
+placement = [(53.77, 16.0, 16, 0, "seg1", "seg0"), (46.66, 16.0, 8, 0, "seg1", "seg2"),
+             (43.6, 16.0, 4, 0, "seg3", "seg2"), (40.84, 8.0, 4, 0, "seg3", "seg4"),
+             (32.5, 8.0, 2, 0, "seg4", "seg5"), (21.5, 8.0, 1, 1, "seg5", "vss")]
 shunts = []
-for bit, x, finger, fingers, a_parity, a_net, b_net in placement:
+for x, finger, fingers, a_parity, a_net, b_net in placement:
     shunt = Mos("nmos", x, SHUNT_TOP - finger, finger * fingers, 0.13, ng=fingers, gate="bottom")
     shunt.strap(a_parity, A_TOP, BAR_HIGH)
     if fingers == 1:
@@ -271,7 +271,7 @@ for bit, x, finger, fingers, a_parity, a_net, b_net in placement:
         continue
 
     # Give the MSB bypass a narrow bar and two cuts onto the vss plate, its share of the wiring.
-    # Every lower switch pays about 3.5 Ohm for each of its terminals' strips in the resistance
+    # Every lower switch pays about 3 Ohm for each of its terminals' strips in the resistance
     # extraction, so with few fingers their wiring adds up to more than the MSB's own.
     box("Metal3", plate_x1 - 0.9, 4.25, b_strips[-1] + 0.3, 4.55)
     via_array("Via2", plate_x1 - 0.9, 4.2, plate_x1, 4.6)
