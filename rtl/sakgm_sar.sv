@@ -19,6 +19,15 @@ module sakgm_sar (
   localparam logic [2:0] BitsLast = 3'd5;
   localparam logic [5:0] CodeStart = 6'd32;
 
+  // End of the search, in cycles after the last decision
+  //
+  // The comparison branches turn off at the last decision. The output gates
+  // rejoin pbias once the core has settled without them, and done waits for
+  // the outputs to settle within 0.5% after the rejoin, whose step is the
+  // calibration's own correction of up to half the current at the trim's ends.
+  localparam logic [6:0] RejoinLast = 7'd7;
+  localparam logic [6:0] DoneLast = 7'd59;
+
   logic [5:0] code_stored;
   logic [1:0] reset_sync;
   logic       reset_n;
@@ -26,8 +35,11 @@ module sakgm_sar (
   logic       core_up;
   logic       running;
   logic       searching;
+  logic       ending;
+  logic       holding;
   logic [5:0] settle_cycles;
   logic [4:0] bit_cycles;
+  logic [6:0] end_cycles;
   logic [2:0] bit_index;
   logic [5:0] trial;
   logic [4:0] bit_last;
@@ -78,23 +90,35 @@ module sakgm_sar (
       settle_cycles <= '0;
       bit_cycles    <= '0;
       bit_index     <= '0;
+      end_cycles    <= '0;
       searching     <= 1'b0;
+      ending        <= 1'b0;
+      holding       <= 1'b0;
       strobe_en     <= 1'b0;
       running       <= 1'b0;
       done          <= 1'b0;
     end else if (!done) begin
-      running <= 1'b1;
+      running <= !ending;
 
       if (!core_up) begin
         code_stored   <= '0;
         settle_cycles <= '0;
         bit_cycles    <= '0;
         bit_index     <= '0;
+        end_cycles    <= '0;
         searching     <= 1'b0;
+        ending        <= 1'b0;
+        holding       <= 1'b0;
         strobe_en     <= 1'b0;
+        running       <= 1'b1;
+      end else if (ending) begin
+        end_cycles <= end_cycles + 7'd1;
+        if (end_cycles == RejoinLast) holding <= 1'b0;
+        if (end_cycles == DoneLast)   done    <= 1'b1;
       end else if (!searching) begin
         settle_cycles <= settle_cycles + 6'd1;
         searching     <= settle_cycles == SettleLast;
+        holding       <= settle_cycles == SettleLast;
       end else begin
         bit_cycles <= decide ? '0 : bit_cycles + 5'd1;
         bit_index  <= decide ? bit_index + 3'd1 : bit_index;
@@ -105,10 +129,11 @@ module sakgm_sar (
         code_stored <= ((cmp ? code & ~trial : code) | (trial >> 1)) ^ CodeStart;
       end
 
+      // Turn the comparison branches off with the last decision
       if (core_up && decide && bit_index == BitsLast) begin
         searching <= 1'b0;
+        ending    <= 1'b1;
         running   <= 1'b0;
-        done      <= 1'b1;
       end
     end
   end
@@ -130,6 +155,6 @@ module sakgm_sar (
   // The outputs' mirror gates are switched off pbias while the bits are
   // decided, so that the core settles within a bit against a third of the
   // gate load.
-  assign bias_hold = searching;
+  assign bias_hold = holding;
 
 endmodule

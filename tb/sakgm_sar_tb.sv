@@ -5,8 +5,10 @@
 module sakgm_sar_tb;
 
   localparam real Period = 20.0;
-  localparam int CoreToDone = 162;
-  localparam int ReleaseToDone = 164;
+  localparam int OffToRejoin = 8;
+  localparam int OffToDone = 60;
+  localparam int CoreToDone = 162 + OffToDone;
+  localparam int ReleaseToDone = 164 + OffToDone;
   localparam int DoneTimeout = 400;
   localparam int Bits = 6;
 
@@ -29,6 +31,14 @@ module sakgm_sar_tb;
   int last_decision = 0;
   bit monitoring = 1'b0;
   bit strobe_before = 1'b0;
+  int code_edge = 0;
+  int off_edge = 0;
+  int rejoin_edge = 0;
+  int done_edge = 0;
+  logic [5:0] code_before = 6'd32;
+  logic sc_en_before = 1'b0;
+  logic hold_before = 1'b0;
+  logic done_before = 1'b0;
 
   sakgm_sar dut (
     .clk       (gclk),
@@ -81,9 +91,24 @@ module sakgm_sar_tb;
       if (sc_en !== cmp_en || sc_en !== ref_en) fail("sc_en, cmp_en and ref_en differ");
       if (strobe_en && !sc_en) fail("strobe outside calibration");
       if (strobe_en && !bias_hold) fail("strobe with the output bias connected");
-      if (bias_hold && !sc_en) fail("output bias held outside calibration");
+      if (bias_hold && !sc_en && decisions != Bits) fail("output bias held outside calibration");
+      if (!bias_hold && !sc_en && decisions == Bits && done_edge < off_edge) begin
+        if (gclk_edges - off_edge < OffToRejoin) fail("output bias rejoined before the core settled");
+      end
       if ($isunknown(outputs)) fail("unknown output");
     end
+  end
+
+  // Record the edges at which the end of the search steps
+  always @(negedge clk) begin
+    if (code !== code_before) code_edge = gclk_edges;
+    if (!sc_en && sc_en_before) off_edge = gclk_edges;
+    if (!bias_hold && hold_before) rejoin_edge = gclk_edges;
+    if (done && !done_before) done_edge = gclk_edges;
+    code_before = code;
+    sc_en_before = sc_en;
+    hold_before = bias_hold;
+    done_before = done;
   end
 
   // Give the length of each bit in cycles, MSB first
@@ -157,6 +182,11 @@ module sakgm_sar_tb;
     check(code == expected, $sformatf("%s: code %0d, expected %0d", what, code, expected));
     check(!sc_en && !cmp_en && !ref_en, $sformatf("%s: enables still high after done", what));
     check(!clk_en && !strobe_en && !bias_hold, $sformatf("%s: clk_en, strobe_en or bias_hold high after done", what));
+    check(code_edge <= off_edge, $sformatf("%s: code changed after the branches turned off", what));
+    check(rejoin_edge - off_edge == OffToRejoin,
+          $sformatf("%s: bias_hold fell %0d cycles after the branches, expected %0d", what, rejoin_edge - off_edge, OffToRejoin));
+    check(done_edge - off_edge == OffToDone,
+          $sformatf("%s: done rose %0d cycles after the branches, expected %0d", what, done_edge - off_edge, OffToDone));
     frozen_edges = gclk_edges;
     frozen_code = code;
     cycles(30);
@@ -246,6 +276,8 @@ module sakgm_sar_tb;
     drop_core(44, 100);
     drop_core(44, 130);
     drop_core(3, 158);
+    drop_core(3, 166);
+    drop_core(44, 200);
 
     $display("early reset");
     begin
