@@ -34,7 +34,10 @@ xstrobe_and strobe_raw phi2_d6 phi2 strobe_en vdd vss sg13g2_and3_1
 xstrobe_drive strobe strobe_raw vdd vss sg13g2_buf_2
 
 * enable for the copy branch
+* The inverter is one stage faster than the buffer, so the dump switch closes before the sense
+* switch opens as ref_en falls.
 xref_buf ref_on ref_en vdd vss sg13g2_buf_1
+xref_inv ref_off ref_en vdd vss sg13g2_inv_1
 
 * copy of the branch current
 * Eleven units against the core's twelve set the copy to gm*R of the replica at code 32, so the
@@ -53,6 +56,13 @@ XMcopy11 copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
 * The enable switch sits on the drain side: in the source it would drop the copy's Vsg and move its
 * current by several percent. NMOS, because the sense node sits near 0.1 V.
 XMref copy ref_on vsc vss sg13_lv_nmos w=2u l=0.13u
+
+* dump for the copy's current while ref_en is low
+* The copy stays on and its drain stays near the sense level, so its gate charge never changes and
+* pbias sees no kick when the comparison branch turns on or off. Left floating, the drain rose to
+* vdd at done and moved iout0 by -8% 50 ns later.
+XMdump copy ref_off dump vss sg13_lv_nmos w=2u l=0.13u ; same as XMref, so the drain sees the same drop
+XRdump dump vss vss rppd w=1u l=38.5u b=0 ; about 10 kOhm like R_sc, so the drain sits near the sense level at every corner
 
 * switched-capacitor resistor
 * Cref = 2 pF at 1.5 fF/um2 (36.45 um square). The switches settle Cref to 8 tau within a phase at
