@@ -1,6 +1,6 @@
 sakgm power-up calibration of the whole circuit
 .param vdd=1.2 fclk=50e6 tramp=1u trelease=0.2u
-.param crossing={0.9*vdd} tend={tramp+trelease+4.4u}
+.param crossing={0.9*vdd} tend={tramp+trelease+7.04u}
 .include ip/sakgm_top.spice
 .include benches/cal_circuit.inc
 .include benches/cal_ramp.inc
