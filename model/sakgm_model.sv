@@ -9,6 +9,7 @@ module sakgm_model (
   input  logic       ref_en,
   input  logic       cmp_en,
   input  logic       strobe_en,
+  input  logic       bias_hold,
   output logic       cmp,
   output logic       core_ok
 );
@@ -43,6 +44,7 @@ module sakgm_model (
   // Present state
   real resistance, branch, copy_ratio, gm_r, eta, ped_r;
   real gm = 0.0;
+  real gm_out = 0.0;
   real vr = 0.0;
   real v1 = 0.0;
   real vsense = 0.0;
@@ -219,6 +221,9 @@ module sakgm_model (
       vr = core_ok ? branch * resistance : 0.0;
     end
   end
+
+  // Outputs: the core's gm, or the value that they held when bias_hold rose
+  always @(gm or bias_hold) if (bias_hold === 1'b0) gm_out = gm;
 
   // Start-up sense, high startup_ns after the supply reaches vdd_core_ok, low at once below it
   always @(vdd or loaded) supply_ok = loaded && vdd >= vdd_core_ok;

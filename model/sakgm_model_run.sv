@@ -22,6 +22,7 @@ module sakgm_model_run;
     .ref_en    (ref_en),
     .cmp_en    (cmp_en),
     .strobe_en (strobe_en),
+    .bias_hold (bias_hold),
     .cmp       (cmp),
     .core_ok   (core_ok)
   );
@@ -65,7 +66,7 @@ module sakgm_model_run;
     model.vdd = supply;
     model.temp = celsius;
     #1;
-    gm_us = 1e6 * model.gm;
+    gm_us = 1e6 * model.gm_out;
   endtask
 
   initial begin
@@ -81,7 +82,7 @@ module sakgm_model_run;
 
     calibrate();
     $display("code = %0d", code);
-    $display("gm_us = %0.4f", 1e6 * model.gm);
+    $display("gm_us = %0.4f", 1e6 * model.gm_out);
     $display("resistance_ohm = %0.2f", model.resistance);
     $display("v1_mv = %0.4f", 1e3 * model.v1);
 
@@ -114,7 +115,7 @@ module sakgm_model_run;
     for (int value = 0; value < 64; value++) begin
       force model.code = value[5:0];
       #1;
-      $display("code_sweep %0d %0.4f %0.2f", value, 1e6 * model.gm, model.resistance);
+      $display("code_sweep %0d %0.4f %0.2f", value, 1e6 * model.gm_out, model.resistance);
     end
     release model.code;
     $finish(0);

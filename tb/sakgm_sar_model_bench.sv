@@ -53,6 +53,7 @@ module sakgm_sar_model_bench #(
     .ref_en    (ref_en),
     .cmp_en    (cmp_en),
     .strobe_en (strobe_en),
+    .bias_hold (bias_hold),
     .cmp       (model_cmp),
     .core_ok   (core_ok)
   );
@@ -316,6 +317,10 @@ module sakgm_sar_model_bench #(
     check(model.gm > 0.0 && gm_error < GmTolerance && gm_error > -GmTolerance,
           $sformatf("%s: gm %0.4f uS, expected %0.4f uS at code %0d",
                     what, 1e6 * model.gm, 1e6 * gm_expected, expected));
+    gm_error = (model.gm_out - gm_expected) / gm_expected;
+    check(gm_error < GmTolerance && gm_error > -GmTolerance,
+          $sformatf("%s: outputs at %0.4f uS after done, expected %0.4f uS",
+                    what, 1e6 * model.gm_out, 1e6 * gm_expected));
   endtask
 
   // Run one calibration from a reset with the core already up
