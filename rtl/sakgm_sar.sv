@@ -25,6 +25,9 @@ module sakgm_sar (
   // rejoin pbias once the core has settled without them, and done waits for
   // the outputs to settle within 0.5% after the rejoin, whose step is the
   // calibration's own correction of up to half the current at the trim's ends.
+  // The core then settles with a time constant near 0.22 us, and ss_cold
+  // needs about 48 cycles from the last decision to reach 0.5%, so 60 cycles
+  // leave about one time constant of margin.
   localparam logic [6:0] RejoinLast = 7'd7;
   localparam logic [6:0] DoneLast = 7'd59;
 
@@ -153,8 +156,8 @@ module sakgm_sar (
   // Hold the output bias through the search
   //
   // The outputs' mirror gates are switched off pbias while the bits are
-  // decided, so that the core settles within a bit against a third of the
-  // gate load.
+  // decided, so that the core settles within a bit against the 38 mirror
+  // units of the core and the copy alone, 44% of the 86 units on pbias.
   assign bias_hold = holding;
 
 endmodule
