@@ -72,16 +72,30 @@ Held sense voltage under I/(fclk·Cref) (open)
    against fclk·Cref (cal, extracted core), inside the row gm_cref. Not mended yet; the choices are a
    faster matched track-and-hold or a copy ratio that includes the lag.
 
-Output current dip after done (open)
-   A run of the cal deck at tt (extracted core, 2026-12-25) with the output current and the replica's
-   gm read after done shows that the outputs do not step cleanly onto the calibrated current when the
-   hold switch closes: iout0 read 9.51 uA 50 ns after done, against 11.09 uA at 1 us, and the
-   replica's gm dipped to 96.3 uS before it rose to 102.0 uS at 1 us, still rising by about 0.2% per
-   100 ns. The held gates sit at the bias of code 32, the copy branch and the comparator turn off at
-   the same edge, and the core then settles against its whole gate load again; which of these makes
-   the dip was not separated. cal averages gm and the supply current from 0.64 to 1.22 us after done,
-   so its gm figure may read a few tenths of a percent under the settled value. The datasheet asks
-   for 1 us after done. Not mended yet.
+Output current not settled at done
+   In the first circuit done rose in the edge that rejoined the output gates and turned off the copy
+   branch and the preamp. A run of cal at tt (extracted core) read iout0 at 9.51 uA 50 ns after done
+   and 11.09 uA 1 us later. Three steps fell on that edge. The held gates carried the bias of code 32,
+   so the rejoin is the calibration's own correction, 0.70 to 1.49 times the final current at ss_cold
+   and ff_hot. The copy's drain floated to vdd and its gate charge lifted pbias by about 7 mV. The
+   preamp's tail turned off. The search now ends in steps. The comparison branches turn off at the last
+   decision, the output gates rejoin pbias 8 cycles later, and done rises 60 cycles (1.2 us) after the
+   last decision. While ref_en is low, the copy's current flows through a switch like the enable
+   switch into a 10 kOhm rppd to ground, so the copy's drain stays at 95 to 110 mV, near the sense
+   level, and the copy never turns off.
+
+   After the rejoin the core settles with a time constant of 0.22 to 0.24 us. In a cal run at the
+   three corners with iout0 written out (extracted core, done 60 cycles after the last decision), the mean of iout0 over a clock
+   cycle came within 0.5% of its value 2 us later 48 cycles after the last decision at ss_cold, 48 at
+   ff_hot and 31 at tt. With the present waits cal reads -0.03%, -0.17% and +0.19% at tt, ss_cold and
+   ff_hot (row iout_at_done). The dump keeps the copy's current flowing after calibration, so the
+   supply current after done is about 10 uA higher than before: 40.1, 33.9 and 45.0 uA at tt, ss_cold
+   and ff_hot in the same run, against the row's 50 uA.
+
+   pbias still moves as the branches turn off, with the outputs held: +8 mV at tt, +3 mV at ss_cold
+   and -3 mV at ff_hot within 40 ns of ref_en falling, decayed to about 2 mV at the rejoin. The
+   preamp's tail, whose source switch opens in the same edge, is the likely cause. No run separated
+   it from the copy's part.
 
 Calibrated gm at ss_cold and ff_hot against the typical (out of reach)
    The goals gm_ss_cold_pct and gm_ff_hot_pct ask for the calibrated gm within 7% of its typical
@@ -191,8 +205,17 @@ Measurement windows tied to the 90% crossing
    cal_low holds the supply below the 90% point through the search, so a Cref window counted from the
    crossing fell outside the capacitor's ramp, and a gm window counted from done took in the supply's last
    step. The calibration benches now measure Cref over a window set by the ramp itself and gm and idd over
-   the last 0.6 us of the run, and stop with an error if done rises inside that window.
+   the last 0.6 us of the run, and stop with an error if that window starts before the reading of
+   iout0 2 us after done has ended.
 
+
+Supply bounce read as output error at done
+   cal first read iout0 at the instant done crossed half the supply. The edge's own current through the
+   bench's 1 Ohm source dips iout0 by 0.2 to 0.5% for under 1 ns, so ff_hot read -0.60% against the
+   value 2 us later while the current a cycle later sat at +0.19% (cal at ff_hot, extracted core). The
+   bench now takes the mean of iout0 over the clock cycle after done and over the cycle 2 us later, which
+   also removes the clock ripple of about 0.1%. The point on the edge is still printed as
+   iout_done_edge_pct, -0.29% to -0.34% in the sign-off corners.
 
 Temperature ignored in a sourced script
    ``option temp`` inside a script read with ``source`` left the temperature unchanged, while the same

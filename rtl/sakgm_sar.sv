@@ -25,7 +25,7 @@ module sakgm_sar (
   // rejoin pbias once the core has settled without them, and done waits for
   // the outputs to settle within 0.5% after the rejoin, whose step is the
   // calibration's own correction of up to half the current at the trim's ends.
-  // The core then settles with a time constant near 0.22 us, and ss_cold
+  // The core then settles with a time constant near 0.23 us, and ss_cold
   // needs about 48 cycles from the last decision to reach 0.5%, so 60 cycles
   // leave about one time constant of margin.
   localparam logic [6:0] RejoinLast = 7'd7;
