@@ -15,61 +15,14 @@ xswitch_p pbias bias_hold pbias_out vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; passes 
 * Each output runs 2 to 4% above the branch current, because the core's diode sits at about
 * 0.2 V of Vsd under its cascode while an output sits near 0.8 V.
 
-* Output 0, 12 units
-xout0a iout0 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout0b iout0 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout0c iout0 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout0d iout0 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout0e iout0 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout0f iout0 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout0g iout0 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout0h iout0 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout0i iout0 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout0j iout0 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout0k iout0 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout0l iout0 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-
-* Output 1, 12 units
-xout1a iout1 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout1b iout1 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout1c iout1 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout1d iout1 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout1e iout1 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout1f iout1 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout1g iout1 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout1h iout1 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout1i iout1 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout1j iout1 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout1k iout1 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout1l iout1 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-
-* Output 2, 12 units
-xout2a iout2 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout2b iout2 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout2c iout2 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout2d iout2 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout2e iout2 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout2f iout2 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout2g iout2 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout2h iout2 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout2i iout2 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout2j iout2 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout2k iout2 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout2l iout2 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-
-* Output 3, 12 units
-xout3a iout3 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout3b iout3 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout3c iout3 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout3d iout3 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout3e iout3 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout3f iout3 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout3g iout3 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout3h iout3 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout3i iout3 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout3j iout3 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout3k iout3 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
-xout3l iout3 pbias_out vdd vdd sg13_lv_pmos w=4u l=4u ; core mirror unit, 1:1 with the branch
+* Output mirrors
+* Each output is one device of twelve fingers, not twelve instances, because the whole-circuit run
+* spends its time in the transistors and no mismatch figure reads the units apart. Its mismatch draw
+* takes the sigma of the whole area.
+xout0 iout0 pbias_out vdd vdd sg13_lv_pmos w=48u l=4u ng=12 ; twelve core mirror units of 4 um, 1:1 with the branch
+xout1 iout1 pbias_out vdd vdd sg13_lv_pmos w=48u l=4u ng=12 ; twelve core mirror units of 4 um, 1:1 with the branch
+xout2 iout2 pbias_out vdd vdd sg13_lv_pmos w=48u l=4u ng=12 ; twelve core mirror units of 4 um, 1:1 with the branch
+xout3 iout3 pbias_out vdd vdd sg13_lv_pmos w=48u l=4u ng=12 ; twelve core mirror units of 4 um, 1:1 with the branch
 
 * Estimated wire loads
 cwire_gates pbias_out vdd 30f

@@ -20,22 +20,14 @@ xsinkb tailb_mid bias vss vss sg13_lv_nmos w=32u l=8u ; sink unit 2 of 2
 * Bleed current sources
 * Each output gets 4/5 of iin from a PMOS source, so that the load carries only the rest and its
 * drop stays near 0.22 V at the largest branch current (17 uA, slow, hot, res and cap wcs). The
-* bleed sets no current of the pair, so its ratio moves only the output level.
+* bleed sets no current of the pair, so its ratio moves only the output level. Its parallel units
+* are fingers of one device each, because no mismatch figure reads them apart and the whole-circuit
+* run spends its time in the transistors.
 xbleed_cascode bleed_gate iin bleed_mid vss sg13_lv_nmos w=96u l=4u ; copy of iin, same unit as the tail
 xbleed_sink bleed_mid bias vss vss sg13_lv_nmos w=32u l=8u ; copy of iin, same unit as the tail
-xbleed_diode0 bleed_gate bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; diode unit 1 of 5, wide so the bleed saturates near 0.1 V
-xbleed_diode1 bleed_gate bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; diode unit 2 of 5
-xbleed_diode2 bleed_gate bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; diode unit 3 of 5
-xbleed_diode3 bleed_gate bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; diode unit 4 of 5
-xbleed_diode4 bleed_gate bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; diode unit 5 of 5
-xbleedp0 outp bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; bleed unit 1 of 4, short L keeps its drain capacitance low
-xbleedp1 outp bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; bleed unit 2 of 4
-xbleedp2 outp bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; bleed unit 3 of 4
-xbleedp3 outp bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; bleed unit 4 of 4
-xbleedn0 outn bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; bleed unit 1 of 4
-xbleedn1 outn bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; bleed unit 2 of 4
-xbleedn2 outn bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; bleed unit 3 of 4
-xbleedn3 outn bleed_gate vdd vdd sg13_lv_pmos w=16u l=1u ; bleed unit 4 of 4
+xbleed_diode bleed_gate bleed_gate vdd vdd sg13_lv_pmos w=80u l=1u ng=5 ; five 16 um units, wide so the bleed saturates near 0.1 V
+xbleedp outp bleed_gate vdd vdd sg13_lv_pmos w=64u l=1u ng=4 ; four 16 um units, short L keeps its drain capacitance low
+xbleedn outn bleed_gate vdd vdd sg13_lv_pmos w=64u l=1u ng=4 ; four 16 um units, matched to xbleedp
 
 * Input pair
 xinp outn inp tail vss sg13_lv_nmos w=6.3u l=4.1u ; same unit as M1
