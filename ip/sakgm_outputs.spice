@@ -18,11 +18,12 @@ xswitch_p pbias bias_hold pbias_out vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; passes 
 * Output mirrors
 * Each output is one device of twelve fingers, not twelve instances, because the whole-circuit run
 * spends its time in the transistors and no mismatch figure reads the units apart. Its mismatch draw
-* takes the sigma of the whole area.
-xout0 iout0 pbias_out vdd vdd sg13_lv_pmos w=48u l=4u ng=12 ; twelve core mirror units of 4 um, 1:1 with the branch
-xout1 iout1 pbias_out vdd vdd sg13_lv_pmos w=48u l=4u ng=12 ; twelve core mirror units of 4 um, 1:1 with the branch
-xout2 iout2 pbias_out vdd vdd sg13_lv_pmos w=48u l=4u ng=12 ; twelve core mirror units of 4 um, 1:1 with the branch
-xout3 iout3 pbias_out vdd vdd sg13_lv_pmos w=48u l=4u ng=12 ; twelve core mirror units of 4 um, 1:1 with the branch
+* takes the sigma of the whole area. The junctions are those of twelve separate units, because the
+* kit's shared-diffusion areas halve the drain capacitance and moved iout0 50 ns after done by 0.3%.
+xout0 iout0 pbias_out vdd vdd sg13_lv_pmos w=48u l=4u ng=12 as=16.32p ad=16.32p ps=104.16u pd=104.16u ; twelve core mirror units of 4 um, 1:1 with the branch
+xout1 iout1 pbias_out vdd vdd sg13_lv_pmos w=48u l=4u ng=12 as=16.32p ad=16.32p ps=104.16u pd=104.16u ; twelve core mirror units of 4 um, 1:1 with the branch
+xout2 iout2 pbias_out vdd vdd sg13_lv_pmos w=48u l=4u ng=12 as=16.32p ad=16.32p ps=104.16u pd=104.16u ; twelve core mirror units of 4 um, 1:1 with the branch
+xout3 iout3 pbias_out vdd vdd sg13_lv_pmos w=48u l=4u ng=12 as=16.32p ad=16.32p ps=104.16u pd=104.16u ; twelve core mirror units of 4 um, 1:1 with the branch
 
 * Estimated wire loads
 cwire_gates pbias_out vdd 30f

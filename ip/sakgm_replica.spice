@@ -22,12 +22,12 @@ xsinkb tailb_mid bias vss vss sg13_lv_nmos w=32u l=8u ; sink unit 2 of 2
 * drop stays near 0.22 V at the largest branch current (17 uA, slow, hot, res and cap wcs). The
 * bleed sets no current of the pair, so its ratio moves only the output level. Its parallel units
 * are fingers of one device each, because no mismatch figure reads them apart and the whole-circuit
-* run spends its time in the transistors.
+* run spends its time in the transistors. They keep the junction areas of separate units.
 xbleed_cascode bleed_gate iin bleed_mid vss sg13_lv_nmos w=96u l=4u ; copy of iin, same unit as the tail
 xbleed_sink bleed_mid bias vss vss sg13_lv_nmos w=32u l=8u ; copy of iin, same unit as the tail
-xbleed_diode bleed_gate bleed_gate vdd vdd sg13_lv_pmos w=80u l=1u ng=5 ; five 16 um units, wide so the bleed saturates near 0.1 V
-xbleedp outp bleed_gate vdd vdd sg13_lv_pmos w=64u l=1u ng=4 ; four 16 um units, short L keeps its drain capacitance low
-xbleedn outn bleed_gate vdd vdd sg13_lv_pmos w=64u l=1u ng=4 ; four 16 um units, matched to xbleedp
+xbleed_diode bleed_gate bleed_gate vdd vdd sg13_lv_pmos w=80u l=1u ng=5 as=27.2p ad=27.2p ps=163.4u pd=163.4u ; five 16 um units, wide so the bleed saturates near 0.1 V
+xbleedp outp bleed_gate vdd vdd sg13_lv_pmos w=64u l=1u ng=4 as=21.76p ad=21.76p ps=130.72u pd=130.72u ; four 16 um units, short L keeps its drain capacitance low
+xbleedn outn bleed_gate vdd vdd sg13_lv_pmos w=64u l=1u ng=4 as=21.76p ad=21.76p ps=130.72u pd=130.72u ; four 16 um units, matched to xbleedp
 
 * Input pair
 xinp outn inp tail vss sg13_lv_nmos w=6.3u l=4.1u ; same unit as M1

@@ -39,7 +39,7 @@ xref_buf ref_on ref_en vdd vss sg13g2_buf_1
 * copy of the branch current
 * Eleven units against the core's twelve set the copy to gm*R of the replica at code 32, so the
 * calibrated gm lands on fclk*Cref. Same unit as the core mirror for matching.
-XMcopy copy pbias vdd vdd sg13_lv_pmos w=44u l=4u ng=11 ; eleven 4 um units as fingers of one device, since no mismatch figure reads them apart
+XMcopy copy pbias vdd vdd sg13_lv_pmos w=44u l=4u ng=11 as=14.96p ad=14.96p ps=95.48u pd=95.48u ; eleven 4 um units as fingers of one device with their separate junctions, since no mismatch figure reads them apart
 * The enable switch sits on the drain side: in the source it would drop the copy's Vsg and move its
 * current by several percent. NMOS, because the sense node sits near 0.1 V.
 XMref copy ref_on vsc vss sg13_lv_nmos w=2u l=0.13u
