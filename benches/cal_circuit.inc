@@ -6,6 +6,15 @@
 .csparam cap_from={tramp+0.2u}
 .csparam cap_to={tramp+0.8u}
 
+* solver
+* ngspice drops trtol from 7 to 1 for the whole circuit once an XSPICE device is present, which
+* doubles the time steps of these runs. xtrtol restores the default, and KLU factors the matrix in
+* a fifth of Sparse's time. Both leave the printed figures within 0.2%.
+.option klu
+.control
+set xtrtol=7
+.endc
+
 * stage supply
 * The replica and the diode loads stand for the receiver stages and have their own supply, so the
 * IP's supply current excludes the outputs.
