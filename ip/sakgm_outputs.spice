@@ -18,8 +18,8 @@ xswitch_p pbias bias_hold pbias_out vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; passes 
 * Output mirrors
 * Each output is one device of twelve fingers, not twelve instances, because the whole-circuit run
 * spends its time in the transistors and no mismatch figure reads the units apart. Its mismatch draw
-* takes the sigma of the whole area. The junctions are those of twelve separate units, because the
-* kit's shared-diffusion areas halve the drain capacitance and moved iout0 50 ns after done by 0.3%.
+* takes the sigma of the whole area. The junctions are given as those of twelve separate units,
+* because the kit's shared-diffusion areas for twelve fingers would about halve the drain capacitance.
 xout0 iout0 pbias_out vdd vdd sg13_lv_pmos w=48u l=4u ng=12 as=16.32p ad=16.32p ps=104.16u pd=104.16u ; twelve core mirror units of 4 um, 1:1 with the branch
 xout1 iout1 pbias_out vdd vdd sg13_lv_pmos w=48u l=4u ng=12 as=16.32p ad=16.32p ps=104.16u pd=104.16u ; twelve core mirror units of 4 um, 1:1 with the branch
 xout2 iout2 pbias_out vdd vdd sg13_lv_pmos w=48u l=4u ng=12 as=16.32p ad=16.32p ps=104.16u pd=104.16u ; twelve core mirror units of 4 um, 1:1 with the branch

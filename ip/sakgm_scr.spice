@@ -39,7 +39,19 @@ xref_buf ref_on ref_en vdd vss sg13g2_buf_1
 * copy of the branch current
 * Eleven units against the core's twelve set the copy to gm*R of the replica at code 32, so the
 * calibrated gm lands on fclk*Cref. Same unit as the core mirror for matching.
-XMcopy copy pbias vdd vdd sg13_lv_pmos w=44u l=4u ng=11 as=14.96p ad=14.96p ps=95.48u pd=95.48u ; eleven 4 um units as fingers of one device with their separate junctions, since no mismatch figure reads them apart
+* The units stay separate. Written as one device of eleven fingers, with the same junctions, they
+* moved iout0 50 ns after done by 0.4% and gm_cref by 0.01 points at tt.
+XMcopy1  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy2  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy3  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy4  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy5  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy6  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy7  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy8  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy9  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy10 copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy11 copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
 * The enable switch sits on the drain side: in the source it would drop the copy's Vsg and move its
 * current by several percent. NMOS, because the sense node sits near 0.1 V.
 XMref copy ref_on vsc vss sg13_lv_nmos w=2u l=0.13u
