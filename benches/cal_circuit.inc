@@ -9,7 +9,8 @@
 * solver
 * ngspice drops trtol from 7 to 1 for the whole circuit once an XSPICE device is present, which
 * doubles the time steps of these runs. xtrtol restores the default, and KLU factors the matrix in
-* a fifth of Sparse's time. Both leave the printed figures within 0.2%.
+* under a third of Sparse's time. Both leave the figures of cal within 0.2% at tt (design notes,
+* Whole-circuit runs held to small time steps).
 .option klu
 .control
 set xtrtol=7

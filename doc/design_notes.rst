@@ -255,6 +255,52 @@ Tight tolerances cost more than they gave
    With reltol = 1e-4 the sense bench took 2.4 times as long, and the held sense voltage moved by 0.02 mV.
    The project runs with gear integration at the default tolerances.
 
+Whole-circuit runs held to small time steps
+   A cal run spends about 70% of its CPU time in the PSP model and its libm calls, 11% in Sparse's LU
+   factorization and under 0.1% in the SAR's co-simulation and the bridges (perf over the first 2 us of a
+   run at tt). The time therefore follows the number of transistors times the Newton iterations. At
+   919371c the run held 537 MOS devices: 205 in the extracted core, 126 of them trim switch fingers, 222
+   in kit cells, 48 of them in the six strobe delay cells, and the rest in the analog blocks and the bench.
+
+   ngspice lowers trtol from 7 to 1 for the whole circuit once a deck holds an XSPICE device, and the cal
+   decks hold d_cosim and its bridges. Over the first 2 us, 18,396 time steps were accepted and 6,984
+   rejected at trtol = 1, against 9,052 accepted at 7. A whole run at 7 takes 29,454 accepted steps, 7,766
+   rejected ones and 153,520 iterations. That is about 140 steps a clock cycle during the search and 54
+   after done, when only the clock buffer and the clock gate's input still switch.
+
+   ``benches/cal_circuit.inc`` therefore sets ``xtrtol`` back to 7 and selects KLU for cal, cal_low and
+   cal_late. The output mirrors and the replica's bleed devices are written as one device of many fingers
+   each, with the junction areas of their separate units, which leaves 483 MOS devices. The copy mirror
+   keeps its eleven units, because as one device it moved iout0 50 ns after done by 0.4%.
+
+   The two cal runs below (tt, extracted core and the other blocks' schematics) were started together on
+   a loaded machine. The CPU time is that of each ngspice process.
+
+   =====================  ===========  ===========  =============
+   Figure                 919371c      c55d48f      Change
+   =====================  ===========  ===========  =============
+   CPU time (s)           1489.0       527.6        x0.35
+   code                   30           30
+   code_margin            30           30
+   code_time_us           3.46022      3.46021      -0.0003%
+   gm_us                  101.808      101.812      +0.004%
+   idd_ua                 29.7479      29.7016      -0.16%
+   iout0_after_done_ua    9.50799      9.50365      -0.05%
+   iout0_done_1us_ua      11.0921      11.0986      +0.06%
+   gm_done_1us_us         101.992      101.996      +0.004%
+   cref_pf                1.99872      1.99872      0
+   gm_cref_pct            1.87345      1.87755      +0.004 points
+   =====================  ===========  ===========  =============
+
+   idd moves most, because the longer steps sample the clock buffer's supply current more coarsely. With
+   xtrtol = 3 it read 29.723 uA, at 43% more time steps. The change of gm_cref_pct is 0.004% of gm. At
+   ss_cold and ff_hot the final codes are those of 919371c, 14 and 51, and the other figures move by
+   0.1% at most, except idd at ff_hot, which reads 33.764 against 33.86 uA (-0.28%).
+
+   The trim switches are the largest group left. With the core's 126 trim switch fingers merged into six
+   devices in a copy of the extracted netlist, a run took 316 CPU seconds against 456 without the merge,
+   both with KLU and xtrtol = 7 and started together.
+
 Logic and co-simulation
 -----------------------
 
