@@ -296,6 +296,9 @@ Whole-circuit runs held to small time steps
    xtrtol = 3 it read 29.723 uA, at 43% more time steps. The change of gm_cref_pct is 0.004% of gm. At
    ss_cold and ff_hot the final codes are those of 919371c, 14 and 51, and the other figures move by
    0.1% at most, except idd at ff_hot, which reads 33.764 against 33.86 uA (-0.28%).
+   At tt, cal_low took 512 CPU seconds against 1258 and cal_late 577 against 1426 (each pair of decks
+   run together), with the same codes and code times, idd 0.15% lower and the other figures within
+   0.05%.
 
    The trim switches are the largest group left. With the core's 126 trim switch fingers merged into six
    devices in a copy of the extracted netlist, a run took 316 CPU seconds against 456 without the merge,
