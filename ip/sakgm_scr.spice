@@ -42,6 +42,8 @@ xref_inv ref_off ref_en vdd vss sg13g2_inv_1
 * copy of the branch current
 * Eleven units against the core's twelve set the copy to gm*R of the replica at code 32, so the
 * calibrated gm lands on fclk*Cref. Same unit as the core mirror for matching.
+* The units stay separate. Written as one device of eleven fingers, with the same junctions, they
+* moved iout0 50 ns after done by 0.4% and gm_cref by 0.01 points at tt.
 XMcopy1  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
 XMcopy2  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
 XMcopy3  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
