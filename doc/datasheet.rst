@@ -5,8 +5,8 @@ sakgm is a bias generator for the CML and TIA stages of an optical receiver in I
 the gm of every device that it biases to fclk·Cref, which is 100 uS with a 50 MHz clock and its
 2 pF MIM reference capacitor, so the stages keep a gm/C bandwidth that follows the clock and not
 the resistor's spread. You release rst_n once the supply is up. The IP trims its beta-multiplier
-resistor by a six-bit search in 162 clock cycles, raises done and stops its own clock. The four
-outputs then hold their current until the next reset.
+resistor by a six-bit search in 162 clock cycles, lets the outputs settle for 60 more, raises done and
+stops its own clock. The four outputs are valid at done and hold their current until the next reset.
 
 Block diagram
 -------------
@@ -62,13 +62,14 @@ Ports
      - trim code, for test
    * - done
      - output
-     - high once the code is final
+     - high once the code is final and the outputs are valid
 
 Reset
 -----
 
-The search takes 162 clock cycles after rst_n rises: two to synchronise the reset, 52 with the
-core's start-up sense high, and 108 for the six bits. You must release rst_n within this window:
+The code is final 162 clock cycles after rst_n rises: two to synchronise the reset, 52 with the
+core's start-up sense high, and 108 for the six bits. done follows 60 cycles later. You must
+release rst_n within this window:
 
 .. list-table::
    :header-rows: 1
@@ -96,14 +97,15 @@ falls, the wait starts again. The SAR then decides the six bits MSB first from c
 the drop across the trim resistor with the drop that the copy current makes across the
 switched-capacitor resistor. The bits last 16, 24, 20, 16, 16 and 16 cycles, because the core must
 settle the 16 and 8 LSB steps of the first two decisions to half an LSB before the next strobe.
-After the LSB it raises done, turns off the copy branch, the comparator and the switched-capacitor
-clock, and closes the clock gate of its own flip-flops.
-
-While the bits are decided (bias_hold high), the four outputs are switched off pbias and hold the
-current of code 32 on their own gates, so the core settles against a third of its gate load. They
-take the calibrated current when done rises and need about 1 us after done to settle: wait at least
-1 us after done before you rely on the bias to within 1% (figures under Electrical
-characteristics).
+The code is final at the LSB's decision. In the same cycle the SAR turns off the comparator and the
+switched-capacitor clock and steers the copy current into a dummy drain near the sense level, so the
+copy's gate charge never moves pbias. While the bits are decided (bias_hold high), the four outputs
+are switched off pbias and hold the current of code 32 on their own gates, so the core settles
+against the other 38 of the 86 units on pbias (44% of the gate load). Eight cycles after the last
+decision the output gates rejoin pbias, and the outputs move to the calibrated current, by up to
+half of it at the trim's ends. done rises 60 cycles (1.2 us) after the last decision, when iout0 is
+within 0.5% of its final value at every corner, and the SAR then closes the clock gate of its own
+flip-flops. The outputs are valid at done.
 
 gm follows Cref. The kit's MIM corners move Cref by +10% (slow, cold) and -10% (fast, hot), and
 the calibrated gm moves with it, so the goals of 7% against the typical gm at those corners are not

@@ -3,7 +3,8 @@ Design review
 
 The architecture was reviewed before design work began, by readers who had only the requirements and
 the plan. They worked concrete cases by hand from the kit's model files. A second reading of the plan
-added the cases R2-1 to R2-3. Each case that held is listed below with its fix and the test or run that
+added the cases R2-1 to R2-3, and a review of the drawn core, the model and the logic added
+findings 13 to 23, of which 13, 14, 21 and 23 are listed here. Each case that held is listed below with its fix and the test or run that
 covers it. "Exists" says whether that test or run is in the project now.
 
 .. list-table::
@@ -120,6 +121,56 @@ covers it. "Exists" says whether that test or run is in the project now.
        16, row core_step at every corner; the RTL testbench checks each bit's length and bias_hold
      - yes
    * - 13
+     - The sign-off extracts capacitance only, so it cannot see the wire resistance of the trim path. Each
+       switch node ran on one 0.3 um Metal2 track of 53 to 72 um with single vias, and the 64-finger bit 0
+       switch sat 20 to 50 um from its segment. Extracted with resistance, raw's 31 to 32 carry read 1.60,
+       1.53 and 1.91 LSB at tt, ss_cold and ff_hot, and bit 0's bypass read 26 Ohm against the
+       schematic's 2.2 Ohm.
+     - serious
+     - The trim path is redrawn. Each switch sits under its own segment, every node has Metal1 and Metal2
+       plates with via arrays at the resistor heads, no Metal2 or Metal3 crosses a resistor body, and
+       dummies fill the open places of the switch row. The switches have 16, 8, 4, 4, 2 and 1 fingers.
+       With resistance the carry reads 1.09, 1.05 and 1.37 LSB. Bit 0's wiring is still about 1.4 Ohm
+       against its 2.2 Ohm switch, and the MSB path carries a matching extra wire (design notes, Few wide
+       switch fingers in the resistance extraction).
+     - ``make trim-rc``, raw at tt, ss_cold and ff_hot on the core extracted with resistance, outside CI;
+       raw's carry with capacitance only in CI (row trim_carry)
+     - yes
+   * - 14
+     - The output gates held code 32's bias through the search and rejoined pbias in the clock edge in
+       which the copy branch and the preamp turned off, and done rose at once. The copy's drain floated
+       to vdd and its gate charge lifted pbias. cal read iout0 9.51 uA 50 ns after done and 11.09 uA
+       1 us later at tt, and 7.28 against 9.47 uA at ss_cold.
+     - serious
+     - When ref_en is low the copy's current flows into a dummy drain of about 10 kOhm, so the copy's
+       drain stays near the sense level. The SAR turns the comparison branches off at the last decision,
+       rejoins the output gates 8 cycles later and raises done 60 cycles after the last decision. The
+       outputs come within 0.5% about 48 cycles after the last decision at ss_cold and ff_hot. code_time
+       is read at the code's last change.
+     - cal prints iout_done_err_pct (iout0 over the cycle after done against the same cycle 2 us later)
+       and done_time_us, project row iout_at_done at every corner; the RTL testbench checks the order and
+       the cycle counts, and sar_bench checks that the model's outputs carry the calibrated gm after done
+     - yes
+   * - 21
+     - The held gates carry code 32's current, 0.70 times the calibrated current at ss_cold and 1.49
+       times at ff_hot, so the rejoin moved iout0 and the core by tens of percent one cycle before done.
+     - serious
+     - As for finding 14. done waits 52 cycles after the rejoin, and the jump is the calibration's own
+       correction.
+     - cal's iout_done_err_pct at ss_cold and ff_hot (row iout_at_done)
+     - yes
+   * - 23
+     - Seven whole-circuit calibrations of 13 to 25 CPU minutes each set CI's time, and a recalibration
+       bench would double it. ngspice lowers trtol from 7 to 1 once a deck holds an XSPICE device, which
+       doubled the time steps, and 126 of the extracted core's 205 devices were trim switch fingers.
+     - serious
+     - The calibration decks use KLU and set xtrtol back to the default of 7. The output mirrors and the
+       replica's bleed devices are written as one multi-finger device each, and the trim switches are
+       drawn with 35 fingers in place of 126. CPU_FIGURES
+     - cal at tt before and after, side by side (design notes, Whole-circuit runs held to small time
+       steps); CI's time, recorded with each landing
+     - yes
+   * - S-1
      - Found in the sign-off runs, not in the plan's review. The sense node's track-and-hold switch lags
        the node's ramp during phi1, so the held sense voltage is about 3% under I/(fclk·Cref) at tt,
        and cal ends 2 LSB below the static trim search at every corner.
@@ -128,15 +179,6 @@ covers it. "Exists" says whether that test or run is in the project now.
        The model carries it as eta, simulated at codes 16, 32 and 48 at every corner.
      - model prints eta at every corner in CI; cal (gm_cref_pct) against the static trim search of
        supply and ugf; the runs with ideal switches were made by hand and are not in CI
-     - yes
-   * - 14
-     - Found in a run of the cal deck, not in the plan's review. When done closes the hold switch, the
-       outputs' current dips (9.51 uA 50 ns after done against 11.09 uA at 1 us at tt) and needs about
-       1 us to settle.
-     - minor
-     - Not mended. The datasheet asks for 1 us after done before the bias is relied on to 1%.
-     - cal prints iout0 50 ns and 1 us after done and gm 1 us after done, at every corner in CI
-       (reported, no row)
      - yes
    * - C-1
      - At slow process, -40 C and 0.97 V (crossing ss_cold_low) the offset bench's strobe lasted about
