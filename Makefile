@@ -107,8 +107,10 @@ signoff: $(BENCH_INPUTS)
 
 # Run the whole-circuit calibration at one corner and print the code and gm
 calibrate: $(BENCH_INPUTS)
-	signoff sim signoff/sakgm.toml cal --corner $(CORNER) --out build/signoff/calibrate | \
-	  sed -n 's/.*\(code=[0-9]*\).*\(gm_us=[0-9.]*\).*\(gm_cref_pct=[-0-9.]*\).*/\1 \2 \3/p;/^row/p'
+	signoff sim signoff/sakgm.toml cal --corner $(CORNER) --out build/signoff/calibrate | grep '^row'
+	@grep -E '^(code|code_time_us|done_time_us|gm_us|gm_cref_pct|iout_done_err_pct|idd_ua) = ' \
+	  build/signoff/calibrate/spec/cal/$(CORNER)/run.log \
+	  || { echo "calibrate: no figures in the run's log"; exit 1; }
 
 # Run raw over 20 mismatch seeds at tt, outside CI
 mismatch: $(BENCH_INPUTS)
