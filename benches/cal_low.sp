@@ -1,6 +1,6 @@
 sakgm calibration at the lowest release supply
 .param vdd=1.2 fclk=50e6 tramp=1u vlow=0.97
-.param tlow={tramp*vlow/vdd} tend={tramp+6.98u}
+.param tlow={tramp*vlow/vdd} tend={tlow+7.2u}
 .param crossing={vlow-1m}
 
 .include ip/sakgm_top.spice

@@ -246,6 +246,49 @@ would, and holds it there. The supply current at the two wcs crossings at 85 C i
 that the specification sets at tt alone: the branch current is largest there (about 18 uA an
 output), because a constant gm needs more current where mobility falls.
 
+Replica tail after calibration at ss_wcs_hot_low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+cal prints the replica's tail margin after done (tail_margin_mv, Vds - Vdsat of the tail device
+averaged over the run's last 0.6 us, as ugf reads it). A run of
+``signoff sim crossings/sakgm_crossings.toml cal --corner ss_wcs_hot_low`` on 2026-12-26, on the
+circuit whose outputs are valid at done (extracted core, capacitance only), read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 20
+
+   * - Figure (cal at ss_wcs_hot_low)
+     - Limit
+     - Value
+   * - Final code (LSBs to the nearer end)
+     - at least 1
+     - 10 (10)
+   * - Replica gm after calibration
+     - reported
+     - 110.5 uS
+   * - gm against fclk·Cref
+     - within 7%
+     - +0.54%
+   * - Replica tail Vds - Vdsat after done
+     - reported (ugf's row: at least 0)
+     - 0.6 mV
+   * - iout0 at done against 2 us later
+     - within 0.5%
+     - -0.15%
+   * - Code final / done after the 90% crossing
+     - at most 5 us (code)
+     - 3.46 / 4.66 us
+   * - Supply current after calibration, outputs excluded
+     - at most 50 uA (tt)
+     - 63.7 uA
+
+ugf's own search ends at code 13 there and reads 23 mV (row replica_tail_hot_low). The whole
+circuit's search ends 3 LSB lower, at a smaller R and a larger branch current, and that takes
+nearly all of the margin: the tail is at the edge of saturation after calibration at this
+crossing. The supply current includes the copy's current, which flows into its dummy drain after
+done.
+
 Findings
 --------
 
@@ -258,5 +301,6 @@ Findings
 - Calibration meets every row at every crossing. Its largest error against fclk·Cref is +4.0% at
   ss_bcs_cold, where the code (55) lies 8 LSB from the top end.
 - The smallest margins at the crossings are the replica tail at the largest branch current (23 mV at
-  ss_wcs_hot_low, held by a sign-off row), the replica gain at ff_hot_low (3.05 against 3) and the
+  ss_wcs_hot_low in ugf, held by a sign-off row, and 0.6 mV in cal after calibration there, which no
+  row judges), the replica gain at ff_hot_low (3.05 against 3) and the
   carry step at ff_wcs_hot (1.43 LSB against 1.5).

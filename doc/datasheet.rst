@@ -119,15 +119,20 @@ Each cell gives the minimum, typical and maximum over the corners tt (1.2 V, 25 
 (1.08 V, -40 C, resistor and MIM corners wcs) and ff_hot (1.32 V, 85 C, bcs), the typical value
 being tt's; a single value is at the corner that the parameter names. The views and their runs:
 
-- Extracted: ``signoff run signoff/sakgm.toml`` in the CI run of 2026-12-26 (commit 40c5e85), with
-  the core from its extracted netlist (wiring capacitance, no wire resistance) and every other block
-  from its SPICE netlist with junction areas and estimated wire loads. core_startup comes from
-  ``signoff run signoff/sakgm_core.toml`` in the same run.
-- Schematic: ``signoff sim signoff/sakgm.toml <benches> --schematic --samples 0`` of 2026-12-25,
-  with the core's schematic, on the same circuits. The offset and sense benches hold no core, and
-  their figures, from the CI run, stand in this column.
-- Model: the model bench and the mismatch bench in the same CI run, the model calibrated by the RTL
-  in Icarus with the table that the bench wrote at that corner.
+- Extracted: ``signoff run signoff/sakgm_core.toml`` and ``signoff run signoff/sakgm.toml`` of
+  2026-12-26 on commit 2c2efce, with the core from its extracted netlist (wiring capacitance, no wire
+  resistance) and every other block from its SPICE netlist with junction areas and estimated wire
+  loads. cal_low comes from ``signoff sim signoff/sakgm.toml cal_low --corner tt,ss_cold,ff_hot`` of
+  the same day, after its deck was lengthened (design notes, cal_low ended before its settled
+  window at ss_cold). The core extracted with wire resistance is the run of ``make trim-rc`` of the
+  same day on the same circuit (raw only).
+- Schematic: ``signoff sim signoff/sakgm.toml cal cal_low cal_late raw startup supply ugf tempco
+  step --schematic --samples 0`` and ``signoff sim signoff/sakgm_core.toml core_startup --schematic
+  --samples 0`` of 2026-12-26 on the same commit, with the core's schematic, cal_low at ss_cold
+  rerun on the lengthened deck. The offset and sense benches hold no core, and their figures, from
+  the extracted run, stand in this column.
+- Model: the model bench and the mismatch bench in the extracted run, the model calibrated by the
+  RTL in Icarus with the table that the bench wrote at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -140,13 +145,13 @@ being tt's; a single value is at the corner that the parameter names. The views 
      - Model
    * - Replica gm after calibration (cal; model: model)
      - 90 to 110 uS at tt
-     - 93.3 / 102.6 / 113.2 uS
-     - 92.6 / 101.8 / 112.1 uS
+     - 93.2 / 103.1 / 114.0 uS
+     - 92.4 / 102.3 / 113.0 uS
      - 92.9 / 103.2 / 114.1 uS
    * - gm against fclk·Cref of that corner (cal; model: model)
      - within 7%
-     - 2.7 / 2.7 / 3.7 %
-     - 1.9 / 1.9 / 2.9 %
+     - 3.1 / 3.1 / 3.8 %
+     - 2.3 / 2.3 / 2.9 %
      - 3.2 / 3.2 / 3.8 %
    * - Final code (cal; model: model)
      - at least 1 LSB from either end
@@ -155,8 +160,8 @@ being tt's; a single value is at the corner that the parameter names. The views 
      - 13 / 29 / 50
    * - Code final after the 90% crossing (cal)
      - at most 5 us
-     - 3.46 / 3.46 / 3.46 us
-     - 3.46 / 3.46 / 3.46 us
+     - 3.14 / 3.46 / 3.46 us
+     - 3.14 / 3.46 / 3.46 us
      - —
    * - Code final with the latest release (cal_late, tt)
      - at most 5 us
@@ -165,52 +170,67 @@ being tt's; a single value is at the corner that the parameter names. The views 
      - —
    * - Supply current after calibration, outputs excluded (cal)
      - at most 50 uA at tt
-     - 30.1 uA
-     - 25.0 / 29.7 / 33.9 uA
+     - 40.5 uA
+     - 33.9 / 40.0 / 45.0 uA
      - —
    * - gm against fclk·Cref, search at 0.97 V (cal_low)
      - within 7%
-     - 4.8 / 5.0 / 5.0 %
-     - 3.8 / 4.2 / 4.2 %
+     - 4.9 / 5.0 / 5.0 %
+     - 4.0 / 4.2 / 4.2 %
      - —
-   * - Output current iout0 1 us after done (cal)
+   * - iout0 at done against its value 2 us later, mean over one clock cycle (cal)
+     - within 0.5%
+     - -0.15 / -0.02 / 0.17 %
+     - -0.17 / -0.03 / 0.18 %
+     - —
+   * - done after the 90% crossing (cal)
      - reported
+     - 4.66 / 4.66 / 4.66 us
+     - 4.66 / 4.66 / 4.66 us
      - —
-     - 9.47 / 11.09 / 12.28 uA
+   * - Replica tail Vds - Vdsat after done (cal)
+     - reported
+     - 272 / 353 / 438 mV
+     - 276 / 356 / 441 mV
      - —
    * - Replica gm before calibration, code 32 (raw)
      - reported
-     - 95.8 / 101.2 / 108.1 uS
+     - 95.9 / 101.2 / 108.1 uS
      - 94.9 / 100.4 / 107.3 uS
      - —
    * - R step at the 31 to 32 carry (raw)
      - 0.5 to 1.5 LSB
-     - 1.05 / 1.08 / 1.33 LSB
-     - 1.05 / 1.08 / 1.33 LSB
+     - 1.04 / 1.07 / 1.34 LSB
+     - 1.04 / 1.07 / 1.34 LSB
+     - —
+   * - R step at the 31 to 32 carry, core extracted with wire resistance (raw, ``make trim-rc``)
+     - 0.5 to 1.5 LSB
+     - —
+     - 1.05 / 1.09 / 1.37 LSB
      - —
    * - Whole circuit at 95% after the 90% crossing, worst of 10 ns, 1 us and 100 us ramps (startup)
      - at most 1 us
-     - 0.35 / 0.37 / 0.57 us
-     - 0.37 / 0.39 / 0.55 us
+     - 0.35 / 0.37 / 0.56 us
+     - 0.37 / 0.39 / 0.54 us
      - —
    * - Core alone at 95%, worst ramp (core_startup)
      - at most 1 us
-     - 0.40 / 0.40 / 0.57 us
+     - 0.41 / 0.41 / 0.56 us
      - 0.43 / 0.43 / 0.54 us
      - —
    * - Replica unity-gain frequency (ugf)
      - within 10% of tt
-     - 14.15 / 14.49 / 14.79 MHz
-     - 14.01 / 14.37 / 14.65 MHz
+     - 14.22 / 14.56 / 14.86 MHz
+     - 14.08 / 14.43 / 14.72 MHz
      - —
    * - Replica gain (ugf)
      - at least 3
-     - 3.14 / 4.04 / 4.91
-     - 3.11 / 4.00 / 4.87
+     - 3.14 / 4.04 / 4.92
+     - 3.11 / 4.00 / 4.88
      - —
    * - Replica tail Vds - Vdsat (ugf)
      - at least 0
-     - 281 / 361 / 445 mV
+     - 280 / 361 / 445 mV
      - 284 / 364 / 449 mV
      - —
    * - Replica tail Vds - Vdsat at 1.08 V, 85 C (ugf)
@@ -220,18 +240,18 @@ being tt's; a single value is at the corner that the parameter names. The views 
      - —
    * - Replica gm against fclk·Cref at 1.08 V, 85 C (ugf)
      - within 7%
-     - -2.2 / -0.5 / 1.1 %
-     - -2.7 / -1.2 / 0.3 %
+     - -2.2 / -0.4 / 1.2 %
+     - -2.6 / -1.1 / 0.3 %
      - —
    * - gm change over 1.08 to 1.32 V, code held (supply; model: model)
      - at most 4%
-     - 0.81 / 0.95 / 1.24 %
-     - 0.86 / 0.96 / 1.25 %
+     - 0.79 / 0.92 / 1.19 %
+     - 0.84 / 0.93 / 1.20 %
      - 0.91 / 0.96 / 1.09 %
    * - gm drift over -40 to 85 C, code held (tempco; model: model)
      - at most 6% (stretch)
-     - 3.26 / 3.36 / 3.52 %
-     - 3.15 / 3.23 / 3.32 %
+     - 3.26 / 3.37 / 3.53 %
+     - 3.15 / 3.23 / 3.33 %
      - 3.15 / 3.23 / 3.33 %
    * - Comparator offset, sigma over 30 samples at tt (offset, no core in the bench)
      - at most 1.5 mV
@@ -251,13 +271,13 @@ being tt's; a single value is at the corner that the parameter names. The views 
    * - Held comparator input after the first code steps (step)
      - at most 0.5 LSB
      - 0.21 / 0.24 / 0.27 LSB
-     - 0.23 / 0.25 / 0.28 LSB
+     - 0.23 / 0.25 / 0.29 LSB
      - —
    * - Calibrated gm against its mismatch-free value, 20 seeds at tt (model_mc)
      - within 7%
      - —
      - —
-     - -3.12 / 0.66 / 5.15 %
+     - -5.04 / -0.91 / 2.97 %
    * - Model's calibrated gm against the transistors' static trim search (model)
      - within 2%
      - —
@@ -265,11 +285,13 @@ being tt's; a single value is at the corner that the parameter names. The views 
      - -0.03 / -0.03 / -0.03 %
 
 The supply current is simulated with the SAR's flip-flops in Verilator, so it leaves out their
-leakage after done, 35.0 nW at the typical Liberty corner (flow), about 0.03 uA. The output current
-settles after done: 50 ns after done iout0 reads 9.51 uA at tt, 7.28 uA at ss_cold and 12.92 uA at
-ff_hot, against the values 1 us after done above, and the replica's gm 1 us after done reads
-101.99, 112.46 and 92.52 uS.
-
+leakage after done, 43.4 nW at the typical Liberty corner (flow), about 0.04 uA. It includes the
+copy's current, which keeps flowing into its dummy drain after done so that pbias sees no kick,
+about 10 uA of the total. The outputs are valid at done: iout0 reads 11.12 uA 50 ns after done and
+11.14 uA 1 us later at tt, 9.52 and 9.54 uA at ss_cold, and 12.27 and 12.27 uA at ff_hot
+(extracted). The point reading at done's own edge is 0.3% low, for under 1 ns, because done's
+edge draws its charge through the bench's 1 Ohm supply, so the row reads the mean over the clock
+cycle after done.
 
 Logic
 -----
@@ -287,28 +309,28 @@ is not called.
    :header-rows: 1
    :widths: 40 20
 
-   * - Figure (flow, CI run of 2026-12-26)
+   * - Figure (flow, sign-off run named under Electrical characteristics)
      - Value
    * - Router DRC and antenna violations
      - 0
    * - Setup slack, slow corner (1.08 V, 125 C), 5% derate
-     - 0.825 ns
+     - 1.015 ns
    * - Hold slack, slow corner
-     - 0.272 ns
+     - 0.274 ns
    * - Setup slack, fast corner (1.32 V, -40 C), 5% derate
-     - 1.230 ns
+     - 1.309 ns
    * - Hold slack, fast corner
      - 0.116 ns
    * - Standard-cell area, fill left out
-     - 3074 um2
+     - 3901 um2
    * - Leakage at the typical corner (1.2 V, 25 C)
-     - 35.0 nW
+     - 43.4 nW
 
 The SAR's self-checking bench around the model (sar_bench, ``tb/run_sar.sh``) sweeps the target
 code over 0 to 63 at both supply and temperature ends, applies comparator offsets of either sign,
 drops the start-up sense in the wait and in the search, and releases and repeats reset; it ends
-with 0 failures in 16,100 checks. The reset test (sar_reset) drives every input to X and back and
-finds 0 unknown outputs after reset in 774 checks.
+with 0 failures in 16,887 checks. The reset test (sar_reset) drives every input to X and back and
+finds 0 unknown outputs after reset in 806 checks.
 
 The logic's leakage after calibration is the routed SAR's total at the typical Liberty corner, an
 average over the cells' states, not a simulation of the state it holds after done.
@@ -347,33 +369,33 @@ supply and temperature flat, since it calibrates near code 32 at tt's own supply
    :header-rows: 1
    :widths: 30 15 15 15
 
-   * - Figure (model, CI run of 2026-12-26)
+   * - Figure (model, extracted sign-off run named under Electrical characteristics)
      - tt
      - ss_cold
      - ff_hot
    * - Model's final code and gm
-     - 29, 103.15 uS
-     - 13, 114.10 uS
+     - 29, 103.18 uS
+     - 13, 114.21 uS
      - 50, 92.87 uS
    * - Static trim search on the transistors
-     - 29, 103.19 uS
-     - 13, 114.14 uS
-     - 50, 92.90 uS
+     - 29, 103.22 uS
+     - 13, 114.25 uS
+     - 50, 92.89 uS
    * - model_gm, model against the static search
      - -0.034%
-     - -0.033%
+     - -0.035%
      - -0.030%
    * - Whole circuit's search (cal, extracted)
-     - 30, 101.81 uS
-     - 14, 112.12 uS
-     - 51, 92.58 uS
+     - 30, 102.28 uS
+     - 14, 113.03 uS
+     - 51, 92.43 uS
    * - eta at codes 16, 32 and 48
      - 0.958, 0.968, 0.973
      - 0.964, 0.973, 0.977
      - 0.961, 0.959, 0.966
 
 The whole circuit's search ends 1 LSB above the model at every corner, so the model's gm reads
-0.3% (ff_hot) to 1.8% (ss_cold) over cal's. The held-level deck starts from an operating point and the search
+0.5% (ff_hot) to 1.0% (ss_cold) over cal's. The held-level deck starts from an operating point and the search
 from the previous code, and the two were not separated (design notes, Held levels taken at one
 code). The model's comparator offset comes from a deck that holds the comparator's inputs at DC
 and reads under 0.05 mV at every corner.
@@ -383,7 +405,7 @@ Spread over mismatch
 
 Before calibration, ``make mismatch`` runs the raw bench at tt with code 32 held over 20 fixed
 mismatch seeds, on the extracted core with every other block from its schematic (run of
-2026-12-25, outside CI):
+2026-12-26 on the redrawn trim path, outside CI):
 
 .. list-table::
    :header-rows: 1
@@ -395,41 +417,43 @@ mismatch seeds, on the extracted core with every other block from its schematic 
      - Least
      - Greatest
    * - Replica gm, uncalibrated
-     - 99.83 uS
-     - 0.81 uS (0.81%)
-     - 98.07 uS
-     - 101.19 uS
+     - 99.90 uS
+     - 0.79 uS (0.79%)
+     - 98.47 uS
+     - 101.80 uS
    * - Core M1 gm·R
-     - 0.919
-     - 0.0099
-     - 0.896
-     - 0.937
+     - 0.918
+     - 0.0134
+     - 0.893
+     - 0.948
    * - Replica gm·R
      - 0.946
-     - 0.0076
-     - 0.929
-     - 0.957
+     - 0.0082
+     - 0.932
+     - 0.966
    * - Branch current
-     - 10.34 uA
-     - 0.12 uA
-     - 10.15 uA
-     - 10.54 uA
+     - 10.36 uA
+     - 0.13 uA
+     - 10.14 uA
+     - 10.61 uA
    * - R step at the 31 to 32 carry
      - 1.09 LSB
-     - 0.12 LSB
-     - 0.95 LSB
-     - 1.38 LSB
+     - 0.13 LSB
+     - 0.88 LSB
+     - 1.36 LSB
 
 The process corners move the uncalibrated gm far more than mismatch does (raw at code 32 under
 Electrical characteristics). Calibration trims out the resistor's share of either. What it cannot
 see, the copy mirror's ratio, the replica against the core and the comparator's offset, stays in
 the calibrated gm.
 
-After calibration, the mismatch bench (model_mc, CI run of 2026-12-26) calibrates the model with
-each of 20 fixed seeds' block figures (core pair, mirrors, copy, comparator, track-and-hold) and
-again without mismatch. The calibrated gm deviates from its mismatch-free value (103.15 uS, code 29)
-by -3.12% to +5.15%, mean +0.66% and sigma 2.49%, against the specification's 7%. The comparator's
-offset over the same seeds has a sigma of 1.00 mV, and one millivolt moves the code by about one
+After calibration, the mismatch bench (model_mc, in the sign-off run named under Electrical
+characteristics) calibrates the model with each of 20 fixed seeds' block figures (core pair,
+mirrors, copy, comparator, track-and-hold) and again without mismatch. The calibrated gm deviates
+from its mismatch-free value (103.18 uS, code 29) by -5.04% to +2.97%, mean -0.91% and sigma 2.26%,
+against the specification's 7%. The seeds draw other numbers than in earlier runs, because the
+output mirrors and the trim switches are now fewer devices. The comparator's offset over the same
+seeds has a sigma of 1.00 mV, and one millivolt moves the code by about one
 LSB (0.9% of gm), so the offset and the code's quantization make most of the spread.
 
 Curves

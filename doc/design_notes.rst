@@ -97,6 +97,13 @@ Output current not settled at done
    preamp's tail, whose source switch opens in the same edge, is the likely cause. No run separated
    it from the copy's part.
 
+cal_low ended before its settled window at ss_cold
+   cal_low first ended at a fixed time after the start of the supply ramp. At ss_cold the supply
+   reaches the 0.97 V release level later on its ramp to 1.08 V, done came 90 ns later than at tt,
+   and the run ended 0.7 ns short of done + 2.6 us, so the measure script stopped with its error
+   (signoff run of the merged circuit, 2026-12-26). The deck now ends 7.2 us after the supply
+   reaches the release level.
+
 Calibrated gm at ss_cold and ff_hot against the typical (out of reach)
    The goals gm_ss_cold_pct and gm_ff_hot_pct ask for the calibrated gm within 7% of its typical
    value. Calibration sets gm to fclk·Cref, and the kit's MIM corners move Cref to 2.198 pF at

@@ -35,36 +35,37 @@ clk ───►│ sakgm_sar (SystemVerilog): settle count, SAR, enables     �
 The datasheet (`doc/datasheet.rst`) holds the electrical characteristics, the reset window, the
 calibration sequence, the model and the curves. Its main figures follow, each as minimum / typical /
 maximum over the corners tt (1.2 V, 25 C), ss_cold (1.08 V, -40 C, resistor and MIM corners wcs)
-and ff_hot (1.32 V, 85 C, bcs), typical being tt. "Extracted" is the run of
-`signoff run signoff/sakgm.toml` in CI of 2026-12-26 (commit 40c5e85), which simulates the core (`sakgm_core`, drawn by
+and ff_hot (1.32 V, 85 C, bcs), typical being tt. The runs that made each column are named in the
+datasheet under Electrical characteristics. "Extracted" simulates the core (`sakgm_core`, drawn by
 `layout/sakgm_core.py`) from its extracted netlist with wiring capacitance and every other block from
-its SPICE netlist with junction areas and estimated wire loads. "Schematic" is
-`signoff sim signoff/sakgm.toml <benches> --schematic --samples 0` of 2026-12-25, on the core's
-schematic. "Model" is the real-number model, calibrated by the RTL in Icarus, in the same CI run.
+its SPICE netlist with junction areas and estimated wire loads, "Schematic" the core's schematic, and
+"Model" is the real-number model, calibrated by the RTL in Icarus.
 
 | Figure (bench) | Limit | Schematic | Extracted | Model |
 |---|---|---|---|---|
-| Replica gm after calibration (cal; model: model) | 90 to 110 uS at tt | 93.3 / 102.6 / 113.2 uS | 92.6 / 101.8 / 112.1 uS | 92.9 / 103.2 / 114.1 uS |
-| gm against fclk·Cref of that corner (cal; model: model) | within 7% | 2.7 / 2.7 / 3.7 % | 1.9 / 1.9 / 2.9 % | 3.2 / 3.2 / 3.8 % |
+| Replica gm after calibration (cal; model: model) | 90 to 110 uS at tt | 93.2 / 103.1 / 114.0 uS | 92.4 / 102.3 / 113.0 uS | 92.9 / 103.2 / 114.1 uS |
+| gm against fclk·Cref of that corner (cal; model: model) | within 7% | 3.1 / 3.1 / 3.8 % | 2.3 / 2.3 / 2.9 % | 3.2 / 3.2 / 3.8 % |
 | Final code (cal; model: model) | at least 1 LSB from either end | 14 / 30 / 51 | 14 / 30 / 51 | 13 / 29 / 50 |
-| Code final after the 90% crossing (cal) | at most 5 us | 3.46 / 3.46 / 3.46 us | 3.46 / 3.46 / 3.46 us | — |
-| Supply current after calibration, outputs excluded (cal) | at most 50 uA at tt | 30.1 uA | 25.0 / 29.7 / 33.9 uA | — |
-| Replica gm before calibration, code 32 (raw) | reported | 95.8 / 101.2 / 108.1 uS | 94.9 / 100.4 / 107.3 uS | — |
-| Whole circuit at 95% after the 90% crossing, worst of 10 ns, 1 us and 100 us ramps (startup) | at most 1 us | 0.35 / 0.37 / 0.57 us | 0.37 / 0.39 / 0.55 us | — |
-| Core alone at 95%, worst ramp (core_startup) | at most 1 us | 0.40 / 0.40 / 0.57 us | 0.43 / 0.43 / 0.54 us | — |
-| Replica unity-gain frequency (ugf) | within 10% of tt | 14.15 / 14.49 / 14.79 MHz | 14.01 / 14.37 / 14.65 MHz | — |
-| gm change over 1.08 to 1.32 V, code held (supply; model: model) | at most 4% | 0.81 / 0.95 / 1.24 % | 0.86 / 0.96 / 1.25 % | 0.91 / 0.96 / 1.09 % |
-| gm drift over -40 to 85 C, code held (tempco; model: model) | at most 6% (stretch) | 3.26 / 3.36 / 3.52 % | 3.15 / 3.23 / 3.32 % | 3.15 / 3.23 / 3.33 % |
+| Code final after the 90% crossing (cal) | at most 5 us | 3.14 / 3.46 / 3.46 us | 3.14 / 3.46 / 3.46 us | — |
+| iout0 at done against its value 2 us later (cal) | within 0.5% | -0.15 / -0.02 / 0.17 % | -0.17 / -0.03 / 0.18 % | — |
+| Supply current after calibration, outputs excluded (cal) | at most 50 uA at tt | 40.5 uA | 33.9 / 40.0 / 45.0 uA | — |
+| Replica gm before calibration, code 32 (raw) | reported | 95.9 / 101.2 / 108.1 uS | 94.9 / 100.4 / 107.3 uS | — |
+| R step at the 31 to 32 carry (raw; with wire resistance: `make trim-rc`) | 0.5 to 1.5 LSB | 1.04 / 1.07 / 1.34 LSB | 1.04 / 1.07 / 1.34 LSB; with wire resistance 1.05 / 1.09 / 1.37 LSB | — |
+| Whole circuit at 95% after the 90% crossing, worst of 10 ns, 1 us and 100 us ramps (startup) | at most 1 us | 0.35 / 0.37 / 0.56 us | 0.37 / 0.39 / 0.54 us | — |
+| Core alone at 95%, worst ramp (core_startup) | at most 1 us | 0.41 / 0.41 / 0.56 us | 0.43 / 0.43 / 0.54 us | — |
+| Replica unity-gain frequency (ugf) | within 10% of tt | 14.22 / 14.56 / 14.86 MHz | 14.08 / 14.43 / 14.72 MHz | — |
+| gm change over 1.08 to 1.32 V, code held (supply; model: model) | at most 4% | 0.79 / 0.92 / 1.19 % | 0.84 / 0.93 / 1.20 % | 0.91 / 0.96 / 1.09 % |
+| gm drift over -40 to 85 C, code held (tempco; model: model) | at most 6% (stretch) | 3.26 / 3.37 / 3.53 % | 3.15 / 3.23 / 3.33 % | 3.15 / 3.23 / 3.33 % |
 | Comparator offset, sigma over 30 samples at tt (offset, no core in the bench) | at most 1.5 mV | 0.997 mV | — | — |
-| Held comparator input after the first code steps (step) | at most 0.5 LSB | 0.21 / 0.24 / 0.27 LSB | 0.23 / 0.25 / 0.28 LSB | — |
-| Calibrated gm against its mismatch-free value, 20 seeds at tt (model_mc) | within 7% | — | — | -3.12 / 0.66 / 5.15 % |
+| Held comparator input after the first code steps (step) | at most 0.5 LSB | 0.21 / 0.24 / 0.27 LSB | 0.23 / 0.25 / 0.29 LSB | — |
+| Calibrated gm against its mismatch-free value, 20 seeds at tt (model_mc) | within 7% | — | — | -5.04 / -0.91 / 2.97 % |
 | Model's calibrated gm against the transistors' static trim search (model) | within 2% | — | — | -0.03 / -0.03 / -0.03 % |
-| SAR through the OpenROAD flow: violations, worst setup and hold slack at the slow and fast corners with 5% derate (flow) | 0, and no negative slack | | 0; 0.825, 0.272, 1.230, 0.116 ns | |
-| SAR bench around the model, failed checks; unknown outputs after reset (sar) | 0; 0 | | | 0 of 16,100; 0 of 774 checks |
+| SAR through the OpenROAD flow: violations, worst setup and hold slack at the slow and fast corners with 5% derate (flow) | 0, and no negative slack | | 0; 1.015, 0.274, 1.309, 0.116 ns | |
+| SAR bench around the model, failed checks; unknown outputs after reset (sar) | 0; 0 | | | 0 of 16,887; 0 of 806 checks |
 
 The two goals of 7% against the typical gm at ss_cold and ff_hot stay open in `signoff/pending`:
 calibration makes gm follow Cref, and the kit's MIM corners move Cref by +10% and -10% there, so
-gm reads +10.1% at ss_cold and -9.1% at ff_hot (extracted). The design notes record the analysis and three attempts. Every other
+gm reads +10.5% at ss_cold and -9.6% at ff_hot (extracted). The design notes record the analysis and three attempts. Every other
 row of the specification is met.
 
 ## Getting started
