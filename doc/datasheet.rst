@@ -459,8 +459,8 @@ LSB (0.9% of gm), so the offset and the code's quantization make most of the spr
 Curves
 ------
 
-The curves are drawn by ``doc/plot_curves.py`` (``make plots``) from the run folders of a sign-off
-run. The benches simulate the extracted core (capacitance only) and every other block from its
+The curves are drawn by ``doc/plot_curves.py`` (``make plots``) from the run folders of the
+extracted sign-off run named under Electrical characteristics. The benches simulate the extracted core (capacitance only) and every other block from its
 schematic; gm against code is the model's, with the transistor points of the model bench's block
 runs.
 
