@@ -134,6 +134,9 @@ being tt's; a single value is at the corner that the parameter names. The views 
 - Model: the model bench and the mismatch bench in the extracted run, the model calibrated by the
   RTL in Icarus with the table that the bench wrote at that corner.
 
+The CI run of commit e19fc23 on a clean clone printed the same figures for every row, cal_low
+included.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 12 18 18 18

@@ -359,6 +359,30 @@ Whole-circuit runs held to small time steps
    devices in a copy of the extracted netlist, a run took 316 CPU seconds against 456 without the merge,
    both with KLU and xtrtol = 7 and started together.
 
+   The trim path was then redrawn with 35 switch fingers (Few wide switch fingers in the resistance
+   extraction). Two cal runs at tt were started together on 2026-12-26, one on 919371c and one on its
+   circuit with these changes and the new drawing, but without the new end of the search, so that both
+   decks read the same figures. The CPU time of each ngspice process, read from /proc once a second:
+
+   =====================  ===========  ===========  =============
+   Figure                 919371c      new          Change
+   =====================  ===========  ===========  =============
+   CPU time (s)           1163.9       380.3        x0.33
+   code                   30           30
+   code_time_us           3.46022      3.46024      +0.001%
+   gm_us                  101.808      101.845      +0.036%
+   idd_ua                 29.7479      29.7169      -0.10%
+   iout0_after_done_ua    9.50799      9.50599      -0.02%
+   iout0_done_1us_ua      11.0921      11.0989      +0.06%
+   gm_done_1us_us         101.992      102.028      +0.035%
+   cref_pf                1.99872      1.99872      0
+   gm_cref_pct            1.87345      1.90967      +0.036 points
+   =====================  ===========  ===========  =============
+
+   The same circuit keeps code 14 at ss_cold and 51 at ff_hot. There, against 919371c, gm moves by
+   +0.11% and +0.002%, idd by +0.12% and -0.27%, and iout0 1 us after done by +0.23% and +0.03%, so
+   two figures outside tt move by more than 0.2%.
+
 Logic and co-simulation
 -----------------------
 

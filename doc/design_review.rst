@@ -84,8 +84,8 @@ covers it. "Exists" says whether that test or run is in the project now.
      - The whole-circuit run takes 5 to 15 minutes, so CI fits its time only if the corners run side by side.
      - minor
      - Few saved nodes, default tolerances with gear integration, no 100 us ramp of the whole circuit.
-       The corners run side by side, but CI took 36.1 minutes on 2026-12-26, over its 30-minute aim,
-       because the whole-circuit runs of the project's rows start after the locked rows' runs.
+       The corners run side by side. The calibration decks run about three times faster since
+       finding 23, and CI took 26.6 minutes on 2026-12-26 (commit e19fc23).
      - CI time, recorded with each landing
      - yes
    * - 10
@@ -166,7 +166,9 @@ covers it. "Exists" says whether that test or run is in the project now.
      - serious
      - The calibration decks use KLU and set xtrtol back to the default of 7. The output mirrors and the
        replica's bleed devices are written as one multi-finger device each, and the trim switches are
-       drawn with 35 fingers in place of 126. CPU_FIGURES
+       drawn with 35 fingers in place of 126. Two cal runs at tt started together took 1164 CPU
+       seconds on the earlier circuit and 380 with these changes (x0.33), with the same code at every
+       corner and every figure at tt within 0.2%.
      - cal at tt before and after, side by side (design notes, Whole-circuit runs held to small time
        steps); CI's time, recorded with each landing
      - yes

@@ -119,13 +119,13 @@ and its mismatch seeds, the SAR benches on the model and the OpenROAD flow, and 
 (`tests/faults/replica_load_length.patch`, `preamp_load_length.patch` and `sar_early_decision.patch`);
 the layout fault `layout_port_label.patch` is planted by the core's sign-off. The whole of CI (`.ci/run` on a
 clean clone with an empty HOME: set-up, RTL testbench, script tests, layout rules and both sign-off
-runs) took 36.1 minutes on 8 cores on 2026-12-26 (commit 40c5e85), over the 30 minutes that CI aims
-at: the sign-off of `signoff/sakgm.toml` took 28.9 minutes and its planted faults 6.1 minutes. The
-seven whole-circuit calibrations (cal at three corners, cal_low at three, cal_late at tt) take about
-15 minutes each on one thread when all eight cores are busy, and cal_low and cal_late, being
-project rows, start only after the runs of the locked rows, among them the model's 20 mismatch
-seeds (about 2 minutes each). The planted model fault reruns the model bench at three corners,
-about 4 minutes each.
+runs) took 26.6 minutes on 8 cores on 2026-12-26 (commit e19fc23): the sign-off of
+`signoff/sakgm.toml` took 19.3 minutes and its planted faults 6.1 minutes. A whole-circuit
+calibration at tt took 380 CPU seconds against 1164 before the speed-up, in two runs started together
+(design notes, Whole-circuit runs held to small time steps), and the step bench's runs are now as
+long as the calibrations. Runs start in the order of
+the rows, the locked rows first, and the project's rows are ordered so that cal_low, cal_late and
+step start before the shorter benches.
 
 ## Files
 
