@@ -97,12 +97,24 @@ Output current not settled at done
    preamp's tail, whose source switch opens in the same edge, is the likely cause. No run separated
    it from the copy's part.
 
+   As ref_en rises in the start-up wait, the inverter lets the dump switch open before the buffer
+   closes the sense switch, and pbias moves by about +4 to +5 mV in the same run. That happens before
+   the first decision, and cal, cal_low and step meet their rows with it. How far it has decayed at
+   the first strobe was not measured.
+
 cal_low ended before its settled window at ss_cold
    cal_low first ended at a fixed time after the start of the supply ramp. At ss_cold the supply
    reaches the 0.97 V release level later on its ramp to 1.08 V, done came 90 ns later than at tt,
    and the run ended 0.7 ns short of done + 2.6 us, so the measure script stopped with its error
    (signoff run of the merged circuit, 2026-12-26). The deck now ends 7.2 us after the supply
    reaches the release level.
+
+Replica tail after calibration at the largest branch current (open)
+   cal prints the replica's tail margin after done. At ss_wcs_hot_low (slow, 85 C, 1.08 V, res and
+   cap wcs) the whole circuit's search ends at code 10 where ugf's static search ends at 13, and the
+   margin falls from ugf's 23 mV to 0.6 mV (crossings run of 2026-12-26, extracted core). No row
+   judges cal's margin, and the tail is at the edge of saturation there. A wider tail margin needs a
+   lower tail Vdsat or a smaller drop in the loads at the largest branch current. Not mended yet.
 
 Calibrated gm at ss_cold and ff_hot against the typical (out of reach)
    The goals gm_ss_cold_pct and gm_ff_hot_pct ask for the calibrated gm within 7% of its typical
@@ -408,3 +420,9 @@ Curve tests without matplotlib
 Testbench hang on a stopped clock
    One case waited for a rising sc_en with no limit, so a broken reset hung the testbench. Every wait now
    counts cycles of the free-running reference clock and ends with a failure at its limit.
+
+calibrate printed no figures
+   ``make calibrate`` picked the code and gm out of the summary line that signoff prints for a run.
+   Once cal printed the code bits' change times, signoff shortened that line ("and 12 more") before
+   gm, so the target printed only the row lines on a clean clone. It now reads the figures from the
+   run's own log, and fails when they are missing.
