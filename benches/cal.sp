@@ -1,6 +1,14 @@
-sakgm power-up calibration of the whole circuit
+sakgm power-up calibration of the whole circuit, then a recalibration after a 5% clock step
 .param vdd=1.2 fclk=50e6 tramp=1u trelease=0.2u
-.param crossing={0.9*vdd} tend={tramp+trelease+7.04u}
+.param crossing={0.9*vdd}
+
+* times in clock cycles from the reset release
+* The power-up figures are read before the clock steps, 380 cycles after the release, and the
+* recalibration starts 10 cycles after the step and is read until 380 cycles after its request.
+.param fclk_recal={1.05*fclk} recal_run=1
+.param n_step={floor((0.9*tramp+trelease)*fclk+0.5)+380}
+.param t_step={n_step/fclk} t_recal={t_step+10/fclk_recal} tend={t_recal+380/fclk_recal}
+
 .include ip/sakgm_top.spice
 .include benches/cal_circuit.inc
 .include benches/cal_ramp.inc

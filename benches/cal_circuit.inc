@@ -3,6 +3,10 @@
 .csparam vdd_half={vdd/2}
 .csparam vdd_crossing={crossing}
 .csparam tend={tend}
+.csparam t_step={t_step}
+.csparam t_recal={t_recal}
+.csparam fclk_recal={fclk_recal}
+.csparam recal_run={recal_run}
 .csparam cap_from={tramp+0.2u}
 .csparam cap_to={tramp+0.8u}
 
@@ -23,11 +27,18 @@ vstage stage_source 0 pwl(0 0 {tramp} {vdd})
 rstage stage_source vdd_stage 1
 
 * clock through its source impedance
-vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {0.5/fclk-100p} {1/fclk})
+* The first source gives n_step cycles at fclk and the second carries on at fclk_recal from the
+* step, so that a deck can move the clock in an idle frame before a recalibration.
+vclock clock_source clock_step pulse(0 {vdd} 0 100p 100p {0.5/fclk-100p} {1/fclk} {n_step})
+vclock_recal clock_step 0 pulse(0 {vdd} {t_step} 100p 100p {0.5/fclk_recal-100p} {1/fclk_recal})
 rclock clock_source clk 50
 
+* recalibration request from the host, ten cycles long
+vrecal recal_source 0 pwl(0 0 {t_recal} 0 {t_recal+100p} {vdd} {t_recal+10/fclk_recal} {vdd} {t_recal+10/fclk_recal+100p} 0)
+rrecal recal_source recal 1k
+
 * sakgm
-xsakgm vdd 0 clk rst_n iout0_pin iout1_pin iout2_pin iout3_pin code0 code1 code2 code3 code4 code5 done sakgm_top
+xsakgm vdd 0 clk rst_n recal iout0_pin iout1_pin iout2_pin iout3_pin code0 code1 code2 code3 code4 code5 done sakgm_top
 
 * output current monitors
 vmon0 iout0_pin iout0 0

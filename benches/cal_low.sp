@@ -1,7 +1,12 @@
 sakgm calibration at the lowest release supply
 .param vdd=1.2 fclk=50e6 tramp=1u vlow=0.97
-.param tlow={tramp*vlow/vdd} tend={tlow+7.2u}
+.param tlow={tramp*vlow/vdd}
 .param crossing={vlow-1m}
+
+* times in clock cycles from the supply reaching the release level, with no recalibration
+.param fclk_recal={fclk} recal_run=0
+.param n_step={floor(tlow*fclk+0.5)+380}
+.param t_step={n_step/fclk} t_recal={2*t_step} tend={t_step}
 
 .include ip/sakgm_top.spice
 .include benches/cal_circuit.inc
