@@ -2,7 +2,9 @@
 
 module sakgm_sar (
   input  logic       clk,
+  input  logic       clk_free,
   input  logic       rst_n,
+  input  logic       recal,
   input  logic       cmp,
   input  logic       core_ok,
   output logic [5:0] code,
@@ -15,9 +17,82 @@ module sakgm_sar (
   output logic       bias_hold
 );
 
-  localparam logic [5:0] SettleLast = 6'd51;
+  logic recal_sync;
+
+  // Synchronise recal on the free-running clock
+  //
+  // The synchroniser must not sit behind the clock gate, because its output
+  // is what opens the gate after done.
+  sakgm_sync recal_synchroniser (
+    .clk   (clk_free),
+    .rst_n (rst_n),
+    .d     (recal),
+    .q     (recal_sync)
+  );
+
+  sakgm_search search (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .recal_sync (recal_sync),
+    .cmp        (cmp),
+    .core_ok    (core_ok),
+    .code       (code),
+    .strobe_en  (strobe_en),
+    .sc_en      (sc_en),
+    .cmp_en     (cmp_en),
+    .ref_en     (ref_en),
+    .done       (done),
+    .clk_en     (clk_en),
+    .bias_hold  (bias_hold)
+  );
+
+endmodule
+
+module sakgm_sync (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic d,
+  output logic q
+);
+
+  logic [1:0] stages;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) stages <= 2'b00;
+    else        stages <= {stages[0], d};
+  end
+
+  assign q = stages[1];
+
+endmodule
+
+module sakgm_search (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       recal_sync,
+  input  logic       cmp,
+  input  logic       core_ok,
+  output logic [5:0] code,
+  output logic       strobe_en,
+  output logic       sc_en,
+  output logic       cmp_en,
+  output logic       ref_en,
+  output logic       done,
+  output logic       clk_en,
+  output logic       bias_hold
+);
+
+  localparam logic [6:0] SettleLast = 7'd51;
   localparam logic [2:0] BitsLast = 3'd5;
   localparam logic [5:0] CodeStart = 6'd32;
+
+  // Settle wait of a recalibration, in cycles from the enables to the search
+  //
+  // The settle counter is preset so that it reaches SettleLast this many
+  // cycles after the enables rise. It wraps past its top for waits longer
+  // than SettleLast, so any wait up to 127 cycles counts exactly.
+  localparam logic [6:0] RecalWait = 7'd32;
+  localparam logic [6:0] RecalFirst = SettleLast - RecalWait;
 
   // End of the search, in cycles after the last decision
   //
@@ -36,11 +111,14 @@ module sakgm_sar (
   logic       reset_n;
   logic [1:0] core_ok_sync;
   logic       core_up;
+  logic       recal_seen;
+  logic       recal_start;
+  logic       recalibrating;
   logic       running;
   logic       searching;
   logic       ending;
   logic       holding;
-  logic [5:0] settle_cycles;
+  logic [6:0] settle_cycles;
   logic [4:0] bit_cycles;
   logic [6:0] end_cycles;
   logic [2:0] bit_index;
@@ -64,6 +142,19 @@ module sakgm_sar (
 
   assign core_up = core_ok_sync[1];
 
+  // Follow the synchronised recal level at every gated edge
+  //
+  // A difference between the two opens the clock gate after done, so the
+  // gate sees one edge for either edge of recal. Only a rising edge seen
+  // while done is high starts a recalibration. Edges during a search are
+  // taken up here and ignored.
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) recal_seen <= 1'b0;
+    else          recal_seen <= recal_sync;
+  end
+
+  assign recal_start = recal_sync && !recal_seen;
+
   // Decode the bit under trial
   //
   // The bits after the two largest code steps are longer, because the core
@@ -81,12 +172,17 @@ module sakgm_sar (
 
   assign decide = searching && bit_cycles == bit_last;
 
-  // Sequence settle wait, search and hold
+  // Sequence settle wait, search, hold and recalibration
   //
   // cmp has no synchroniser. The latch fires in the low phase of the strobe
   // cycle and cmp is sampled at the following rising edge, half a cycle later,
   // so the path from cmp is a timing exception of one half cycle from the
   // falling edge and must be checked as such.
+  //
+  // A recalibration raises the hold and drops done at its first edge, then
+  // runs the power-up sequence from the settle wait with the hold kept high.
+  // If core_ok falls meanwhile, the power-up sequence restarts from the
+  // core_ok wait and the hold stays high until that search's rejoin.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       code_stored   <= '0;
@@ -97,6 +193,7 @@ module sakgm_sar (
       searching     <= 1'b0;
       ending        <= 1'b0;
       holding       <= 1'b0;
+      recalibrating <= 1'b0;
       strobe_en     <= 1'b0;
       running       <= 1'b0;
       done          <= 1'b0;
@@ -111,17 +208,21 @@ module sakgm_sar (
         end_cycles    <= '0;
         searching     <= 1'b0;
         ending        <= 1'b0;
-        holding       <= 1'b0;
+        holding       <= recalibrating;
         strobe_en     <= 1'b0;
         running       <= 1'b1;
       end else if (ending) begin
         end_cycles <= end_cycles + 7'd1;
-        if (end_cycles == RejoinLast) holding <= 1'b0;
-        if (end_cycles == DoneLast)   done    <= 1'b1;
+        if (end_cycles == RejoinLast) begin
+          holding       <= 1'b0;
+          recalibrating <= 1'b0;
+        end
+        if (end_cycles == DoneLast) done <= 1'b1;
       end else if (!searching) begin
-        settle_cycles <= settle_cycles + 6'd1;
+        code_stored   <= '0;
+        settle_cycles <= settle_cycles + 7'd1;
         searching     <= settle_cycles == SettleLast;
-        holding       <= settle_cycles == SettleLast;
+        holding       <= recalibrating || settle_cycles == SettleLast;
       end else begin
         bit_cycles <= decide ? '0 : bit_cycles + 5'd1;
         bit_index  <= decide ? bit_index + 3'd1 : bit_index;
@@ -138,26 +239,39 @@ module sakgm_sar (
         ending    <= 1'b1;
         running   <= 1'b0;
       end
+    end else if (recal_start) begin
+      // Start a recalibration, enables and code 32 one cycle later
+      settle_cycles <= RecalFirst;
+      bit_index     <= '0;
+      end_cycles    <= '0;
+      ending        <= 1'b0;
+      holding       <= 1'b1;
+      recalibrating <= 1'b1;
+      done          <= 1'b0;
     end
   end
 
-  // Drive the outputs from single flops
+  // Drive the outputs from flops
   //
-  // code is stored with bit 5 inverted and clk_en is the inverted done flop,
-  // so that the all-zero state that Verilator starts from is the reset state
-  // of every output. The gated clock then runs from time zero and the trim
-  // sees code 32 before the first reset edge reaches the flops.
+  // code is stored with bit 5 inverted and clk_en is high unless done is set
+  // and recal is settled, so that the all-zero state that Verilator starts
+  // from is the reset state of every output. The gated clock then runs from
+  // time zero and the trim sees code 32 before the first reset edge reaches
+  // the flops. clk_en changes only just after a clock edge, when done,
+  // recal_seen or the synchroniser's output change, so it is settled long
+  // before the gate's latch opens in the low phase.
   assign code   = code_stored ^ CodeStart;
   assign sc_en  = running;
   assign cmp_en = running;
   assign ref_en = running;
-  assign clk_en = ~done;
+  assign clk_en = ~done | (recal_sync ^ recal_seen);
 
   // Hold the output bias through the search
   //
   // The outputs' mirror gates are switched off pbias while the bits are
   // decided, so that the core settles within a bit against the 38 mirror
   // units of the core and the copy alone, 44% of the 86 units on pbias.
+  // Through a recalibration they keep the last calibrated bias instead.
   assign bias_hold = holding;
 
 endmodule
