@@ -50,12 +50,13 @@ sar: $(SAR_LIB)
 #
 # vlnggen names the library after the first argument ending in .v, so the
 # source is linked in as sakgm_sar.v. It exits 0 on failure, so the library's
-# presence is the test.
+# presence is the test. The library holds the search alone, because the
+# netlists build the recal synchroniser from the kit's flip-flops.
 $(SAR_LIB): $(SAR_RTL)
 	rm -rf $(SAR_DIR)
 	mkdir -p $(SAR_DIR)
 	ln -s ../../$(SAR_RTL) $(SAR_DIR)/sakgm_sar.v
-	cd $(SAR_DIR) && $(NGSPICE) vlnggen -- --x-initial 0 --top-module sakgm_sar sakgm_sar.v > vlnggen.log 2>&1 || true
+	cd $(SAR_DIR) && $(NGSPICE) vlnggen -- --x-initial 0 --top-module sakgm_search sakgm_sar.v > vlnggen.log 2>&1 || true
 	@test -f $@ || { tail -n 40 $(SAR_DIR)/vlnggen.log; echo "vlnggen built no $@"; exit 1; }
 	@echo "built $@"
 

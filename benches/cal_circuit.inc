@@ -27,7 +27,7 @@ vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {0.5/fclk-100p} {1/fclk})
 rclock clock_source clk 50
 
 * sakgm
-xsakgm vdd 0 clk rst_n iout0_pin iout1_pin iout2_pin iout3_pin code0 code1 code2 code3 code4 code5 done sakgm_top
+xsakgm vdd 0 clk rst_n recal iout0_pin iout1_pin iout2_pin iout3_pin code0 code1 code2 code3 code4 code5 done sakgm_top
 
 * output current monitors
 vmon0 iout0_pin iout0 0

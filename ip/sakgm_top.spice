@@ -7,7 +7,7 @@
 .model sakgm_to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model sakgm_from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
 
-.subckt sakgm_top vdd vss clk rst_n iout0 iout1 iout2 iout3 code0 code1 code2 code3 code4 code5 done
+.subckt sakgm_top vdd vss clk rst_n recal iout0 iout1 iout2 iout3 code0 code1 code2 code3 code4 code5 done
 
 * clock input
 xclock_buffer clk_core clk vdd vss sg13g2_buf_1
@@ -52,11 +52,18 @@ xbias_hold_drive bias_hold bias_hold_d vdd vss sg13g2_buf_1
 
 * logic inputs
 xrst_buffer rst_n_core rst_n vdd vss sg13g2_buf_1
+xrecal_buffer recal_core recal vdd vss sg13g2_buf_1
 xcore_ok_buffer core_ok_core core_ok vdd vss sg13g2_buf_1
 
+* recal synchroniser
+* The two flops are the kit's own and run on the free clock, so that their clock power shows in
+* the supply current. d_cosim holds the gated search alone.
+xrecal_sync0 recal_meta recal_meta_n clk_core recal_core rst_n_core vdd vss sg13g2_dfrbp_1
+xrecal_sync1 recal_sync recal_sync_n clk_core recal_meta rst_n_core vdd vss sg13g2_dfrbp_1
+
 * SAR logic
-abridge_in [sar_clk rst_n_core cmp core_ok_core] [d_clk d_rst_n d_cmp d_core_ok] sakgm_to_logic
-asar [d_clk d_rst_n d_cmp d_core_ok]
+abridge_in [sar_clk rst_n_core recal_sync cmp core_ok_core] [d_clk d_rst_n d_recal_sync d_cmp d_core_ok] sakgm_to_logic
+asar [d_clk d_rst_n d_recal_sync d_cmp d_core_ok]
 + [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_strobe_en d_sc_en d_cmp_en d_ref_en d_done d_clk_en d_bias_hold]
 + sakgm_sar_cosim
 abridge_out [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_strobe_en d_sc_en d_cmp_en d_ref_en d_done d_clk_en d_bias_hold]
