@@ -13,16 +13,20 @@ module sakgm_sar_model_bench #(
   localparam int ReleaseToDone = 164 + DoneAfter;
   localparam int DoneTimeout = 400;
   localparam int Bits = 6;
+  localparam int RecalWait = 32;
+  localparam int SyncToStart = 2;
+  localparam int StartToDone = 1 + RecalWait + 108 + DoneAfter;
   localparam real CorePhase = 2.0;
   localparam real MarginLsb = 0.1;
   localparam real GmTolerance = 1e-9;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
+  logic        recal = 1'b0;
   logic        gate_open;
   logic        gclk;
   logic        model_cmp, core_ok;
-  logic        sar_clk, sar_rst_n, sar_cmp, sar_core_ok;
+  logic        sar_clk, sar_rst_n, sar_recal, sar_cmp, sar_core_ok;
   logic [5:0]  code;
   logic        strobe_en, sc_en, cmp_en, ref_en, done, clk_en, bias_hold;
   logic [12:0] outputs;
@@ -30,12 +34,18 @@ module sakgm_sar_model_bench #(
   // Inputs that the reset test drives to X
   bit clk_unknown = PowerUpUnknown;
   bit rst_n_unknown = PowerUpUnknown;
+  bit recal_unknown = PowerUpUnknown;
   bit cmp_unknown = PowerUpUnknown;
   bit core_ok_unknown = PowerUpUnknown;
 
   int  passed = 0;
   int  failed = 0;
   int  gclk_edges = 0;
+  int  clk_edges = 0;
+  int  recal_edge = -100;
+  int  start_edge = 0;
+  bit  done_prior = 1'b0;
+  real period_ns = Period;
   int  decisions = 0;
   int  last_decision = 0;
   int  release_edge = 0;
@@ -60,7 +70,9 @@ module sakgm_sar_model_bench #(
 
   sakgm_sar sar (
     .clk       (sar_clk),
+    .clk_free  (clk),
     .rst_n     (sar_rst_n),
+    .recal     (sar_recal),
     .cmp       (sar_cmp),
     .core_ok   (sar_core_ok),
     .code      (code),
@@ -79,14 +91,15 @@ module sakgm_sar_model_bench #(
   // $isunknown of any concatenation.
   assign outputs = {code, strobe_en, sc_en, cmp_en, ref_en, done, clk_en, bias_hold};
 
-  // Run the 50 MHz reference through the kit clock gate
-  always #(Period / 2) clk = ~clk;
+  // Run the reference through the kit clock gate, 50 MHz unless a test moves it
+  always #(period_ns / 2) clk = ~clk;
   always @(clk or clk_en) if (!clk) gate_open = clk_en;
   assign gclk = clk & gate_open;
 
   // Feed the SAR, or X in place of an input
   assign sar_clk     = clk_unknown ? 1'bx : gclk;
   assign sar_rst_n   = rst_n_unknown ? 1'bx : rst_n;
+  assign sar_recal   = recal_unknown ? 1'bx : recal;
   assign sar_cmp     = cmp_unknown ? 1'bx : model_cmp;
   assign sar_core_ok = core_ok_unknown ? 1'bx : core_ok;
 
@@ -103,23 +116,28 @@ module sakgm_sar_model_bench #(
     end
   end
 
+  // Note the free clock's edges and the last recal change
+  always @(posedge clk) clk_edges <= clk_edges + 1;
+  always @(recal) recal_edge = clk_edges;
+
   // Note the gated edge count when core_ok rises
   always @(posedge core_ok) core_edge = gclk_edges;
 
   // Check invariants on every gated clock edge
   always @(posedge gclk) begin
     if (monitoring) begin
-      if (done) fail("gated clock still running after done");
+      if (done && clk_edges - recal_edge != SyncToStart) fail("gated clock still running after done");
       if (sc_en !== cmp_en || sc_en !== ref_en) fail("sc_en, cmp_en and ref_en differ");
       if (strobe_en && !sc_en) fail("strobe outside calibration");
       if (strobe_en && !bias_hold) fail("strobe with the output bias connected");
       if (!sc_en && decisions == Bits && gclk_edges - last_decision <= DoneAfter
           && bias_hold !== (gclk_edges - last_decision <= RejoinAfter))
         fail($sformatf("bias_hold %b %0d cycles after the last decision", bias_hold, gclk_edges - last_decision));
-      if (bias_hold && !sc_en && !(decisions == Bits && gclk_edges - last_decision <= RejoinAfter))
+      if (bias_hold && !sc_en && !done_prior && !(decisions == Bits && gclk_edges - last_decision <= RejoinAfter))
         fail("output bias held outside calibration");
       if ($isunknown(outputs)) fail("unknown output");
     end
+    done_prior <= done;
   end
 
   // Give the length of each bit in cycles, MSB first
@@ -239,7 +257,7 @@ module sakgm_sar_model_bench #(
   task automatic supply_on;
     real delay;
     delay = CorePhase - model.startup_ns;
-    while (delay < 0.0) delay += Period;
+    while (delay < 0.0) delay += period_ns;
     @(negedge clk);
     #(delay) model.vdd = supply;
   endtask
@@ -340,6 +358,68 @@ module sakgm_sar_model_bench #(
     supply = model.vdd;
     cycles(3);
     if (model.period <= 0.0) $fatal(1, "sakgm_sar_model_bench: the model has no clock period");
+  endtask
+
+  // Change recal in the low phase, away from both clock edges
+  task automatic set_recal(input logic level);
+    @(negedge clk);
+    #3 recal = level;
+  endtask
+
+  // Raise recal and follow the recalibration to done, the outputs held until the rejoin
+  task automatic recalibrate(input int expected, input string what);
+    int free_start, enable_edge, waited;
+    real gm_held;
+    bit held_ok;
+    gm_held = model.gm_out;
+    set_recal(1'b1);
+    free_start = clk_edges;
+    while (done === 1'b1) @(negedge clk);
+    start_edge = gclk_edges;
+    check(clk_edges - free_start == SyncToStart + 1,
+          $sformatf("%s: started %0d clock edges after recal", what, clk_edges - free_start));
+    check(bias_hold && !sc_en, $sformatf("%s: hold alone at the first edge", what));
+    @(negedge clk);
+    enable_edge = gclk_edges;
+    check(sc_en && cmp_en && ref_en && code == 6'd32 && bias_hold,
+          $sformatf("%s: enables, code %0d and hold one cycle after the start", what, code));
+    decisions = 0;
+    held_ok = 1'b1;
+    waited = 0;
+    while (!done && waited < DoneTimeout) begin
+      if (bias_hold && model.gm_out != gm_held) held_ok = 1'b0;
+      @(negedge clk);
+      waited++;
+    end
+    done_edge = gclk_edges;
+    check(held_ok, $sformatf("%s: outputs moved while held", what));
+    check(done === 1'b1 && done_edge - start_edge == StartToDone,
+          $sformatf("%s: done %0d edges after the start, expected %0d", what, done_edge - start_edge, StartToDone));
+    check(decisions == Bits, $sformatf("%s: %0d decisions, expected %0d", what, decisions, Bits));
+    check(done_edge - last_decision - 1 == DoneAfter,
+          $sformatf("%s: done %0d edges after the last decision", what, done_edge - last_decision - 1));
+    check_final(expected, what);
+  endtask
+
+  // Lower recal after done and check that the gate lets one edge through
+  task automatic lower_recal(input string what);
+    int edges_before;
+    logic [5:0] held_code;
+    edges_before = gclk_edges;
+    held_code = code;
+    set_recal(1'b0);
+    cycles(SyncToStart + 10);
+    check(gclk_edges - edges_before == 1,
+          $sformatf("%s: %0d gated edges as recal fell, expected 1", what, gclk_edges - edges_before));
+    check(done && !bias_hold && !sc_en && !clk_en && code == held_code,
+          $sformatf("%s: state moved as recal fell", what));
+  endtask
+
+  // Move the reference clock at a falling edge and let the model measure it
+  task automatic set_period(input real nanoseconds);
+    @(negedge clk);
+    period_ns = nanoseconds;
+    cycles(4);
   endtask
 
 endmodule

@@ -6,6 +6,8 @@ module sakgm_sar_model_tb;
 
   localparam real OffsetVolts = 2e-3;
   localparam real OffsetLsb = 0.5;
+  localparam real Period = 20.0;
+  localparam int Bits = 6;
 
   sakgm_sar_model_bench bench ();
 
@@ -236,6 +238,171 @@ module sakgm_sar_model_tb;
     $display("  %s: code %0d", what, bench.code);
   endtask
 
+
+  // Calibrate, move the level and recalibrate to it
+  task automatic recal_retarget(input int first, input real second_position, input int second, input string where);
+    string what;
+    what = $sformatf("%s recal from %0d to %0d", where, first, second);
+    placed(first, first + 0.5, what);
+    bench.place_level(second_position);
+    bench.expect_code(second, 0.0, what);
+    bench.recalibrate(second, what);
+    if (bench.code !== second) wrong_codes++;
+    bench.lower_recal(what);
+    $display("  %s: code %0d", what, bench.code);
+  endtask
+
+  // Give the code that the model's equations reach at another clock period
+  task automatic code_at_period(input real nanoseconds, output int value, output real margin);
+    real measured;
+    measured = bench.model.period;
+    bench.model.period = 1e-9 * nanoseconds;
+    bench.ideal_code(0.0, value, margin);
+    bench.model.period = measured;
+  endtask
+
+  // Calibrate at 50 MHz, move the clock and recalibrate
+  task automatic clock_step(input int goal, input real nanoseconds, input string where);
+    string what;
+    int moved, best_moved;
+    real margin, best, position, gm_before;
+    what = $sformatf("%s code %0d, clock to %0.2f MHz and recal", where, goal, 1e3 / nanoseconds);
+
+    // Place the level clear of a decision edge at both periods
+    best = -1.0;
+    position = goal + 0.5;
+    best_moved = goal;
+    for (int step = 0; step <= 10; step++) begin
+      bench.place_level(goal + 0.25 + 0.05 * step);
+      code_at_period(nanoseconds, moved, margin);
+      if (margin > best) begin
+        best = margin;
+        position = goal + 0.25 + 0.05 * step;
+        best_moved = moved;
+      end
+    end
+    placed(goal, position, what);
+    gm_before = bench.model.gm_out;
+    bench.set_period(nanoseconds);
+    bench.expect_code(best_moved, 0.0, what);
+    bench.check(best_moved != goal, $sformatf("%s: the clock step moves no code", what));
+    bench.recalibrate(best_moved, what);
+    if (bench.code !== best_moved) wrong_codes++;
+    bench.lower_recal(what);
+    $display("  %s: code %0d, gm moved by %0.2f%% for a clock step of %0.2f%%", what, bench.code,
+             100.0 * (bench.model.gm_out / gm_before - 1.0), 100.0 * (Period / nanoseconds - 1.0));
+    bench.set_period(Period);
+  endtask
+
+  // Raise recal during a power-up search and check that it is ignored
+  task automatic recal_in_search(input int goal, input int after, input int high_cycles, input string where);
+    string what;
+    int frozen;
+    what = $sformatf("%s target %0d, recal %0d cycles after release", where, goal, after);
+    bench.place_level(goal + 0.5);
+    bench.expect_code(goal, 0.0, what);
+    bench.assert_reset();
+    bench.release_reset();
+    bench.cycles(after);
+    bench.set_recal(1'b1);
+    if (high_cycles > 0) begin
+      bench.cycles(high_cycles);
+      bench.set_recal(1'b0);
+    end
+    bench.wait_done(what);
+    bench.check_final(goal, what);
+    frozen = bench.gclk_edges;
+    bench.cycles(100);
+    bench.check(bench.gclk_edges == frozen && bench.done, $sformatf("%s: no recalibration after done", what));
+    if (bench.recal) bench.lower_recal(what);
+    if (bench.code !== goal) wrong_codes++;
+    $display("  %s: code %0d", what, bench.code);
+  endtask
+
+  // Hold recal high through one recalibration and well past it
+  task automatic recal_held(input int first, input int second, input string where);
+    string what;
+    int frozen;
+    what = $sformatf("%s recal held high from %0d to %0d", where, first, second);
+    placed(first, first + 0.5, what);
+    bench.place_level(second + 0.5);
+    bench.expect_code(second, 0.0, what);
+    bench.recalibrate(second, what);
+    bench.place_level(first + 0.5);
+    frozen = bench.gclk_edges;
+    bench.cycles(400);
+    bench.check(bench.gclk_edges == frozen && bench.done && bench.code == second,
+                $sformatf("%s: a second recalibration started", what));
+    bench.lower_recal(what);
+    bench.recalibrate(first, $sformatf("%s, raised again", what));
+    bench.lower_recal(what);
+    if (bench.code !== first) wrong_codes++;
+    $display("  %s: one recalibration while high, code %0d after the next", what, bench.code);
+  endtask
+
+  // Start a recalibration to a new level and step some cycles into it
+  task automatic into_recal(input int first, input int second, input int after, input string what);
+    placed(first, first + 0.5, what);
+    bench.place_level(second + 0.5);
+    bench.expect_code(second, 0.0, what);
+    bench.set_recal(1'b1);
+    while (bench.done) @(negedge bench.clk);
+    @(negedge bench.clk);
+    bench.decisions = 0;
+    bench.cycles(after);
+  endtask
+
+  // Pulse rst_n some cycles into a recalibration
+  task automatic reset_in_recal(input int first, input int second, input int after, input string where);
+    string what;
+    what = $sformatf("%s rst_n low %0d cycles into a recal from %0d to %0d", where, after, first, second);
+    into_recal(first, second, after, what);
+    @(negedge bench.clk);
+    #3 bench.rst_n = 1'b0;
+    bench.decisions = 0;
+    #1 bench.check_reset_values($sformatf("at once (%s)", what));
+    bench.cycles(3);
+    bench.release_reset();
+    bench.wait_done(what);
+    bench.check_final(second, what);
+    bench.lower_recal(what);
+    if (bench.code !== second) wrong_codes++;
+    $display("  %s: code %0d", what, bench.code);
+  endtask
+
+  // Pull the supply low some cycles into a recalibration and check that the outputs stay held
+  task automatic supply_dip_in_recal(input int first, input int second, input int after, input string where);
+    string what;
+    real gm_held;
+    bit held, moved;
+    int waited;
+    what = $sformatf("%s supply low %0d cycles into a recal from %0d to %0d", where, after, first, second);
+    into_recal(first, second, after, what);
+    gm_held = bench.model.gm_out;
+    #3 bench.supply_drop();
+    bench.cycles(2);
+    held = bench.bias_hold;
+    bench.cycles(20);
+    bench.check(bench.code == 6'd32 && !bench.done && bench.sc_en && bench.bias_hold == held,
+                $sformatf("%s: search restarted with hold %b", what, held));
+    bench.supply_on();
+    bench.decisions = 0;
+    bench.wait_core_ok(what);
+    moved = 1'b0;
+    waited = 0;
+    while (bench.decisions < Bits && waited < 300) begin
+      if (held && bench.model.gm_out != gm_held) moved = 1'b1;
+      @(negedge bench.clk);
+      waited++;
+    end
+    bench.check(!moved, $sformatf("%s: outputs moved before the search ended", what));
+    bench.wait_done(what);
+    bench.check_final(second, what);
+    bench.lower_recal(what);
+    if (bench.code !== second) wrong_codes++;
+    $display("  %s: hold %0b through the restart, code %0d", what, held, bench.code);
+  endtask
+
   initial begin
     string where;
 
@@ -300,6 +467,54 @@ module sakgm_sar_model_tb;
       reset_retarget(12, 51 + i, 90, where);
       reset_retarget(51, 12 + i, 140, where);
       reset_after_done(9 + i, 40 - i, where);
+    end
+
+
+    $display("progress: recalibration, also at the trim's ends");
+    foreach (corners[i]) begin
+      bench.set_conditions(corners[i][0], corners[i][1]);
+      where = place_name(corners[i][0], corners[i][1]);
+      recal_retarget(20 + i, 44.5, 44, where);
+      recal_retarget(45, 45.5, 45, where);
+      recal_retarget(30, -4.0, 0, where);
+      recal_retarget(0, 67.0, 63, where);
+      recal_retarget(63, 0.5, 0, where);
+      recal_retarget(1, 62.5, 62, where);
+    end
+
+    $display("progress: clock steps before a recalibration");
+    foreach (corners[i]) begin
+      bench.set_conditions(corners[i][0], corners[i][1]);
+      where = place_name(corners[i][0], corners[i][1]);
+      clock_step(30, 1e3 / 52.5, where);
+      clock_step(30, 1e3 / 47.5, where);
+      clock_step(12, 1e3 / 52.5, where);
+      clock_step(52, 1e3 / 47.5, where);
+    end
+
+    $display("progress: recal during a search and held high");
+    foreach (corners[i]) begin
+      bench.set_conditions(corners[i][0], corners[i][1]);
+      where = place_name(corners[i][0], corners[i][1]);
+      recal_in_search(25 + i, 2, 5, where);
+      recal_in_search(25 + i, 60, 0, where);
+      recal_in_search(38 - i, 150, 4, where);
+      recal_in_search(38 - i, 215, 0, where);
+      recal_held(10 + i, 53 - i, where);
+    end
+
+    $display("progress: reset and supply dips during a recalibration");
+    foreach (corners[i]) begin
+      bench.set_conditions(corners[i][0], corners[i][1]);
+      where = place_name(corners[i][0], corners[i][1]);
+      reset_in_recal(30, 40 + i, 10, where);
+      reset_in_recal(30, 40 + i, 90, where);
+      reset_in_recal(30, 40 + i, 150, where);
+      supply_dip_in_recal(30, 41 - i, 1, where);
+      supply_dip_in_recal(30, 41 - i, 60, where);
+      supply_dip_in_recal(5, 60 + i, 120, where);
+      supply_dip_in_recal(60, 5 + i, 143, where);
+      supply_dip_in_recal(30, 41 - i, 170, where);
     end
 
     $display("progress: %0d calibrations ended on a wrong code", wrong_codes);

@@ -17,8 +17,8 @@ module sakgm_sar_reset_tb;
   int unknown_outputs = 0;
   int unknown_shown = 0;
   int episodes = 0;
-  string input_names [5] = '{"clk", "rst_n", "cmp", "core_ok", "every input"};
-  bit [3:0] input_masks [5] = '{4'b1000, 4'b0100, 4'b0010, 4'b0001, 4'b1111};
+  string input_names [6] = '{"clk", "rst_n", "recal", "cmp", "core_ok", "every input"};
+  bit [4:0] input_masks [6] = '{5'b10000, 5'b01000, 5'b00100, 5'b00010, 5'b00001, 5'b11111};
   string phases [5] = '{"during reset", "in the reset synchroniser", "in the settle wait", "mid-search", "after done"};
 
   function automatic int unknown_bits;
@@ -39,16 +39,16 @@ module sakgm_sar_reset_tb;
     end
   endtask
 
-  task automatic drive_unknown(input bit [3:0] mask);
-    {bench.clk_unknown, bench.rst_n_unknown, bench.cmp_unknown, bench.core_ok_unknown} = mask;
+  task automatic drive_unknown(input bit [4:0] mask);
+    {bench.clk_unknown, bench.rst_n_unknown, bench.recal_unknown, bench.cmp_unknown, bench.core_ok_unknown} = mask;
   endtask
 
   // Hold the chosen inputs at X for a window of cycles
-  task automatic unknown_window(input bit [3:0] mask, input int count);
+  task automatic unknown_window(input bit [4:0] mask, input int count);
     bench.monitoring = 1'b0;
     #3 drive_unknown(mask);
     bench.cycles(count);
-    #3 drive_unknown(4'b0000);
+    #3 drive_unknown(5'b00000);
   endtask
 
   // Stop in a strobe cycle, so that the window covers a decision
@@ -116,7 +116,7 @@ module sakgm_sar_reset_tb;
         #2 drive_unknown(input_masks[which]);
         bench.monitoring = 1'b0;
         bench.cycles(3);
-        #3 drive_unknown(4'b0000);
+        #3 drive_unknown(5'b00000);
       end
       InSettleWait: begin
         bench.assert_reset();
@@ -147,7 +147,7 @@ module sakgm_sar_reset_tb;
     bench.start();
     bench.cycles(5);
     unknown_before = unknown_bits();
-    drive_unknown(4'b0000);
+    drive_unknown(5'b00000);
     bench.place_level(33.5);
     bench.expect_code(33, 0.0, "power-up");
     calibrate_checked(33, 1'b1, "every input X at power-up");
@@ -157,7 +157,7 @@ module sakgm_sar_reset_tb;
 
     foreach (phases[p]) begin
       $display("progress: inputs X %s", phases[p]);
-      foreach (input_names[i]) episode(i, p, 7 + 11 * i + p);
+      foreach (input_names[i]) episode(i, p, 5 + 10 * i + p);
     end
 
     // Show that X on cmp away from a decision needs no reset
@@ -167,7 +167,7 @@ module sakgm_sar_reset_tb;
     bench.assert_reset();
     bench.release_reset();
     bench.cycles(10);
-    unknown_window(4'b0010, 30);
+    unknown_window(5'b00010, 30);
     count_unknown("after cmp X in the settle wait");
     bench.monitoring = 1'b1;
     bench.wait_done("cmp X in the settle wait");
