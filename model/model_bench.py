@@ -186,7 +186,8 @@ def calibrate(binary, table_path):
     if result.returncode != 0 or "FATAL" in text:
         raise BenchError(f"the model's calibration failed:\n{text}")
     figures = read_figures(text)
-    need(figures, ["code", "gm_us", "supply_pct", "tempco_pct"], "the model's calibration")
+    need(figures, ["code", "gm_us", "supply_pct", "tempco_pct", "recal_code", "recal_gm_step_pct"],
+         "the model's calibration")
     figures["log"] = text
     return figures
 
@@ -226,6 +227,8 @@ def bench_gm(env):
     print(f"supply_pct = {model['supply_pct']:.3f}")
     print(f"tempco_pct = {model['tempco_pct']:.3f}")
     print(f"gm_error_pct = {error:.3f}")
+    print(f"code_recal_model = {model['recal_code']:.0f}")
+    print(f"gm_recal_step_pct = {model['recal_gm_step_pct']:.3f}")
 
 
 def bench_mc(env):

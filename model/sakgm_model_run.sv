@@ -5,10 +5,13 @@
 module sakgm_model_run;
 
   localparam real Period = 20.0;
+  localparam real StepPeriod = 1e3 / 52.5;
   localparam int DoneTimeout = 400;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
+  logic       recal = 1'b0;
+  real        period_ns = Period;
   logic       gate_open;
   logic       gclk;
   logic       cmp, core_ok;
@@ -29,7 +32,9 @@ module sakgm_model_run;
 
   sakgm_sar sar (
     .clk       (gclk),
+    .clk_free  (clk),
     .rst_n     (rst_n),
+    .recal     (recal),
     .cmp       (cmp),
     .core_ok   (core_ok),
     .code      (code),
@@ -43,7 +48,7 @@ module sakgm_model_run;
   );
 
   // Run the reference clock through the clock gate
-  always #(Period / 2) clk = ~clk;
+  always #(period_ns / 2) clk = ~clk;
   always @(clk or clk_en) if (!clk) gate_open = clk_en;
   assign gclk = clk & gate_open;
 
@@ -59,6 +64,26 @@ module sakgm_model_run;
       waited++;
     end
     if (!done) $fatal(1, "sakgm_model_run: no done after %0d cycles", DoneTimeout);
+  endtask
+
+  // Pulse recal and wait for the recalibration's done
+  task automatic recalibrate;
+    int waited;
+    @(negedge clk);
+    #3 recal = 1'b1;
+    waited = 0;
+    while (done && waited < 10) begin
+      @(negedge clk);
+      waited++;
+    end
+    if (done) $fatal(1, "sakgm_model_run: recal started nothing");
+    while (!done && waited < DoneTimeout) begin
+      @(negedge clk);
+      waited++;
+    end
+    if (!done) $fatal(1, "sakgm_model_run: no done after %0d cycles of a recalibration", DoneTimeout);
+    recal = 1'b0;
+    repeat (4) @(negedge clk);
   endtask
 
   // Give gm in uS at a supply and temperature with the code held
@@ -108,6 +133,19 @@ module sakgm_model_run;
       if ((gm_now / gm_ref - 1.0) * (gm_now / gm_ref - 1.0) > drift * drift) drift = gm_now / gm_ref - 1.0;
     end
     $display("tempco_pct = %0.4f", 100.0 * (drift < 0.0 ? -drift : drift));
+
+    // Step the clock by 5% and recalibrate, as cal does after its power-up figures
+    model.vdd = vdd_run;
+    model.temp = temp_run;
+    calibrate();
+    gm_ref = 1e6 * model.gm_out;
+    @(negedge clk);
+    period_ns = StepPeriod;
+    repeat (4) @(negedge clk);
+    recalibrate();
+    $display("recal_code = %0d", code);
+    $display("recal_gm_us = %0.4f", 1e6 * model.gm_out);
+    $display("recal_gm_step_pct = %0.4f", 100.0 * (1e6 * model.gm_out / gm_ref - 1.0));
 
     // List gm against code at the corner, for the datasheet
     model.vdd = vdd_run;
