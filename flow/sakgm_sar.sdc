@@ -3,13 +3,20 @@
 # Take the low phase at 9 ns, the short end of the 45 to 55% duty, for the half-cycle path from cmp
 create_clock -name clk -period 20 -waveform {0 11} [get_ports clk]
 
+# Clock the recal synchroniser from the free-running reference
+# clk is the same reference after the kit clock gate outside, so both clocks share one waveform.
+# The gate delays clk by 0.05 ns at the fast corner to about 0.4 ns at slow, so the hold check
+# from clk_free into clk takes the largest delay as uncertainty.
+create_clock -name clk_free -period 20 -waveform {0 11} [get_ports clk_free]
+set_clock_uncertainty -hold 0.4 -from [get_clocks clk_free] -to [get_clocks clk]
+
 # Derate cells and nets by 5%
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Drive and load the ports
 set_driving_cell -lib_cell sg13g2_lgcp_1 -pin GCLK [get_ports clk]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n cmp core_ok}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {clk_free rst_n recal cmp core_ok}]
 set_load 0.01 [all_outputs]
 
 # Port delays count from the clk port, not from the registers, because the latch, the
@@ -23,11 +30,12 @@ set_input_delay -clock clk -clock_fall -min 2 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -max 7.5 [get_ports cmp]
 
 # Bound the asynchronous inputs
-# rst_n and core_ok each enter a two-stage synchroniser, so they keep a bound of one
+# rst_n, core_ok and recal each enter a two-stage synchroniser, so they keep a bound of one
 # period and no hold check.
 set_input_delay -clock clk 0 [get_ports {rst_n core_ok}]
-set_max_delay 20 -ignore_clock_latency -from [get_ports {rst_n core_ok}]
-set_false_path -hold -from [get_ports {rst_n core_ok}]
+set_input_delay -clock clk_free 0 [get_ports recal]
+set_max_delay 20 -ignore_clock_latency -from [get_ports {rst_n core_ok recal}]
+set_false_path -hold -from [get_ports {rst_n core_ok recal}]
 
 # Budget the outputs
 set outputs [get_ports {code[*] strobe_en sc_en cmp_en ref_en done bias_hold}]
