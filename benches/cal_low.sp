@@ -5,7 +5,7 @@ sakgm calibration at the lowest release supply
 
 * times in clock cycles from the supply reaching the release level, with no recalibration
 .param fclk_recal={fclk} recal_run=0
-.param n_step={floor(tlow*fclk+0.5)+380}
+.param n_step={floor(tlow*fclk+0.5)+345}
 .param t_step={n_step/fclk} t_recal={2*t_step} tend={t_step}
 
 .include ip/sakgm_top.spice
