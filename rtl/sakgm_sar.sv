@@ -96,15 +96,16 @@ module sakgm_search (
 
   // End of the search, in cycles after the last decision
   //
-  // The comparison branches turn off at the last decision. The output gates
-  // rejoin pbias once the core has settled without them, and done waits for
-  // the outputs to settle within 0.5% after the rejoin, whose step is the
-  // calibration's own correction of up to half the current at the trim's ends.
-  // The core then settles with a time constant near 0.23 us, and ss_cold
-  // needs about 48 cycles from the last decision to reach 0.5%, so 60 cycles
-  // leave about one time constant of margin.
-  localparam logic [6:0] RejoinLast = 7'd7;
-  localparam logic [6:0] DoneLast = 7'd59;
+  // The comparison branches turn off at the last decision, and their gates
+  // leave pbias before they are pulled up, so the output gates can rejoin
+  // one cycle later. The rejoin moves the outputs by the calibration's own
+  // correction, up to 60% of the final current at the crossings nearest the
+  // trim's ends, and the core then settles with a time constant of 11 to 13
+  // cycles. done follows 74 cycles after the last decision, two time
+  // constants after iout0 is within 0.5% of its final value at those
+  // crossings, and still within 5 us of the supply's 90% crossing.
+  localparam logic [6:0] RejoinLast = 7'd0;
+  localparam logic [6:0] DoneLast = 7'd73;
 
   logic [5:0] code_stored;
   logic [1:0] reset_sync;

@@ -7,8 +7,8 @@ module sakgm_sar_model_bench #(
 );
 
   localparam real Period = 20.0;
-  localparam int RejoinAfter = 8;
-  localparam int DoneAfter = 60;
+  localparam int RejoinAfter = 1;
+  localparam int DoneAfter = 74;
   localparam int CoreToDone = 162 + DoneAfter;
   localparam int ReleaseToDone = 164 + DoneAfter;
   localparam int DoneTimeout = 400;

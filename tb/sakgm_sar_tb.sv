@@ -5,8 +5,8 @@
 module sakgm_sar_tb;
 
   localparam real Period = 20.0;
-  localparam int OffToRejoin = 8;
-  localparam int OffToDone = 60;
+  localparam int OffToRejoin = 1;
+  localparam int OffToDone = 74;
   localparam int CoreToDone = 162 + OffToDone;
   localparam int ReleaseToDone = 164 + OffToDone;
   localparam int DoneTimeout = 400;
