@@ -30,7 +30,8 @@ SWEEPS = {
     "gm_supply": ("supply", "Supply (V)", "Replica gm against supply, code held"),
     "gm_temperature": ("tempco", "Temperature (C)", "Replica gm against temperature, code held"),
 }
-PLOTS = ("gm_supply", "gm_temperature", "gm_code", "core_startup", "ugf_corners", "gm_mismatch")
+PLOTS = ("gm_supply", "gm_temperature", "gm_code", "core_startup", "ugf_corners", "gm_mismatch", "recal_iout0")
+RECAL_CORNER = "tt"
 
 
 class PlotError(Exception):
@@ -164,6 +165,41 @@ def read_deviations(folder, samples):
     """Return gm_dev_pct of tt_sample_1 to tt_sample_N, every one of them required."""
     return [read_figure(os.path.join(folder, f"tt_sample_{index}", "command.log"), "gm_dev_pct")
             for index in range(1, samples + 1)]
+
+
+def read_recal_trace(path):
+    """Return times, iout0 and the spans in which bias_hold and done are high, from cal's recal_trace.txt.
+
+    The file holds pairs of columns (time, value) for iout0, bias_hold, done and recal. Each level is
+    read against half of the largest value in its column, and the run must hold exactly one span of
+    bias_hold high after recal first rises, and done must rise once after that span begins.
+    """
+    rows = read_columns(path, (8,))
+    times = [row[0] for row in rows]
+    for column in (2, 4, 6):
+        if any(row[column] != row[0] for row in rows):
+            raise PlotError(f"{path}: the columns do not share one time axis")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise PlotError(f"{path}: time does not rise")
+    current = [row[1] for row in rows]
+
+    def levels(column):
+        top = max(row[column] for row in rows)
+        if top <= 0:
+            raise PlotError(f"{path}: column {column + 1} never rises")
+        return [row[column] > top / 2 for row in rows]
+
+    hold, done, recal = levels(3), levels(5), levels(7)
+    request = next(index for index, high in enumerate(recal) if high)
+    rises = [index for index in range(max(request, 1), len(rows)) if hold[index] and not hold[index - 1]]
+    falls = [index for index in range(max(request, 1), len(rows)) if not hold[index] and hold[index - 1]]
+    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+        raise PlotError(f"{path}: expected one span of bias_hold after the request, "
+                        f"found {len(rises)} rises and {len(falls)} falls")
+    done_rises = [index for index in range(rises[0], len(rows)) if done[index] and not done[index - 1]]
+    if len(done_rises) != 1:
+        raise PlotError(f"{path}: expected done to rise once after bias_hold, found {len(done_rises)} rises")
+    return times, current, times[request], (times[rises[0]], times[falls[0]]), times[done_rises[0]]
 
 
 def read_limits(path, row):
@@ -328,6 +364,32 @@ def plot_mismatch(folders, out_dir, samples):
     save(figure, axes, out_dir, "gm_mismatch", f"Calibrated gm over {len(deviations)} mismatch samples, model at tt")
 
 
+def plot_recal(folders, out_dir):
+    path = os.path.join(folders("cal"), "cal", RECAL_CORNER, "recal_trace.txt")
+    times, current, request, held, done = read_recal_trace(path)
+    start = request - 0.5e-6
+    shown = [(time, value) for time, value in zip(times, current) if time >= start]
+    reference = [value for time, value in zip(times, current) if request - 20e-9 <= time < request]
+    if not reference:
+        raise PlotError(f"{path}: no samples in the clock cycle before the request")
+    before = sum(reference) / len(reference)
+
+    figure, axes = new_axes()
+    axes.axvspan(1e6 * (held[0] - request), 1e6 * (held[1] - request), color="grey", alpha=0.2, linewidth=0)
+    axes.axhspan(0.995 * 1e6 * before, 1.005 * 1e6 * before, color="tab:blue", alpha=0.15, linewidth=0)
+    axes.plot([1e6 * (time - request) for time, _ in shown], [1e6 * value for _, value in shown],
+              color=COLOURS[RECAL_CORNER], linewidth=0.8)
+    axes.axvline(1e6 * (done - request), color="black", linewidth=0.8, linestyle="--")
+    keys = [Line2D([], [], color=COLOURS[RECAL_CORNER], label="iout0"),
+            Patch(color="grey", alpha=0.2, linewidth=0, label="outputs held"),
+            Patch(color="tab:blue", alpha=0.15, linewidth=0, label="value before recal ±0.5%"),
+            Line2D([], [], color="black", linestyle="--", label="done rises")]
+    axes.set_xlabel("Time after the recal request (us)")
+    axes.set_ylabel("iout0 (uA)")
+    axes.legend(handles=keys, fontsize=7, loc="lower left")
+    save(figure, axes, out_dir, "recal_iout0", "iout0 through a recalibration after a 5% clock step, tt")
+
+
 def parse_folders(runs, pairs):
     """Return a function giving the folder that holds a bench's runs, --bench overriding --runs."""
     own = {}
@@ -364,6 +426,8 @@ def main(argv=None):
                 plot_startup(folders, args.out)
             elif name == "ugf_corners":
                 plot_ugf(folders, args.out)
+            elif name == "recal_iout0":
+                plot_recal(folders, args.out)
             else:
                 plot_mismatch(folders, args.out, args.samples)
     except (OSError, SweepError, PlotError) as error:

@@ -53,13 +53,31 @@ def spec_tree(root, ugf_mhz=3.1623, samples=3):
         (ugf / "ugf_gain.txt").write_text((CASES / "ugf_gain_magnitude.txt").read_text())
         (ugf / "run.log").write_text(f"gain_dc             =  3.0e+00\nugf_mhz = {ugf_mhz}\ngain = 3\n")
 
+        cal = root / "cal" / corner
+        cal.mkdir(parents=True)
+        (cal / "recal_trace.txt").write_text(recal_trace())
+
     for index in range(1, samples + 1):
         sample = root / "model_mc" / f"tt_sample_{index}"
         sample.mkdir(parents=True)
         (sample / "command.log").write_text(f"code_sample = 30\ngm_dev_pct = {index - 2.5:.3f}\n")
 
 
-NEW_PLOTS = ["gm_code", "core_startup", "ugf_corners", "gm_mismatch"]
+def recal_trace(hold_spans=((1.0e-6, 3.0e-6),), done_rise=3.5e-6, request=0.5e-6, steps=1000):
+    """Write cal's recalibration trace: iout0 10 uA before the request, 10.2 uA once held."""
+    lines = []
+    for step in range(steps):
+        time = step * 5e-9
+        held = any(start <= time < end for start, end in hold_spans)
+        current = 10.2e-6 if time >= hold_spans[0][0] else 10e-6
+        hold = 1.2 if held else 0.0
+        done = 0.0 if request <= time < done_rise else 1.2
+        recal = 1.2 if request <= time < request + 2e-7 else 0.0
+        lines.append(columns(time, current, time, hold, time, done, time, recal))
+    return "".join(lines)
+
+
+NEW_PLOTS = ["gm_code", "core_startup", "ugf_corners", "gm_mismatch", "recal_iout0"]
 
 
 def only(names):
@@ -237,6 +255,42 @@ def test_deviations_known_answer(tmp_path):
     spec_tree(tmp_path)
     deviations = plot_curves.read_deviations(str(tmp_path / "model_mc"), 3)
     assert deviations == pytest.approx([-1.5, -0.5, 0.5])
+
+
+def test_recal_trace_known_answer(tmp_path):
+    path = tmp_path / "recal_trace.txt"
+    path.write_text(recal_trace())
+    times, current, request, held, done = plot_curves.read_recal_trace(str(path))
+    assert len(times) == 1000 and current[0] == pytest.approx(10e-6)
+    assert request == pytest.approx(0.5e-6)
+    assert held == (pytest.approx(1.0e-6), pytest.approx(3.0e-6))
+    assert done == pytest.approx(3.5e-6)
+
+
+def test_recal_trace_two_holds_fail(tmp_path):
+    path = tmp_path / "recal_trace.txt"
+    path.write_text(recal_trace(hold_spans=((1.0e-6, 1.5e-6), (2.0e-6, 3.0e-6))))
+    with pytest.raises(plot_curves.PlotError, match="2 rises and 2 falls"):
+        plot_curves.read_recal_trace(str(path))
+
+
+def test_recal_trace_done_before_hold_fails(tmp_path):
+    path = tmp_path / "recal_trace.txt"
+    path.write_text(recal_trace(done_rise=0.8e-6))
+    with pytest.raises(plot_curves.PlotError, match="done to rise once"):
+        plot_curves.read_recal_trace(str(path))
+
+
+def test_recal_trace_garbled_fails(tmp_path):
+    path = tmp_path / "recal_trace.txt"
+    path.write_text(recal_trace().replace("1.2000000000e+00", "1.2x", 1))
+    with pytest.raises(plot_curves.PlotError, match="not a number"):
+        plot_curves.read_recal_trace(str(path))
+
+
+def test_recal_trace_missing_fails(tmp_path):
+    with pytest.raises(plot_curves.PlotError, match="missing input"):
+        plot_curves.read_recal_trace(str(tmp_path / "recal_trace.txt"))
 
 
 def test_limits_known_answer():
