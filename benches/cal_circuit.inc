@@ -12,10 +12,9 @@
 
 * solver
 * ngspice drops trtol from 7 to 1 for the whole circuit once an XSPICE device is present, which
-* doubles the time steps of these runs. xtrtol restores the default, and KLU factors the matrix in
-* under a third of Sparse's time. Both leave the figures of cal within 0.2% at tt (design notes,
-* Whole-circuit runs held to small time steps).
-.option klu
+* doubles the time steps of these runs, and xtrtol restores the default. Sparse stays the solver,
+* because with KLU and xtrtol = 7 a recalibration at ff_hot stopped with 'timestep too small' eight
+* cycles after the copy turned on (design notes, Solver options on the recalibration runs).
 .control
 set xtrtol=7
 .endc
