@@ -5,12 +5,21 @@
 * Gate switch
 * The mirror gates leave pbias while the bits are decided and hold the bias of code 32 on their
 * own 7 pF. The core then settles within a bit against its own, the copy's and the preamp's gates
-* alone. The gates take the calibrated bias when the switch closes with done.
+* alone. The gates take the calibrated bias when the switch closes at the end of the search.
 xhold_invert bias_connect bias_hold vdd vss sg13g2_inv_1
+xhold_dummy_drive bias_dummy bias_connect vdd vss sg13g2_inv_1
 * The switch is wide because the start-up device pulls only the core's side. At 1 um the output
 * gates followed through several kOhm and held the core 30% low for 0.4 us after its kick.
 xswitch_n pbias bias_connect pbias_out vss sg13_lv_nmos w=16u l=0.13u ng=2 ; about 0.3 kOhm at ss_cold, start-up as without a switch
 xswitch_p pbias bias_hold pbias_out vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; passes pbias while it is near vdd early in the ramp
+
+* cancel the switch's charge on the held side
+* Each dummy has both ends on the held gates and turns on as its switch turns off, so it takes back
+* the share of the switch's channel and overlap charge that lands there. The NMOS dummy turns on one
+* inverter after its switch turns off, so it draws all its charge from the held side. At ss_cold the
+* PMOS pair has little channel and cancels mostly overlap.
+xdummy_n pbias_out bias_dummy pbias_out vss sg13_lv_nmos w=6u l=0.13u ; 3/8 of xswitch_n, because the core's side takes more than half of the switch's charge (half size left +1.3 to +1.8 fC)
+xdummy_p pbias_out bias_connect pbias_out vdd sg13_lv_pmos w=3u l=0.13u ; 3/8 of xswitch_p, scaled as xdummy_n
 
 * Each output runs 2 to 4% above the branch current, because the core's diode sits at about
 * 0.2 V of Vsd under its cascode while an output sits near 0.8 V.

@@ -2,15 +2,22 @@
 
 .subckt sakgm_preamp vdd vss pbias inp inn outp outn en equalize
 
-* Switch the tail at its source
-* The switch sits in the source, where its gate swings the full supply. A pass gate on pbias would
-* see only about 0.48 V of drive at ss_cold on a 0.97 V supply.
-XMenable_p en_n en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ enable inverter
-XMenable_n en_n en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable inverter
-XMswitch tail_source en_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ drops about 5 mV at 18 uA
+* sequence the tail's switches
+* tail_pass is high only while en and its delayed copy are both high, and tail_drive is low only
+* while both are low. The tail's gate thus leaves pbias one delay cell before the pull-up acts as
+* en falls, and the pull-up lets go one delay cell before the gate rejoins pbias as en rises.
+xen_delay en_late en vdd vss sg13g2_dlygate4sd3_1
+xen_pass tail_pass en en_late vdd vss sg13g2_and2_1
+xen_drive tail_drive en en_late vdd vss sg13g2_or2_1
+
+* switch the tail at its gate
+* The tail's channel charge never crosses to pbias when the preamp turns off. On turn-on the gate
+* takes its charge from pbias while the output gates are held.
+XMpass pbias tail_pass tail_gate vss sg13_lv_nmos w=1u l=0.13u $ conducts at ss_cold on 0.97 V, small for little charge on pbias
+XMpullup tail_gate tail_drive vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ small, because the off gate may take tens of ns to reach vdd
 
 * Tail current
-XMtail tail pbias tail_source vdd sg13_lv_pmos w=24u l=1u ng=6 $ about 1.7 times the branch from the 12-unit pbias diode (18 uA at tt), short L keeps pbias's load to 0.2 pF
+XMtail tail tail_gate vdd vdd sg13_lv_pmos w=24u l=1u ng=6 $ about 1.7 times the branch from the 12-unit pbias diode (18 uA at tt), short L keeps pbias's load to 0.2 pF
 
 * Input pair
 * Keep the wells at vdd. The body effect lifts the tail node so that the pair stays saturated at ff_hot

@@ -33,38 +33,40 @@ xstrobe_delay6 phi2_d6 phi2_d5 vdd vss sg13g2_dlygate4sd3_1
 xstrobe_and strobe_raw phi2_d6 phi2 strobe_en vdd vss sg13g2_and3_1
 xstrobe_drive strobe strobe_raw vdd vss sg13g2_buf_2
 
-* enable for the copy branch
-* The inverter is one stage faster than the buffer, so the dump switch closes before the sense
-* switch opens as ref_en falls.
-xref_buf ref_on ref_en vdd vss sg13g2_buf_1
-xref_inv ref_off ref_en vdd vss sg13g2_inv_1
+* sequence the copy's switches
+* ref_pass is high only while ref_en and its delayed copy are both high, and ref_drive is low only
+* while both are low. The gates thus leave pbias one delay cell before the pull-up acts as ref_en
+* falls, and the pull-up lets go one delay cell before the gates rejoin pbias as ref_en rises.
+xref_delay ref_late ref_en vdd vss sg13g2_dlygate4sd3_1
+xref_pass ref_pass ref_en ref_late vdd vss sg13g2_and2_1
+xref_drive ref_drive ref_en ref_late vdd vss sg13g2_or2_1
 
 * copy of the branch current
 * Eleven units against the core's twelve set the copy to gm*R of the replica at code 32, so the
 * calibrated gm lands on fclk*Cref. Same unit as the core mirror for matching.
 * The units stay separate. Written as one device of eleven fingers, with the same junctions, they
 * moved iout0 50 ns after done by 0.4% and gm_cref by 0.01 points at tt.
-XMcopy1  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
-XMcopy2  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
-XMcopy3  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
-XMcopy4  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
-XMcopy5  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
-XMcopy6  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
-XMcopy7  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
-XMcopy8  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
-XMcopy9  copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
-XMcopy10 copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
-XMcopy11 copy pbias vdd vdd sg13_lv_pmos w=4u l=4u
-* The enable switch sits on the drain side: in the source it would drop the copy's Vsg and move its
-* current by several percent. NMOS, because the sense node sits near 0.1 V.
-XMref copy ref_on vsc vss sg13_lv_nmos w=2u l=0.13u
+XMcopy1  copy copy_gate vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy2  copy copy_gate vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy3  copy copy_gate vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy4  copy copy_gate vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy5  copy copy_gate vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy6  copy copy_gate vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy7  copy copy_gate vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy8  copy copy_gate vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy9  copy copy_gate vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy10 copy copy_gate vdd vdd sg13_lv_pmos w=4u l=4u
+XMcopy11 copy copy_gate vdd vdd sg13_lv_pmos w=4u l=4u
 
-* dump for the copy's current while ref_en is low
-* The copy stays on and its drain stays near the sense level, so its gate charge never changes and
-* pbias sees no kick when the comparison branch turns on or off. Left floating, the drain rose to
-* vdd at done and moved iout0 by -8% 50 ns later.
-XMdump copy ref_off dump vss sg13_lv_nmos w=2u l=0.13u ; same as XMref, so the drain sees the same drop
-XRdump dump vss vss rppd w=1u l=38.5u b=0 ; about 10 kOhm like R_sc, so the drain sits near the sense level at every corner
+* switch the copy at its gates
+* With ref_en low the gates sit at vdd and the copy draws only leakage. On turn-on they take their
+* charge from pbias while the output gates are held, and the core settles it.
+XMpass pbias ref_pass copy_gate vss sg13_lv_nmos w=1u l=0.13u ; NMOS, because pbias sits at 0.25 to 0.75 V, small for little charge on pbias
+XMpullup copy_gate ref_drive vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; small, because the off gates may take tens of ns to reach vdd
+* The drain switch closes before the gates rejoin and opens after they have left, so the copy's drain
+* never moves while its gates are on pbias. It sits on the drain side, because in the source it would
+* drop the copy's Vsg.
+XMref copy ref_drive vsc vss sg13_lv_nmos w=2u l=0.13u ; NMOS, because the sense node sits near 0.1 V
 
 * switched-capacitor resistor
 * Cref = 2 pF at 1.5 fF/um2 (36.45 um square). The switches settle Cref to 8 tau within a phase at
