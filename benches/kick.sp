@@ -81,6 +81,10 @@ vcal cal_source 0 pwl(0 0 {t_cal} 0 {t_cal+tr} {vdd})
 ccal cal_source xoutputs.pbias_out 10f
 
 .option klu
+
+* guide the operating point
+* Without it ngspice found no operating point at ss_cold once the pass switches were complementary.
+.nodeset v(pbias)={vdd-0.5} v(nbias)=0.4 v(xscr.copy_gate)={vdd} v(xpreamp.tail_gate)={vdd}
 .control
 set num_threads=1
 save v(pbias) v(xoutputs.pbias_out) i(vmon0) v(ref_en)

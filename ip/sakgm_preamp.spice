@@ -7,13 +7,17 @@
 * while both are low. The tail's gate thus leaves pbias one delay cell before the pull-up acts as
 * en falls, and the pull-up lets go one delay cell before the gate rejoins pbias as en rises.
 xen_delay en_late en vdd vss sg13g2_dlygate4sd3_1
-xen_pass tail_pass en en_late vdd vss sg13g2_and2_1
+xen_pass_invert tail_pass_n en en_late vdd vss sg13g2_nand2_1
+xen_pass tail_pass tail_pass_n vdd vss sg13g2_inv_1
 xen_drive tail_drive en en_late vdd vss sg13g2_or2_1
 
 * switch the tail at its gate
 * The tail's channel charge never crosses to pbias when the preamp turns off. On turn-on the gate
 * takes its charge from pbias while the output gates are held.
-XMpass pbias tail_pass tail_gate vss sg13_lv_nmos w=1u l=0.13u $ conducts at ss_cold on 0.97 V, small for little charge on pbias
+* The pass switch is complementary, like the copy's, because an NMOS alone hardly conducts with
+* pbias 0.44 to 0.48 V under vdd at tt and ff_hot, and a PMOS alone has none at ss_cold on 0.97 V.
+XMpass_n pbias tail_pass tail_gate vss sg13_lv_nmos w=1u l=0.13u $ small for little charge on pbias
+XMpass_p pbias tail_pass_n tail_gate vdd sg13_lv_pmos w=1u l=0.13u $ small for little charge on pbias
 XMpullup tail_gate tail_drive vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ small, because the off gate may take tens of ns to reach vdd
 
 * Tail current

@@ -38,7 +38,8 @@ xstrobe_drive strobe strobe_raw vdd vss sg13g2_buf_2
 * while both are low. The gates thus leave pbias one delay cell before the pull-up acts as ref_en
 * falls, and the pull-up lets go one delay cell before the gates rejoin pbias as ref_en rises.
 xref_delay ref_late ref_en vdd vss sg13g2_dlygate4sd3_1
-xref_pass ref_pass ref_en ref_late vdd vss sg13g2_and2_1
+xref_pass_invert ref_pass_n ref_en ref_late vdd vss sg13g2_nand2_1
+xref_pass ref_pass ref_pass_n vdd vss sg13g2_inv_1
 xref_drive ref_drive ref_en ref_late vdd vss sg13g2_or2_1
 
 * copy of the branch current
@@ -61,7 +62,12 @@ XMcopy11 copy copy_gate vdd vdd sg13_lv_pmos w=4u l=4u
 * switch the copy at its gates
 * With ref_en low the gates sit at vdd and the copy draws only leakage. On turn-on they take their
 * charge from pbias while the output gates are held, and the core settles it.
-XMpass pbias ref_pass copy_gate vss sg13_lv_nmos w=1u l=0.13u ; NMOS, because pbias sits at 0.25 to 0.75 V, small for little charge on pbias
+* The pass switch is complementary, because pbias sits 0.44 to 0.48 V under vdd at tt and ff_hot,
+* where an NMOS alone barely conducts, and near 0.3 V at ss_cold on 0.97 V, where a PMOS alone has
+* no channel. With the NMOS alone, pbias still moved by more than 0.1 mV 1.1 us after the copy's
+* turn-on (kick bench).
+XMpass_n pbias ref_pass copy_gate vss sg13_lv_nmos w=1u l=0.13u ; small for little charge on pbias
+XMpass_p pbias ref_pass_n copy_gate vdd sg13_lv_pmos w=1u l=0.13u ; small for little charge on pbias
 XMpullup copy_gate ref_drive vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; small, because the off gates may take tens of ns to reach vdd
 * The drain switch closes before the gates rejoin and opens after they have left, so the copy's drain
 * never moves while its gates are on pbias. It sits on the drain side, because in the source it would
