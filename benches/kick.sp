@@ -4,7 +4,7 @@ sakgm enable and hold kicks
 * Edges come 0.5 ns after a rising clock edge, as from the logic. The run starts as after
 * calibration, with the enables low and the output gates connected. The copy's turn-on while held
 * gets 1.5 us, because its settling time is read there.
-.param t_hold=0.4005u t_cal=0.6505u t_cmp_on_h=0.9005u t_ref_on_h=1.4005u t_cmp_off_h=2.9005u
+.param t_hold=0.4005u t_cal=0.6505u t_uncal=2.2005u t_cmp_on_h=0.9005u t_ref_on_h=1.4005u t_cmp_off_h=2.9005u
 .param t_ref_off_h=3.4005u t_rejoin=4.2005u t_cmp_on_c=4.8005u t_ref_on_c=5.3005u
 .param t_cmp_off_c=6.1005u t_ref_off_c=6.6005u tend=7.2u
 .param tr=100p
@@ -76,8 +76,9 @@ xcmp_load cmp_buffered cmp vdd 0 sg13g2_buf_1
 
 * calibrate the held node's charge
 * A 10 fF step of vdd in the quiet hold puts a known charge on the held gates, so the hold
-* switch's step converts to charge without an estimate of the held capacitance.
-vcal cal_source 0 pwl(0 0 {t_cal} 0 {t_cal+tr} {vdd})
+* switch's step converts to charge without an estimate of the held capacitance. The step is taken
+* back while no figure is read, because the charge left on the held gates would show at the rejoin.
+vcal cal_source 0 pwl(0 0 {t_cal} 0 {t_cal+tr} {vdd} {t_uncal} {vdd} {t_uncal+tr} 0)
 ccal cal_source xoutputs.pbias_out 10f
 
 .option klu
