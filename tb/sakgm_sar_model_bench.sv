@@ -13,7 +13,7 @@ module sakgm_sar_model_bench #(
   localparam int ReleaseToDone = 164 + DoneAfter;
   localparam int DoneTimeout = 400;
   localparam int Bits = 6;
-  localparam int RecalWait = 32;
+  localparam int RecalWait = 48;
   localparam int SyncToStart = 2;
   localparam int StartToDone = 1 + RecalWait + 108 + DoneAfter;
   localparam real CorePhase = 2.0;

@@ -11,7 +11,7 @@ module sakgm_sar_tb;
   localparam int ReleaseToDone = 164 + OffToDone;
   localparam int DoneTimeout = 400;
   localparam int Bits = 6;
-  localparam int RecalWait = 32;
+  localparam int RecalWait = 48;
   localparam int SyncToStart = 2;
   localparam int StartToDone = 1 + RecalWait + 108 + OffToDone;
 
