@@ -4,11 +4,11 @@ sakgm power-up calibration of the whole circuit, then a recalibration after a 5%
 
 * times in clock cycles from the reset release
 * The power-up figures are read before the clock steps, 345 cycles after the release, and the
-* recalibration starts 10 cycles after the step and is read until 345 cycles after its request.
+* recalibration starts 10 cycles after the step and is read until 350 cycles after its request.
 * Each part ends about 10 cycles after its reading at done + 2 us.
 .param fclk_recal={1.05*fclk} recal_run=1
 .param n_step={floor((0.9*tramp+trelease)*fclk+0.5)+345}
-.param t_step={n_step/fclk} t_recal={t_step+10/fclk_recal} tend={t_recal+345/fclk_recal}
+.param t_step={n_step/fclk} t_recal={t_step+10/fclk_recal} tend={t_recal+350/fclk_recal}
 
 .include ip/sakgm_top.spice
 .include benches/cal_circuit.inc

@@ -5,7 +5,7 @@ sakgm calibration with the latest reset release, then a recalibration at unchang
 * times in clock cycles from the reset release, as in cal, with the clock left as it is
 .param fclk_recal={fclk} recal_run=1
 .param n_step={floor((0.9*tramp+trelease)*fclk+0.5)+345}
-.param t_step={n_step/fclk} t_recal={t_step+10/fclk_recal} tend={t_recal+345/fclk_recal}
+.param t_step={n_step/fclk} t_recal={t_step+10/fclk_recal} tend={t_recal+350/fclk_recal}
 
 .include ip/sakgm_top.spice
 .include benches/cal_circuit.inc
