@@ -12,9 +12,10 @@
 
 * solver
 * ngspice drops trtol from 7 to 1 for the whole circuit once an XSPICE device is present, which
-* doubles the time steps of these runs, and xtrtol restores the default. Sparse stays the solver,
-* because with KLU and xtrtol = 7 a recalibration at ff_hot stopped with 'timestep too small' eight
-* cycles after the copy turned on (design notes, Solver options on the recalibration runs).
+* doubles the time steps of these runs. xtrtol restores the default, and KLU factors the matrix in
+* under a third of Sparse's time (design notes, Whole-circuit runs held to small time steps, and
+* Solver options on the recalibration runs).
+.option klu
 .control
 set xtrtol=7
 .endc
@@ -27,9 +28,11 @@ rstage stage_source vdd_stage 1
 
 * clock through its source impedance
 * The first source gives n_step cycles at fclk and the second carries on at fclk_recal from the
-* step, so that a deck can move the clock in an idle frame before a recalibration.
+* step, so that a deck can move the clock in an idle frame before a recalibration. The second starts
+* an 84th of a period late, because a run at ff_hot stopped with 'timestep too small' at an edge of
+* the second that fell exactly on a multiple of the first's period, under KLU and Sparse alike.
 vclock clock_source clock_step pulse(0 {vdd} 0 100p 100p {0.5/fclk-100p} {1/fclk} {n_step})
-vclock_recal clock_step 0 pulse(0 {vdd} {t_step} 100p 100p {0.5/fclk_recal-100p} {1/fclk_recal})
+vclock_recal clock_step 0 pulse(0 {vdd} {t_step+1/(84*fclk)} 100p 100p {0.5/fclk_recal-100p} {1/fclk_recal})
 rclock clock_source clk 50
 
 * recalibration request from the host, ten cycles long

@@ -79,28 +79,105 @@ Output current not settled at done
    so the rejoin is the calibration's own correction, 0.70 to 1.49 times the final current at ss_cold
    and ff_hot. The copy's drain floated to vdd and its gate charge lifted pbias by about 7 mV. The
    preamp's tail turned off. The search now ends in steps. The comparison branches turn off at the last
-   decision, the output gates rejoin pbias 8 cycles later, and done rises 60 cycles (1.2 us) after the
-   last decision. While ref_en is low, the copy's current flows through a switch like the enable
-   switch into a 10 kOhm rppd to ground, so the copy's drain stays at 95 to 110 mV, near the sense
-   level, and the copy never turns off.
+   decision, with their gates switched off pbias (Copy current kept after calibration), the output
+   gates rejoin pbias one cycle later, and done rises 74 cycles after the last decision (End wait
+   sized at the trim's ends). code_time is read at the last decision, where ref_en falls, because an
+   odd final code last changes one decision earlier (ff_hot read 3.14 us against its last decision at
+   3.46 us).
 
-   After the rejoin the core settles with a time constant of 0.22 to 0.24 us. In a cal run at the
-   three corners with iout0 written out (extracted core, done 60 cycles after the last decision), the mean of iout0 over a clock
-   cycle came within 0.5% of its value 2 us later 48 cycles after the last decision at ss_cold, 48 at
-   ff_hot and 31 at tt. With the present waits cal reads -0.03%, -0.17% and +0.19% at tt, ss_cold and
-   ff_hot (row iout_at_done). The dump keeps the copy's current flowing after calibration, so the
-   supply current after done is about 10 uA higher than before: 40.1, 33.9 and 45.0 uA at tt, ss_cold
-   and ff_hot in the same run, against the row's 50 uA.
+Copy current kept after calibration
+   The first outputs-valid circuit steered the copy's current into a dummy drain of about 10 kOhm
+   while ref_en was low, so that its gate charge never moved pbias. The copy then drew its current for
+   ever: 40.0 uA of supply current after calibration at tt against 29.7 uA before (cal, extracted
+   core). The copy's eleven gates now reach pbias through a small complementary pass switch and are
+   pulled to vdd by a PMOS while ref_en is low, and the dump is gone. A delay cell with nand2, inv and
+   or2 cells orders the switches: as ref_en falls the pass switch opens one delay before the pull-up
+   and the drain switch act, and as ref_en rises the drain switch closes and the pull-up lets go one
+   delay before the pass switch closes. The preamp's tail is switched at its gate in the same way.
 
-   pbias still moves as the branches turn off, with the outputs held: +8 mV at tt, +3 mV at ss_cold
-   and -3 mV at ff_hot within 40 ns of ref_en falling, decayed to about 2 mV at the rejoin. The
-   preamp's tail, whose source switch opens in the same edge, is the likely cause. No run separated
-   it from the copy's part.
+   The kick bench (core, outputs, switched-capacitor block and preamp, ``signoff sim signoff/sakgm.toml
+   kick``, extracted core) reads the copy's current with ref_en low at 0.0060, 0.0038 and 0.0068 uA at
+   tt, ss_cold and ff_hot, against 9.90, 6.54 and 14.73 uA with the dump. The copy's turn-on kicks
+   pbias by +47 to +60 mV, because its gates come from vdd, and turning it off moves pbias by under
+   0.4 mV. A copy whose gates keep their own bias while off kicked by 6.9 mV against 7.3 mV at tt in a
+   first run with an NMOS pass switch alone, and its gates would drift with leakage over a long idle
+   frame. It was not chosen, and its drift was not measured. Both turn-ons happen with the output gates
+   held, which costs a longer settle wait at a recalibration (Recalibration settle wait).
 
-   As ref_en rises in the start-up wait, the inverter lets the dump switch open before the buffer
-   closes the sense switch, and pbias moves by about +4 to +5 mV in the same run. That happens before
-   the first decision, and cal, cal_low and step meet their rows with it. How far it has decayed at
-   the first strobe was not measured.
+Copy's gates slow through an NMOS pass switch
+   pbias sits only 0.44 to 0.48 V under vdd at tt and ff_hot, so an NMOS pass switch whose gate goes to
+   vdd barely conducts there. With an NMOS alone pbias was still more than 0.1 mV off 1.1 us after the
+   copy turned on (kick bench). In a whole-circuit run with that switch the search at ss_cold ended at
+   code 0, and a recalibration at tt ended 16 LSB low. The pass switches of the copy and of the preamp's
+   tail are now complementary, because a PMOS alone has no channel at ss_cold on 0.97 V, where pbias
+   sits near 0.3 V.
+
+Enable edges kicking pbias
+   The preamp's tail was switched at its source, so it gained or lost its channel charge at every
+   cmp_en edge: +4.4 mV on pbias as it turned on and -4.9 mV as it turned off at tt, with the outputs
+   held (kick bench on the earlier circuit). At power-up the enables rise 52 cycles before bias_hold,
+   and a recalibration in that order would have moved the outputs by several percent. The tail is now
+   switched at its gate, and a recalibration raises bias_hold one cycle before any enable and lowers
+   it one cycle after the last one has fallen.
+
+   With the outputs connected, turning the branches on moves iout0 by -22 to -26%, so they only turn on
+   while bias_hold is high, except at power-up, where the outputs are not yet valid. Turning the preamp
+   off still moves pbias by -2.0 to -3.8 mV with the outputs held. The cause was not found; the input
+   pair's gate charge reaching vr through the track-and-hold was suspected and not checked. The output
+   gates rejoin one cycle later, and the kick decays with the rest of the rejoin before done.
+
+   Kick bench figures (extracted core; cycle means of iout0 against the cycle before the edge):
+
+   =============================================  =========  =========  =========
+   Figure                                         tt         ss_cold    ff_hot
+   =============================================  =========  =========  =========
+   iout0, bias_hold rising alone (%)              +0.025     +0.067     -0.058
+   iout0 held, each enable edge (%)               -0.06      -0.03      -0.14
+   iout0 connected, cmp_en / ref_en rising (%)    -5.2/-26   -5.5/-24   -4.1/-22
+   iout0 connected, cmp_en / ref_en falling (%)   +2.0/-0.1  +3.3/+0.3  +2.0/-0.2
+   pbias, preamp on / off (mV)                    +14.5/-2.6 +10.6/-2.0 +15.4/-3.8
+   pbias, copy on / off (mV)                      +55.5/-0.4 +46.9/-0.3 +59.9/+0.4
+   pbias within 0.1 mV after the copy's turn-on   39 cycles  55 cycles  37 cycles
+   =============================================  =========  =========  =========
+
+   The held figures at ff_hot include the held node's own drift over the bench's window. The bench's
+   raw maxima first read -74% and +60% from displacement currents of under a nanosecond at the switch
+   edges, so it compares clock-cycle means.
+
+Hold switch charge not cancelled at ss_cold
+   The output gates' switch was an NMOS of 16 um and a PMOS of 8 um. At ss_cold pbias sits near 0.33 V,
+   where the PMOS has no channel, so the NMOS's charge reached the held gates uncancelled: -4.8 fC and
+   +1.38% of iout0 at ss_cold, -4.8 fC and +0.98% at tt (kick bench). Each switch now has a dummy of
+   3/8 of its width on the held side, driven in antiphase, the NMOS dummy one inverter after its
+   switch. Half-size dummies over-cancelled, +1.3 to +1.8 fC, because the core's side takes more than
+   half of the switch's charge and the late dummy draws all of its own from the held side. The 3/8
+   dummies leave -0.06, -0.21 and +0.25 fC at tt, ss_cold and ff_hot, and +0.012, +0.060 and -0.037% of
+   iout0.
+
+Recalibration settle wait
+   A recalibration steps the code to 32 and turns the copy and the preamp on in one cycle, with the
+   outputs held. In the kick bench pbias came back within 0.1 mV (about 0.04 LSB) 39, 55 and 37 cycles
+   after the copy's turn-on at tt, ss_cold and ff_hot, and 34 and 58 cycles after a turn-on with a code
+   step from 2 to 32 at tt and ss_cold (45 cycles from 62 to 32 at tt). The step from 62 at ss_cold and
+   any step at ff_hot were not run. The SAR waits 48 cycles, and the first strobe comes 16 cycles
+   later, 64 cycles after the enables.
+
+End wait sized at the trim's ends
+   The end wait was sized from ss_cold's 48 cycles, about one time constant short of 60. The rejoin's
+   step grows toward the trim's ends, so cal was run at the two crossings whose codes lie nearest the
+   ends, with iout0 written out (``signoff sim crossings/sakgm_crossings.toml cal --corner
+   ss_wcs_hot_low,ss_bcs_cold``, extracted core, on the circuit with the rejoin 8 cycles after the last
+   decision). At ss_bcs_cold (code 55) the held gates carried 1.37 times the final current, and at
+   ss_wcs_hot_low (code 10) 0.68 times. After the rejoin the clock-cycle mean of iout0 decayed with a
+   time constant of 13.1 cycles (0.26 us) and 10.6 cycles (0.21 us), and came within 0.5% of its final
+   value 54.5 and 47 cycles after the last decision. Two time constants more give 81 cycles, which would
+   put done 5.1 us after the supply's 90% crossing, against the row done_time's 5 us.
+
+   The copy's and the preamp's turn-off now leave pbias alone within a few mV, so the output gates
+   rejoin one cycle after the last decision instead of eight, and done rises 74 cycles after it. That
+   leaves 47.5 cycles to 0.5% and 26.5 cycles, two time constants at ss_bcs_cold, of margin, and done
+   4.94 us after the crossing with the standard release. Codes nearer the ends than 10 and 55 (0 to 9
+   and 56 to 63) were not run.
 
 cal_low ended before its settled window at ss_cold
    cal_low first ended at a fixed time after the start of the supply ramp. At ss_cold the supply
