@@ -5,8 +5,10 @@ sakgm is a bias generator for the CML and TIA stages of an optical receiver in I
 the gm of every device that it biases to fclk·Cref, which is 100 uS with a 50 MHz clock and its
 2 pF MIM reference capacitor, so the stages keep a gm/C bandwidth that follows the clock and not
 the resistor's spread. You release rst_n once the supply is up. The IP trims its beta-multiplier
-resistor by a six-bit search in 162 clock cycles, lets the outputs settle for 60 more, raises done and
-stops its own clock. The four outputs are valid at done and hold their current until the next reset.
+resistor by a six-bit search in 162 clock cycles, lets the outputs settle for 74 more, raises done and
+stops its own clock. The four outputs are valid at done and hold their current until the next reset
+or recalibration. In an idle frame of the link you can ask for a new search with recal, and the
+outputs keep their current while it runs.
 
 Block diagram
 -------------
@@ -27,13 +29,14 @@ Block diagram
              │                                 strobe│            │
           ┌──┴────────────────────────────────────────┴───────────▼──┐
   clk ───►│ sakgm_sar: settle count, SAR, enables, clock gate         │◄── rst_n
-          └───────────────────────────────────────────────────────────┘
+          └───────────────────────────────────────────────────────────┘◄── recal
 
 The core sets gm = (gm·R)/R with a 6-bit trim of R. The switched-capacitor block (sakgm_scr)
 carries a copy of the branch current, 11 units against the core's 12, into Cref switched at fclk,
 and holds its level and vr on matched track-and-hold switches at the end of phi1. The preamp and
 the StrongARM latch compare the held levels late in phi2. The SAR logic runs from clk through a kit
-clock gate, which done closes.
+clock gate, which done closes. Two kit flip-flops on the free-running clock synchronise recal and
+open the gate again.
 
 Ports
 -----
@@ -54,6 +57,9 @@ Ports
    * - rst_n
      - input
      - power-on reset, active low (see Reset)
+   * - recal
+     - input
+     - recalibration request, a level asynchronous to clk (see Recalibration)
    * - iout0 to iout3
      - output
      - PMOS current sources, one branch current each, compliance 0 to vdd - 0.25 V
@@ -62,13 +68,13 @@ Ports
      - trim code, for test
    * - done
      - output
-     - high once the code is final and the outputs are valid
+     - high once the code is final and the outputs are valid, low through a recalibration
 
 Reset
 -----
 
 The code is final 162 clock cycles after rst_n rises: two to synchronise the reset, 52 with the
-core's start-up sense high, and 108 for the six bits. done follows 60 cycles later. You must
+core's start-up sense high, and 108 for the six bits. done follows 74 cycles later. You must
 release rst_n within this window:
 
 .. list-table::
@@ -97,20 +103,80 @@ falls, the wait starts again. The SAR then decides the six bits MSB first from c
 the drop across the trim resistor with the drop that the copy current makes across the
 switched-capacitor resistor. The bits last 16, 24, 20, 16, 16 and 16 cycles, because the core must
 settle the 16 and 8 LSB steps of the first two decisions to half an LSB before the next strobe.
-The code is final at the LSB's decision. In the same cycle the SAR turns off the comparator and the
-switched-capacitor clock and steers the copy current into a dummy drain near the sense level, so the
-copy's gate charge never moves pbias. While the bits are decided (bias_hold high), the four outputs
-are switched off pbias and hold the current of code 32 on their own gates, so the core settles
-against the other 38 of the 86 units on pbias (44% of the gate load). Eight cycles after the last
-decision the output gates rejoin pbias, and the outputs move to the calibrated current, by up to
-half of it at the trim's ends. done rises 60 cycles (1.2 us) after the last decision, when iout0 is
-within 0.5% of its final value at every corner, and the SAR then closes the clock gate of its own
-flip-flops. The outputs are valid at done.
+While the bits are decided (bias_hold high), the four outputs are switched off pbias and hold the
+current of code 32 on their own gates, so the core settles against the other 38 of the 86 units on
+pbias (44% of the gate load).
+
+The code is final at the LSB's decision. In the same cycle the SAR turns off the comparator, the
+switched-capacitor clock and the copy branch. The gates of the copy and of the preamp's tail leave
+pbias and are pulled to vdd, so neither draws current after calibration. One cycle later the output
+gates rejoin pbias, and the outputs move to the calibrated current, by up to 60% of it at the trim's
+ends. done rises 74 cycles (1.48 us) after the last decision, when iout0 is within 0.5% of its final
+value with two of the core's time constants to spare at the trim's ends, and the SAR then closes
+the clock gate of its own flip-flops. The outputs are valid at done. After done only the clock's
+input buffer, the clock gate's clock input and the two flip-flops of the recal synchroniser still
+toggle, because the synchroniser must see a request while the SAR's own clock is stopped.
 
 gm follows Cref. The kit's MIM corners move Cref by +10% (slow, cold) and -10% (fast, hot), and
 the calibrated gm moves with it, so the goals of 7% against the typical gm at those corners are not
 met (design notes, Calibrated gm at ss_cold and ff_hot against the typical). The replica stage's
 unity-gain frequency, whose load is also a MIM capacitor, follows the clock and not Cref.
+
+Recalibration
+-------------
+
+Temperature moves gm by up to 3.4% and the supply by up to 1.2% with the code held, and a new clock
+frequency moves the target itself. You can therefore ask for a new search in any idle frame of the
+link by raising recal. The outputs keep the last calibrated current on their own gates while the
+core searches, and take the new current once, after the search, in the same steps as at power-up.
+
+You must keep to these rules:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40
+
+   * - Rule
+     - Value
+   * - Idle frame from the rising edge of recal
+     - at least 234 clock cycles (4.68 us at 50 MHz)
+   * - recal high
+     - at least 3 clock cycles
+   * - Next request
+     - recal low, then high again, after done has risen
+   * - Clock
+     - running, at a steady frequency, until done rises
+
+A rising edge of recal while done is high starts one recalibration, in cycles of clk:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60
+
+   * - Cycle
+     - Event
+   * - 0
+     - recal rises. Two flip-flops on the free-running clock synchronise it and open the SAR's clock gate
+   * - 2 to 3
+     - bias_hold rises and done falls
+   * - 3 to 4
+     - the comparator, the switched-capacitor clock and the copy turn on, and the code steps to 32
+   * - 51 to 52
+     - the six bits are decided as at power-up, the first strobe 16 cycles later
+   * - 159 to 160
+     - last decision, the comparison branches turn off
+   * - 160 to 161
+     - the output gates rejoin pbias
+   * - 233 to 234
+     - done rises and the clock gate closes
+
+The turn-on of the copy kicks pbias by about 50 mV with the outputs held, which the 48-cycle wait
+before the first bit lets the core settle. A rising edge during a search is ignored, and recal held
+high starts one recalibration only. rst_n restarts the power-up sequence at any time, with the outputs
+following the core. If the core's start-up sense falls during a recalibration, before the output gates
+rejoin, the IP restarts the power-up sequence with the outputs held until that search ends. A clock
+that stops during a recalibration leaves the outputs held on their gates, where leakage slowly moves
+them, so the clock must run until done rises.
 
 Electrical characteristics
 --------------------------
