@@ -3,8 +3,9 @@ Design review
 
 The architecture was reviewed before design work began, by readers who had only the requirements and
 the plan. They worked concrete cases by hand from the kit's model files. A second reading of the plan
-added the cases R2-1 to R2-3, and a review of the drawn core, the model and the logic added
-findings 13 to 23, of which 13, 14, 21 and 23 are listed here. Each case that held is listed below with its fix and the test or run that
+added the cases R2-1 to R2-3, a review of the drawn core, the model and the logic added
+findings 13 to 23, and a review of the outputs-valid landing added findings 24 to 29. Findings 13, 14,
+20 to 27 and 29 are listed here; 15 to 19 and 28 are not yet built. Each case that held is listed below with its fix and the test or run that
 covers it. "Exists" says whether that test or run is in the project now.
 
 .. list-table::
@@ -142,22 +143,43 @@ covers it. "Exists" says whether that test or run is in the project now.
        to vdd and its gate charge lifted pbias. cal read iout0 9.51 uA 50 ns after done and 11.09 uA
        1 us later at tt, and 7.28 against 9.47 uA at ss_cold.
      - serious
-     - When ref_en is low the copy's current flows into a dummy drain of about 10 kOhm, so the copy's
-       drain stays near the sense level. The SAR turns the comparison branches off at the last decision,
-       rejoins the output gates 8 cycles later and raises done 60 cycles after the last decision. The
-       outputs come within 0.5% about 48 cycles after the last decision at ss_cold and ff_hot. code_time
-       is read at the code's last change.
+     - The SAR turns the comparison branches off at the last decision, with the gates of the copy
+       and of the preamp's tail leaving pbias before they are pulled to vdd, rejoins the output gates one
+       cycle later and raises done 74 cycles after the last decision. code_time is read at the last
+       decision (findings 24 to 27).
      - cal prints iout_done_err_pct (iout0 over the cycle after done against the same cycle 2 us later)
-       and done_time_us, project row iout_at_done at every corner; the RTL testbench checks the order and
-       the cycle counts, and sar_bench checks that the model's outputs carry the calibrated gm after done
+       and done_time_us, project rows iout_at_done and done_time at every corner; the RTL testbench
+       checks the order and the cycle counts, and sar_bench checks that the model's outputs carry the
+       calibrated gm after done
+     - yes
+   * - 20
+     - The core settles with a time constant of 0.2 to 0.4 us, so a recalibration after a 5% clock
+       step leaves iout0 about 5% off at the rejoin and within 0.5% only about 1 us later, past a 4 us
+       frame.
+     - serious
+     - done rises 74 cycles after the last decision, when iout0 is within 0.5%. A recalibration takes
+       233 to 234 cycles from recal to done, and the datasheet asks for an idle frame of at least 234
+       cycles (4.68 us at 50 MHz).
+     - cal prints recal_time_us and recal_done_err_pct at every corner after a 5% clock step (rows
+       recal_time and recal_at_done)
      - yes
    * - 21
      - The held gates carry code 32's current, 0.70 times the calibrated current at ss_cold and 1.49
        times at ff_hot, so the rejoin moved iout0 and the core by tens of percent one cycle before done.
      - serious
-     - As for finding 14. done waits 52 cycles after the rejoin, and the jump is the calibration's own
+     - As for finding 14. done waits 73 cycles after the rejoin, and the jump is the calibration's own
        correction.
      - cal's iout_done_err_pct at ss_cold and ff_hot (row iout_at_done)
+     - yes
+   * - 22
+     - At ss_cold pbias sits near 0.33 V, where the hold switch's PMOS has no channel, so the NMOS's
+       charge (about 5 fC) reaches the held gates uncancelled, about 1% of iout0.
+     - serious
+     - Each switch device has a dummy of 3/8 of its width on the held side, driven in antiphase. The
+       kick bench reads -0.06, -0.21 and +0.25 fC net at tt, ss_cold and ff_hot (design notes, Hold
+       switch charge not cancelled at ss_cold).
+     - kick at every corner (no row); cal's recal_held_pct at every corner (row recal_held) and
+       cal_late's at tt (row recal_held_late)
      - yes
    * - 23
      - Seven whole-circuit calibrations of 13 to 25 CPU minutes each set CI's time, and a recalibration
@@ -171,6 +193,54 @@ covers it. "Exists" says whether that test or run is in the project now.
        corner and every figure at tt within 0.2%.
      - cal at tt before and after, side by side (design notes, Whole-circuit runs held to small time
        steps); CI's time, recorded with each landing
+     - yes
+   * - 24
+     - When ref_en is low the copy's current flowed into a dummy drain, so it burned about 10 uA for
+       ever after calibration: 40.0 uA of supply current at tt against 29.7 uA before.
+     - serious
+     - The copy's gates reach pbias through a complementary pass switch and are pulled to vdd while
+       ref_en is low, and the dump is gone. The turn-off happens while the output gates are held.
+     - cal prints copy_ua over 0.6 us after the power-up and again after the recalibration, row
+       reference_off (at most 0.05 uA) at every corner; idd (row idd)
+     - yes
+   * - 25
+     - code_time read at the code's last change misread odd codes (3.14 us at ff_hot against its last
+       decision at 3.46 us), and no row read when done rose.
+     - moderate
+     - code_time is read where ref_en falls, at the last decision, and cal prints done_time_us.
+     - project row done_time (at most 5 us) at every corner; cal_late's done time in the datasheet
+     - yes
+   * - 26
+     - The 60-cycle end wait had about one time constant of margin at ss_cold, and the rejoin's step
+       grows toward the trim's ends. cal's end time was absolute, so a slower clock ended it early.
+     - moderate
+     - cal was run at the crossings nearest each end of the trim (codes 10 and 55). The output gates
+       rejoin one cycle after the last decision and done rises 74 cycles after it, two time constants
+       after iout0 is within 0.5% at both crossings. The calibration decks count their times in clock
+       cycles.
+     - ``signoff sim crossings/sakgm_crossings.toml cal --corner ss_wcs_hot_low,ss_bcs_cold``, outside CI
+       (design notes, End wait sized at the trim's ends)
+     - yes
+   * - 27
+     - The preamp's tail was switched at its source and kicked pbias by about 5 mV at each cmp_en edge,
+       and at power-up the enables rise with the outputs connected. A recalibration in that order would
+       move the outputs by several percent.
+     - moderate
+     - The tail is switched at its gate like the copy's. A recalibration raises bias_hold one cycle
+       before the enables and lowers it one cycle after they fall. The copy's and the tail's switches
+       are ordered by a delay cell so that the gates leave pbias before the pull-ups act and the
+       pull-ups let go before the gates rejoin.
+     - kick at every corner (no row, figures in the design notes); row recal_held
+     - yes
+   * - 29
+     - With KLU and xtrtol = 7 a whole-circuit run whose clock stopped for 2 us mid-search stopped with
+       'timestep too small', and a recalibration adds many more enable and clock edges.
+     - moderate
+     - A recalibration at ff_hot stopped the same way at an edge of the stepped clock that fell exactly
+       on a multiple of the first clock's period, under KLU and under Sparse. The stepped clock now
+       starts an 84th of a period off that grid, and the decks keep KLU with xtrtol = 7 (design notes,
+       Solver options on the recalibration runs). An aborted run fails its rows.
+     - cal at every corner and cal_late at tt with the recalibration, cal_low at every corner
      - yes
    * - S-1
      - Found in the sign-off runs, not in the plan's review. The sense node's track-and-hold switch lags
