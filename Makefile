@@ -109,7 +109,7 @@ signoff: $(BENCH_INPUTS)
 # Run the whole-circuit calibration at one corner and print the code and gm
 calibrate: $(BENCH_INPUTS)
 	signoff sim signoff/sakgm.toml cal --corner $(CORNER) --out build/signoff/calibrate | grep '^row'
-	@grep -E '^(code|code_time_us|done_time_us|gm_us|gm_cref_pct|iout_done_err_pct|idd_ua) = ' \
+	@grep -E '^(code|code_time_us|done_time_us|gm_us|gm_cref_pct|iout_done_err_pct|idd_ua|copy_ua|recal_time_us|recal_code|recal_gm_cref_pct) = ' \
 	  build/signoff/calibrate/spec/cal/$(CORNER)/run.log \
 	  || { echo "calibrate: no figures in the run's log"; exit 1; }
 

@@ -6,7 +6,9 @@ until the drop across it equals the drop that a mirrored copy of the core curren
 switched-capacitor resistor of 1/(fclk·Cref), so every device the IP biases gets gm = fclk·Cref
 (100 uS with a 50 MHz clock and a 2 pF MIM capacitor). The CML and TIA stages it feeds then keep a
 gm/C bandwidth that follows the clock and not the resistor's spread. After the search the clock, the
-comparator and the copy branch are switched off, and the core holds the code.
+comparator and the copy branch are switched off, and the core holds the code. In an idle frame the
+host can raise recal for a new search, and the outputs hold their current on their own gates until
+the new one is ready.
 
 The analog blocks are SPICE subcircuits on the kit's sg13_lv devices, rppd resistors and cap_cmim
 capacitors. The SAR logic is SystemVerilog, simulated with the transistors through ngspice's d_cosim
@@ -27,7 +29,7 @@ and Verilator.
            │                                 strobe│            │
         ┌──┴────────────────────────────────────────┴───────────▼──┐
 clk ───►│ sakgm_sar (SystemVerilog): settle count, SAR, enables     │◄── rst_n
-        └───────────────────────────────────────────────────────────┘
+        └───────────────────────────────────────────────────────────┘◄── recal
 ```
 
 ## Results
