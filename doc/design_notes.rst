@@ -472,6 +472,26 @@ Whole-circuit runs held to small time steps
    +0.11% and +0.002%, idd by +0.12% and -0.27%, and iout0 1 us after done by +0.23% and +0.03%, so
    two figures outside tt move by more than 0.2%.
 
+Solver options on the recalibration runs
+   cal and cal_late step the clock and run a recalibration after their power-up figures. The first
+   cal runs with KLU and xtrtol = 7 (on the circuit with NMOS pass switches) ran through at tt and
+   ss_cold, and stopped at ff_hot with 'timestep too small' at 8.4000 us, with a step of 1.25e-21 s.
+   The same deck with Sparse and xtrtol = 7 stopped at the same instant with the same step. 8.4 us is
+   the 21st edge of the stepped clock and the 420th multiple of the first clock's period, after that
+   clock's last pulse, so the stop came from the bench's two clock sources and not from the solver.
+   The stepped clock now starts an 84th of a period later, so that its edges keep at least 0.1 ns
+   from the first clock's grid, and the decks keep KLU with xtrtol = 7. A run that stops fails its
+   rows, because every figure after the stop is missing.
+
+Held output current read per clock cycle
+   While the outputs are held through a recalibration, iout0 shows spikes of -84% and +57% for under
+   0.3 ns at the edge where bias_hold rises (cal at tt), from displacement currents of the switch and
+   its dummies, and smaller ones at other edges. Sampled every 1 ns the held current stays within
+   -1.3% and +0.7% of its value before the request, and the mean over each clock cycle within -0.35%
+   and +0.05%. cal therefore judges the largest deviation of a clock cycle's mean from the cycle before
+   the request (recal_held_pct), and prints the raw extremes beside it (recal_held_peak_high_pct and
+   recal_held_peak_low_pct), which no row judges.
+
 Logic and co-simulation
 -----------------------
 
