@@ -27,12 +27,14 @@ vstage stage_source 0 pwl(0 0 {tramp} {vdd})
 rstage stage_source vdd_stage 1
 
 * clock through its source impedance
-* The first source gives n_step cycles at fclk and the second carries on at fclk_recal from the
-* step, so that a deck can move the clock in an idle frame before a recalibration. The second starts
-* an 84th of a period late, because a run at ff_hot stopped with 'timestep too small' at an edge of
-* the second that fell exactly on a multiple of the first's period, under KLU and Sparse alike.
-vclock clock_source clock_step pulse(0 {vdd} 0 100p 100p {0.5/fclk-100p} {1/fclk} {n_step})
-vclock_recal clock_step 0 pulse(0 {vdd} {t_step+1/(84*fclk)} 100p 100p {0.5/fclk_recal-100p} {1/fclk_recal})
+* vclock gives n_step cycles at fclk. vclock_recal runs at fclk_recal from time zero, and vclock_mask
+* cancels its first pulses, so that the clock carries on at fclk_recal from the first of its edges
+* after the step, and a deck can move the clock in an idle frame before a recalibration. Every source
+* starts at time zero, because a pulse source delayed to the step stopped a run at ff_hot with
+* 'timestep too small' at one of its edges, under KLU and Sparse alike.
+vclock clock_source clock_recal pulse(0 {vdd} 0 100p 100p {0.5/fclk-100p} {1/fclk} {n_step})
+vclock_recal clock_recal clock_mask pulse(0 {vdd} 0 100p 100p {0.5/fclk_recal-100p} {1/fclk_recal})
+vclock_mask clock_mask 0 pulse(0 {-vdd} 0 100p 100p {0.5/fclk_recal-100p} {1/fclk_recal} {floor(t_step*fclk_recal)+1})
 rclock clock_source clk 50
 
 * recalibration request from the host, ten cycles long
