@@ -22,7 +22,8 @@ xpreamp vdd vss pbias vr_h vsc_h pre_p pre_n cmp_en track sakgm_preamp
 xlatch vdd vss pre_p pre_n strobe cmp sakgm_latch
 
 * logic clock gate
-* The gate closes once done rises, so the logic draws no clock power after calibration.
+* The gate closes once done rises, so the search logic draws no clock power after calibration. The
+* clock buffer, the gate's clock input and the recal synchroniser still toggle.
 xclock_gate sar_clk clk_core clk_en vdd vss sg13g2_lgcp_1
 
 * trim switch drivers
