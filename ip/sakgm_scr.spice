@@ -63,11 +63,12 @@ XMcopy11 copy copy_gate vdd vdd sg13_lv_pmos w=4u l=4u
 * With ref_en low the gates sit at vdd and the copy draws only leakage. On turn-on they take their
 * charge from pbias while the output gates are held, and the core settles it.
 * The pass switch is complementary, because pbias sits 0.44 to 0.48 V under vdd at tt and ff_hot,
-* where an NMOS alone barely conducts, and near 0.3 V at ss_cold on 0.97 V, where a PMOS alone has
-* no channel. With the NMOS alone, pbias still moved by more than 0.1 mV 1.1 us after the copy's
-* turn-on (kick bench).
-XMpass_n pbias ref_pass copy_gate vss sg13_lv_nmos w=1u l=0.13u ; small for little charge on pbias
-XMpass_p pbias ref_pass_n copy_gate vdd sg13_lv_pmos w=1u l=0.13u ; small for little charge on pbias
+* where an NMOS alone barely conducts, and near 0.43 V at ss_cold on 0.97 V, where a PMOS alone has
+* no channel. At ss_cold both devices have about 0.54 V of drive, and a pair of 1 um read 169 kOhm,
+* so the copy's gates followed pbias with about 0.3 us of lag and the step bench read 6 LSB there.
+* A pair of 8 um reads 6.7 kOhm, 12 ns on the copy's gates.
+XMpass_n pbias ref_pass copy_gate vss sg13_lv_nmos w=8u l=0.13u ng=2 ; 6.7 kOhm with XMpass_p at ss_cold
+XMpass_p pbias ref_pass_n copy_gate vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; same width, so the gate edges' overlap charges cancel
 XMpullup copy_gate ref_drive vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; small, because the off gates may take tens of ns to reach vdd
 * The drain switch closes before the gates rejoin and opens after they have left, so the copy's drain
 * never moves while its gates are on pbias. It sits on the drain side, because in the source it would
