@@ -104,13 +104,22 @@ Copy current kept after calibration
    frame. It was not chosen, and its drift was not measured. Both turn-ons happen with the output gates
    held, which costs a longer settle wait at a recalibration (Recalibration settle wait).
 
-Copy's gates slow through an NMOS pass switch
+Copy's gates slow through their pass switch
    pbias sits only 0.44 to 0.48 V under vdd at tt and ff_hot, so an NMOS pass switch whose gate goes to
-   vdd barely conducts there. With an NMOS alone pbias was still more than 0.1 mV off 1.1 us after the
-   copy turned on (kick bench). In a whole-circuit run with that switch the search at ss_cold ended at
-   code 0, and a recalibration at tt ended 16 LSB low. The pass switches of the copy and of the preamp's
-   tail are now complementary, because a PMOS alone has no channel at ss_cold on 0.97 V, where pbias
-   sits near 0.3 V.
+   vdd barely conducts there. With an NMOS of 1 um alone pbias was still more than 0.1 mV off 1.1 us
+   after the copy turned on (kick bench), and in a whole-circuit run the search at ss_cold ended at
+   code 0 and a recalibration at tt ended 16 LSB low. The pass switches of the copy and of the preamp's
+   tail became complementary pairs of 1 um, because a PMOS alone has no channel at ss_cold on 0.97 V.
+
+   That pair still left both devices with only about 0.54 V of drive at ss_cold, where pbias sits near
+   0.54 V on 1.08 V, and it read 169 kOhm there (operating point, slow corner, -40 C). The copy's 1.8 pF
+   of gates then followed pbias with a time constant near 0.3 us, so after a code step the copy lagged
+   the core. The step bench read 6.07 LSB at ss_cold against the row's 0.5 (0.32 at ff_hot). In cal at
+   ss_cold the power-up search still ended at code 15, but the recalibration at 52.5 MHz decided
+   "R too large" at code 8 with vr_h 3.4 mV above vsc_h and ended at code 7, gm +5.9% against
+   fclk·Cref, and at ss_bcs_cold the power-up search ended at code 60 where the earlier circuit ended
+   at 55. The copy's pair is now 8 um of each device, 6.7 kOhm at ss_cold (12 ns on its gates), and the
+   preamp tail's pair 4 um.
 
 Enable edges kicking pbias
    The preamp's tail was switched at its source, so it gained or lost its channel charge at every
