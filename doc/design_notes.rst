@@ -98,8 +98,8 @@ Copy current kept after calibration
    The kick bench (core, outputs, switched-capacitor block and preamp, ``signoff sim signoff/sakgm.toml
    kick``, extracted core) reads the copy's current with ref_en low at 0.0060, 0.0038 and 0.0068 uA at
    tt, ss_cold and ff_hot, against 9.90, 6.54 and 14.73 uA with the dump. The copy's turn-on kicks
-   pbias by +47 to +60 mV, because its gates come from vdd, and turning it off moves pbias by under
-   0.4 mV. A copy whose gates keep their own bias while off kicked by 6.9 mV against 7.3 mV at tt in a
+   pbias by +61 to +69 mV, because its gates come from vdd, and turning it off moves pbias by about
+   1 mV. A copy whose gates keep their own bias while off kicked by 6.9 mV against 7.3 mV at tt in a
    first run with an NMOS pass switch alone, and its gates would drift with leakage over a long idle
    frame. It was not chosen, and its drift was not measured. Both turn-ons happen with the output gates
    held, which costs a longer settle wait at a recalibration (Recalibration settle wait).
@@ -135,19 +135,22 @@ Enable edges kicking pbias
    pair's gate charge reaching vr through the track-and-hold was suspected and not checked. The output
    gates rejoin one cycle later, and the kick decays with the rest of the rejoin before done.
 
-   Kick bench figures (extracted core; cycle means of iout0 against the cycle before the edge):
+   Kick bench figures (``signoff sim signoff/sakgm.toml kick --corner tt,ss_cold,ff_hot``, extracted
+   core, final netlists with the 8 um pass switch; cycle means of iout0 against the cycle before the
+   edge):
 
-   =============================================  =========  =========  =========
-   Figure                                         tt         ss_cold    ff_hot
-   =============================================  =========  =========  =========
-   iout0, bias_hold rising alone (%)              +0.025     +0.067     -0.058
-   iout0 held, each enable edge (%)               -0.06      -0.03      -0.14
-   iout0 connected, cmp_en / ref_en rising (%)    -5.2/-26   -5.5/-24   -4.1/-22
-   iout0 connected, cmp_en / ref_en falling (%)   +2.0/-0.1  +3.3/+0.3  +2.0/-0.2
-   pbias, preamp on / off (mV)                    +14.5/-2.6 +10.6/-2.0 +15.4/-3.8
-   pbias, copy on / off (mV)                      +55.5/-0.4 +46.9/-0.3 +59.9/+0.4
-   pbias within 0.1 mV after the copy's turn-on   39 cycles  55 cycles  37 cycles
-   =============================================  =========  =========  =========
+   =============================================  ==========  ==========  ==========
+   Figure                                         tt          ss_cold     ff_hot
+   =============================================  ==========  ==========  ==========
+   iout0, bias_hold rising alone (%)              +0.025      +0.067      -0.058
+   iout0 held, each enable edge (%)               -0.06       -0.03       -0.14
+   iout0 connected, cmp_en / ref_en rising (%)    -5.5/-26.8  -6.2/-29.3  -4.2/-22.2
+   iout0 connected, cmp_en / ref_en falling (%)   +2.0/-0.1   +3.1/+0.1   +2.0/-0.4
+   pbias, preamp on / off (mV)                    +15.8/-2.6  +13.8/-1.8  +16.1/-3.7
+   pbias, copy on / off (mV)                      +66.6/+0.8  +61.1/+0.7  +69.4/+1.1
+   pbias within 0.1 mV after the copy's turn-on   38 cycles   42 cycles   37 cycles
+   copy's current with ref_en low (uA)            0.0060      0.0038      0.0068
+   =============================================  ==========  ==========  ==========
 
    The held figures at ff_hot include the held node's own drift over the bench's window. The bench's
    raw maxima first read -74% and +60% from displacement currents of under a nanosecond at the switch
@@ -165,11 +168,12 @@ Hold switch charge not cancelled at ss_cold
 
 Recalibration settle wait
    A recalibration steps the code to 32 and turns the copy and the preamp on in one cycle, with the
-   outputs held. In the kick bench pbias came back within 0.1 mV (about 0.04 LSB) 39, 55 and 37 cycles
-   after the copy's turn-on at tt, ss_cold and ff_hot, and 34 and 58 cycles after a turn-on with a code
-   step from 2 to 32 at tt and ss_cold (45 cycles from 62 to 32 at tt). The step from 62 at ss_cold and
-   any step at ff_hot were not run. The SAR waits 48 cycles, and the first strobe comes 16 cycles
-   later, 64 cycles after the enables.
+   outputs held. In the kick bench with the final netlists pbias came back within 0.1 mV (about
+   0.04 LSB) 38, 42 and 37 cycles after the copy's turn-on at tt, ss_cold and ff_hot. With the earlier
+   1 um pass switches a turn-on together with a code step took 34 and 58 cycles from code 2 to 32 at tt
+   and ss_cold, and 45 cycles from 62 to 32 at tt; those steps were not rerun on the final netlists,
+   and the step from 62 at ss_cold and any step at ff_hot were not run. The SAR waits 48 cycles, and
+   the first strobe comes 16 cycles later, 64 cycles after the enables.
 
 End wait sized at the trim's ends
    The end wait was sized from ss_cold's 48 cycles, about one time constant short of 60. The rejoin's
