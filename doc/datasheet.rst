@@ -170,7 +170,7 @@ A rising edge of recal while done is high starts one recalibration, in cycles of
    * - 233 to 234
      - done rises and the clock gate closes
 
-The turn-on of the copy kicks pbias by about 50 mV with the outputs held, which the 48-cycle wait
+The turn-on of the copy kicks pbias by about 65 mV with the outputs held, which the 48-cycle wait
 before the first bit lets the core settle. A rising edge during a search is ignored, and recal held
 high starts one recalibration only. rst_n restarts the power-up sequence at any time, with the outputs
 following the core. If the core's start-up sense falls during a recalibration, before the output gates

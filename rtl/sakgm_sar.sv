@@ -88,10 +88,10 @@ module sakgm_search (
 
   // Settle wait of a recalibration, in cycles from the enables to the search
   //
-  // The copy's gates turn on from vdd and kick pbias by 47 to 60 mV while the
-  // outputs are held, and the code steps to 32 in the same cycle. pbias is
-  // back within 0.1 mV 37 to 58 cycles after the enables, and the first
-  // strobe comes 64 cycles after them. The settle counter is preset so that
+  // The copy's gates turn on from vdd and kick pbias by 61 to 69 mV while the
+  // outputs are held, and the code steps to 32 in the same cycle. After the
+  // copy's turn-on alone pbias is back within 0.1 mV in 37 to 42 cycles, and
+  // the first strobe comes 64 cycles after the enables. The settle counter is preset so that
   // it reaches SettleLast this many cycles after the enables rise.
   localparam logic [6:0] RecalWait = 7'd48;
   localparam logic [6:0] RecalFirst = SettleLast - RecalWait;
