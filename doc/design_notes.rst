@@ -202,9 +202,12 @@ cal_low ended before its settled window at ss_cold
 Replica tail after calibration at the largest branch current (open)
    cal prints the replica's tail margin after done. At ss_wcs_hot_low (slow, 85 C, 1.08 V, res and
    cap wcs) the whole circuit's search ends at code 10 where ugf's static search ends at 13, and the
-   margin falls from ugf's 23 mV to 0.6 mV (crossings run of 2026-12-26, extracted core). No row
-   judges cal's margin, and the tail is at the edge of saturation there. A wider tail margin needs a
-   lower tail Vdsat or a smaller drop in the loads at the largest branch current. Not mended yet.
+   margin fell from ugf's 23 mV to 0.6 mV (crossings run of 2026-12-26, extracted core, circuit before
+   the recalibration). On the circuit with the recalibration the search there ends at code 9 and the
+   margin reads -6.9 mV, so the tail sits just inside triode (``signoff sim
+   crossings/sakgm_crossings.toml cal --corner ss_wcs_hot_low``, final netlists). No row judges cal's
+   margin. A wider tail margin needs a lower tail Vdsat, a smaller drop in the loads at the largest
+   branch current, or a search that lands on the static search's code. Not mended yet.
 
 Calibrated gm at ss_cold and ff_hot against the typical (out of reach)
    The goals gm_ss_cold_pct and gm_ff_hot_pct ask for the calibrated gm within 7% of its typical
