@@ -286,8 +286,79 @@ circuit whose outputs are valid at done (extracted core, capacitance only), read
 ugf's own search ends at code 13 there and reads 23 mV (row replica_tail_hot_low). The whole
 circuit's search ends 3 LSB lower, at a smaller R and a larger branch current, and that takes
 nearly all of the margin: the tail is at the edge of saturation after calibration at this
-crossing. The supply current includes the copy's current, which flows into its dummy drain after
-done.
+crossing. The supply current then included the copy's current, which flowed into its dummy drain
+after done.
+
+Ends of the trim with the recalibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two crossings whose codes lie nearest the trim's ends were run again on the circuit with the
+recalibration (``signoff sim crossings/sakgm_crossings.toml cal --corner
+ss_wcs_hot_low,ss_bcs_cold``, 2026-12-26, extracted core). cal steps the clock to 52.5 MHz after its
+power-up figures and recalibrates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 15 15
+
+   * - Figure (cal)
+     - Limit at the sign-off corners
+     - ss_wcs_hot_low
+     - ss_bcs_cold
+   * - Final code (LSBs to the nearer end)
+     - at least 1
+     - 9 (9)
+     - 55 (8)
+   * - gm against fclk·Cref
+     - within 7%
+     - +1.62%
+     - +3.69%
+   * - iout0 at done against 2 us later
+     - within 0.5%
+     - -0.010%
+     - +0.038%
+   * - done after the 90% crossing
+     - at most 5 us
+     - 4.94 us
+     - 4.94 us
+   * - Replica tail Vds - Vdsat after done
+     - reported
+     - -6.9 mV
+     - 356 mV
+   * - Supply current after calibration, outputs excluded
+     - at most 50 uA (tt)
+     - 49.5 uA
+     - 20.5 uA
+   * - Copy's current after calibration
+     - at most 0.05 uA
+     - 0.0003 uA
+     - 0.0003 uA
+   * - Recalibration: code, change
+     - within 1 LSB at unchanged conditions (cal_late)
+     - 4, -5
+     - 49, -6
+   * - Recalibration: gm against the new fclk·Cref
+     - within 7%
+     - +2.16%
+     - +3.18%
+   * - Recalibration: iout0 held, largest clock-cycle mean
+     - within 0.5%
+     - -0.24%
+     - -0.17%
+   * - Recalibration: iout0 at done against 2 us later
+     - within 0.5%
+     - -0.003%
+     - -0.007%
+   * - Recalibration: request to done
+     - at most 5 us
+     - 4.44 us
+     - 4.44 us
+
+At ss_wcs_hot_low the search ends one code lower than on the earlier circuit, and the replica's tail
+now sits 6.9 mV inside triode after calibration. No row judges it (design notes, Replica tail after
+calibration at the largest branch current). The end wait was sized from the same two crossings on
+the circuit before this one (design notes, End wait sized at the trim's ends), and iout0 is within
+0.04% at done at both.
 
 Findings
 --------
