@@ -489,15 +489,22 @@ Whole-circuit runs held to small time steps
    two figures outside tt move by more than 0.2%.
 
 Solver options on the recalibration runs
-   cal and cal_late step the clock and run a recalibration after their power-up figures. The first
-   cal runs with KLU and xtrtol = 7 (on the circuit with NMOS pass switches) ran through at tt and
-   ss_cold, and stopped at ff_hot with 'timestep too small' at 8.4000 us, with a step of 1.25e-21 s.
-   The same deck with Sparse and xtrtol = 7 stopped at the same instant with the same step. 8.4 us is
-   the 21st edge of the stepped clock and the 420th multiple of the first clock's period, after that
-   clock's last pulse, so the stop came from the bench's two clock sources and not from the solver.
-   The stepped clock now starts an 84th of a period later, so that its edges keep at least 0.1 ns
-   from the first clock's grid, and the decks keep KLU with xtrtol = 7. A run that stops fails its
-   rows, because every figure after the stop is missing.
+   cal and cal_late step the clock and run a recalibration after their power-up figures. These cal
+   runs at ff_hot all stopped with 'timestep too small' at the stepped clock's 21st edge (8.4000 us),
+   with the same step of 1.25e-21 s, while tt and ss_cold ran through:
+
+   - KLU and xtrtol = 7, stepped clock a delayed pulse source of period 1/(52.5 MHz);
+   - Sparse and xtrtol = 7, the same deck;
+   - KLU and xtrtol = 7, the stepped clock delayed by a further 84th of a period (it stopped at the
+     same edge, 8.40024 us);
+   - KLU and xtrtol = 7, the stepped clock running from time zero with its first pulses cancelled by a
+     third source;
+   - KLU, xtrtol = 7 and itl4 = 100, and KLU, xtrtol = 7 and rshunt = 1e12, each with that clock.
+
+   A step that does not move with the solver or its tolerances points at the source's breakpoints and
+   not at convergence. The stepped clock's period and edges are now whole multiples of 2^-36 s (its
+   frequency 52.4977 MHz), so that every edge time is exact in floating point, and the decks keep KLU
+   with xtrtol = 7. A run that stops fails its rows, because every figure after the stop is missing.
 
 Held output current read per clock cycle
    While the outputs are held through a recalibration, iout0 shows spikes of -84% and +57% for under
