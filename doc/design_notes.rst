@@ -499,7 +499,8 @@ Solver options on the recalibration runs
      same edge, 8.40024 us);
    - KLU and xtrtol = 7, the stepped clock running from time zero with its first pulses cancelled by a
      third source;
-   - KLU, xtrtol = 7 and itl4 = 100, and KLU, xtrtol = 7 and rshunt = 1e12, each with that clock.
+   - KLU, xtrtol = 7 and itl4 = 100, KLU, xtrtol = 7 and rshunt = 1e12, and KLU with trtol = 1 (no
+     xtrtol), each with that clock.
 
    A step that does not move with the solver or its tolerances points at the source's breakpoints and
    not at convergence. The stepped clock's period and edges are now whole multiples of 2^-36 s (its
