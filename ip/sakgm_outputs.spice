@@ -21,6 +21,13 @@ xswitch_p pbias bias_hold pbias_out vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; passes 
 xdummy_n pbias_out bias_dummy pbias_out vss sg13_lv_nmos w=6u l=0.13u ; 3/8 of xswitch_n, because the core's side takes more than half of the switch's charge (half size left +1.3 to +1.8 fC)
 xdummy_p pbias_out bias_connect pbias_out vdd sg13_lv_pmos w=3u l=0.13u ; 3/8 of xswitch_p, scaled as xdummy_n
 
+* offset the held gates' leakage
+* The 48 output units' gate tunnelling charges the held gates toward vdd, 0.47 nA at tt and 1.89 nA
+* at ff_hot, which moved iout0 by -0.7% over a recalibration's 3 us of hold at ff_hot. This off
+* device's drain leakage pulls the other way and, like the tunnelling, is largest fast and hot:
+* 1.42 nA at ff_hot, 16 pA at tt and 0.01 pA at ss_cold.
+xleak pbias_out vss vss vss sg13_lv_nmos w=1u l=0.13u ; off, gate and source at vss
+
 * Each output runs 2 to 4% above the branch current, because the core's diode sits at about
 * 0.2 V of Vsd under its cascode while an output sits near 0.8 V.
 
