@@ -166,6 +166,17 @@ Hold switch charge not cancelled at ss_cold
    dummies leave -0.06, -0.21 and +0.25 fC at tt, ss_cold and ff_hot, and +0.012, +0.060 and -0.037% of
    iout0.
 
+Held gates drooping at ff_hot
+   With the outputs held through a recalibration at ff_hot, iout0 fell steadily by about 0.23% a
+   microsecond and read -0.66% in the last clock cycles of the 3 us hold (cal at ff_hot, row
+   recal_held at 0.5%). Operating points of the output block with the held node fixed at 0.88 V read
+   1.89 nA flowing into it at ff_hot, 0.47 nA at tt and 0.25 nA at ss_cold, nearly all of it gate
+   tunnelling of the 48 output units, since the block without them read -0.065 nA. A NMOS gate of
+   100 um2 on the held node leaks 21 times the outputs' current at ff_hot and a third of it at ss_cold,
+   so it cannot cancel it over the corners. An off NMOS of 1u/0.13u with its drain on the held node
+   leaks 1.42 nA at ff_hot, 16 pA at tt and 0.01 pA at ss_cold, which follows the tunnelling where it
+   matters and does nothing where it does not, so the output block now carries one.
+
 Recalibration settle wait
    A recalibration steps the code to 32 and turns the copy and the preamp on in one cycle, with the
    outputs held. In the kick bench with the final netlists pbias came back within 0.1 mV (about
@@ -489,23 +500,25 @@ Whole-circuit runs held to small time steps
    two figures outside tt move by more than 0.2%.
 
 Solver options on the recalibration runs
-   cal and cal_late step the clock and run a recalibration after their power-up figures. These cal
-   runs at ff_hot all stopped with 'timestep too small' at the stepped clock's 21st edge (8.4000 us),
-   with the same step of 1.25e-21 s, while tt and ss_cold ran through:
+   cal and cal_late step the clock and run a recalibration after their power-up figures. Every run
+   below stopped with 'timestep too small' and a step of 1.25e-21 s (the least step, an eighth of
+   ngspice's 1e-20 s) at one edge of the stepped clock, while the other corners of the same deck ran
+   through:
 
-   - KLU and xtrtol = 7, stepped clock a delayed pulse source of period 1/(52.5 MHz);
-   - Sparse and xtrtol = 7, the same deck;
-   - KLU and xtrtol = 7, the stepped clock delayed by a further 84th of a period (it stopped at the
-     same edge, 8.40024 us);
-   - KLU and xtrtol = 7, the stepped clock running from time zero with its first pulses cancelled by a
-     third source;
-   - KLU, xtrtol = 7 and itl4 = 100, KLU, xtrtol = 7 and rshunt = 1e12, and KLU with trtol = 1 (no
-     xtrtol), each with that clock.
+   - a pulse source of period 1/(52.5 MHz) delayed to the step: at ff_hot, at its 21st edge
+     (8.4000 us), under KLU with xtrtol = 7 and again under Sparse with xtrtol = 7;
+   - the same source delayed by a further 84th of a period: at ff_hot, at the same edge (8.40024 us);
+   - a source running from time zero, its first pulses cancelled by a third source: at ff_hot, at the
+     same edge, under KLU with xtrtol = 7, with xtrtol = 7 and itl4 = 100, with xtrtol = 7 and
+     rshunt = 1e12, and with trtol = 1 (no xtrtol), and again with hysteresis on the logic's input
+     bridges;
+   - a source whose period and edges are whole multiples of 2^-36 s, so that every edge time is exact
+     in floating point: through at ff_hot and tt, stopped at ss_cold at 10.91 us.
 
-   A step that does not move with the solver or its tolerances points at the source's breakpoints and
-   not at convergence. The stepped clock's period and edges are now whole multiples of 2^-36 s (its
-   frequency 52.4977 MHz), so that every edge time is exact in floating point, and the decks keep KLU
-   with xtrtol = 7. A run that stops fails its rows, because every figure after the stop is missing.
+   The stop moved with the source and not with the solver, its tolerances or the bridges, so the
+   stepped clock is now a sine squared through tanh into edges of about 100 ps, a source with no
+   breakpoints, and the decks keep KLU with xtrtol = 7. The cause inside ngspice was not found. A run
+   that stops fails its rows, because every figure after the stop is missing.
 
 Held output current read per clock cycle
    While the outputs are held through a recalibration, iout0 shows spikes of -84% and +57% for under
