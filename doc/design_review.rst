@@ -236,11 +236,11 @@ covers it. "Exists" says whether that test or run is in the project now.
      - With KLU and xtrtol = 7 a whole-circuit run whose clock stopped for 2 us mid-search stopped with
        'timestep too small', and a recalibration adds many more enable and clock edges.
      - moderate
-     - A recalibration at ff_hot stopped the same way at one edge of the stepped clock, with the same
-       step under KLU and Sparse and with larger iteration limits or shunts. The stepped clock's period
-       and edges are whole multiples of 2^-36 s, so that its edge times are exact, and the decks keep
-       KLU with xtrtol = 7 (design notes, Solver options on the recalibration runs). An aborted run
-       fails its rows.
+     - Recalibrations at ff_hot and ss_cold stopped the same way at one edge of the stepped clock, with
+       the same step under KLU and Sparse, with trtol = 1 and with larger iteration limits or shunts,
+       and the stop moved with the clock source. The stepped clock is now a tanh-squared sine with no
+       breakpoints, and the decks keep KLU with xtrtol = 7 (design notes, Solver options on the
+       recalibration runs). An aborted run fails its rows.
      - cal at every corner and cal_late at tt with the recalibration, cal_low at every corner
      - yes
    * - S-1
