@@ -185,23 +185,18 @@ Each cell gives the minimum, typical and maximum over the corners tt (1.2 V, 25 
 (1.08 V, -40 C, resistor and MIM corners wcs) and ff_hot (1.32 V, 85 C, bcs), the typical value
 being tt's; a single value is at the corner that the parameter names. The views and their runs:
 
-- Extracted: ``signoff run signoff/sakgm_core.toml`` and ``signoff run signoff/sakgm.toml`` of
-  2026-12-26 on commit 2c2efce, with the core from its extracted netlist (wiring capacitance, no wire
-  resistance) and every other block from its SPICE netlist with junction areas and estimated wire
-  loads. cal_low comes from ``signoff sim signoff/sakgm.toml cal_low --corner tt,ss_cold,ff_hot`` of
-  the same day, after its deck was lengthened (design notes, cal_low ended before its settled
-  window at ss_cold). The core extracted with wire resistance is the run of ``make trim-rc`` of the
-  same day on the same circuit (raw only).
+- Extracted: ``.ci/run`` on a clean clone of commit CICOMMIT on 2026-12-26, that is ``signoff run
+  signoff/sakgm_core.toml`` and ``signoff run signoff/sakgm.toml``, with the core from its extracted
+  netlist (wiring capacitance, no wire resistance) and every other block from its SPICE netlist with
+  junction areas and estimated wire loads. The core extracted with wire resistance is the run of
+  ``make trim-rc`` on commit 2c2efce (raw only); the core has not changed since.
 - Schematic: ``signoff sim signoff/sakgm.toml cal cal_low cal_late raw startup supply ugf tempco
   step --schematic --samples 0`` and ``signoff sim signoff/sakgm_core.toml core_startup --schematic
-  --samples 0`` of 2026-12-26 on the same commit, with the core's schematic, cal_low at ss_cold
-  rerun on the lengthened deck. The offset and sense benches hold no core, and their figures, from
-  the extracted run, stand in this column.
+  --samples 0`` of 2026-12-26 on commit 2c2efce, the circuit before the recalibration, whose copy
+  branch, preamp tail and hold switch differ from this one. They were not rerun on this circuit, and
+  the rows that only this circuit has are empty in this column.
 - Model: the model bench and the mismatch bench in the extracted run, the model calibrated by the
   RTL in Icarus with the table that the bench wrote at that corner.
-
-The CI run of commit e19fc23 on a clean clone printed the same figures for every row, cal_low
-included.
 
 .. list-table::
    :header-rows: 1
@@ -209,7 +204,7 @@ included.
 
    * - Parameter (bench)
      - Limit
-     - Schematic
+     - Schematic (2c2efce)
      - Extracted
      - Model
    * - Replica gm after calibration (cal; model: model)
