@@ -40,10 +40,11 @@ maximum over the corners tt (1.2 V, 25 C), ss_cold (1.08 V, -40 C, resistor and 
 and ff_hot (1.32 V, 85 C, bcs), typical being tt. The runs that made each column are named in the
 datasheet under Electrical characteristics. "Extracted" simulates the core (`sakgm_core`, drawn by
 `layout/sakgm_core.py`) from its extracted netlist with wiring capacitance and every other block from
-its SPICE netlist with junction areas and estimated wire loads, "Schematic" the core's schematic, and
-"Model" is the real-number model, calibrated by the RTL in Icarus.
+its SPICE netlist with junction areas and estimated wire loads, in the CI run of this circuit.
+"Schematic" is the core's schematic on the circuit before the recalibration (commit 2c2efce), not
+rerun on this one, and "Model" is the real-number model, calibrated by the RTL in Icarus.
 
-| Figure (bench) | Limit | Schematic | Extracted | Model |
+| Figure (bench) | Limit | Schematic (2c2efce) | Extracted | Model |
 |---|---|---|---|---|
 | Replica gm after calibration (cal; model: model) | 90 to 110 uS at tt | 93.2 / 103.1 / 114.0 uS | 92.4 / 102.3 / 113.0 uS | 92.9 / 103.2 / 114.1 uS |
 | gm against fclk·Cref of that corner (cal; model: model) | within 7% | 3.1 / 3.1 / 3.8 % | 2.3 / 2.3 / 2.9 % | 3.2 / 3.2 / 3.8 % |
