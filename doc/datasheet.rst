@@ -360,14 +360,19 @@ cycle after done.
 Logic
 -----
 
-The SAR (rtl/sakgm_sar.sv) goes through the kit's stock OpenROAD flow for sg13g2_stdcell by
-``flow/run_flow.sh`` (``make flow``), with the constraints in ``flow/sakgm_sar.sdc``: a 50 MHz
-clock with its low phase taken at 9 ns, the short end of the duty range, and a 5% derate on cells
-and nets. cmp comes from the latch late in phi2 and is sampled at the next rising edge, so it is
-constrained as a half-cycle path from the falling edge, with an input delay of 2 to 7.5 ns. rst_n
-and core_ok enter two-stage synchronisers and carry a one-period bound and no hold check. Each
-corner is reported with only its own Liberty loaded. The flow's ``make lvs`` fails as installed and
-is not called.
+The logic (rtl/sakgm_sar.sv) is the top module sakgm_sar with two parts: sakgm_sync, two flip-flops
+on the free-running clock clk_free that synchronise recal, and sakgm_search, the settle count, the
+search, the enables and the clock gate's enable, on the gated clock. The whole-circuit benches run
+sakgm_search in Verilator through d_cosim and build the synchroniser from two of the kit's
+sg13g2_dfrbp_1 flip-flops, so that their clock power is in the supply current. sakgm_sar goes
+through the kit's stock OpenROAD flow for sg13g2_stdcell by ``flow/run_flow.sh`` (``make flow``),
+with the constraints in ``flow/sakgm_sar.sdc``: a 50 MHz clock with its low phase taken at 9 ns,
+the short end of the duty range, the same period on clk_free, and a 5% derate on cells and nets.
+cmp comes from the latch late in phi2 and is sampled at the next rising edge, so it is constrained
+as a half-cycle path from the falling edge, with an input delay of 2 to 7.5 ns. rst_n, core_ok and
+recal enter two-stage synchronisers and carry a one-period bound and no hold check. Each corner is
+reported with only its own Liberty loaded. The flow's ``make lvs`` fails as installed and is not
+called.
 
 .. list-table::
    :header-rows: 1
