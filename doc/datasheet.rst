@@ -348,14 +348,21 @@ being tt's; a single value is at the corner that the parameter names. The views 
      - —
      - -0.03 / -0.03 / -0.03 %
 
-The supply current is simulated with the SAR's flip-flops in Verilator, so it leaves out their
-leakage after done, 43.4 nW at the typical Liberty corner (flow), about 0.04 uA. It includes the
-copy's current, which keeps flowing into its dummy drain after done so that pbias sees no kick,
-about 10 uA of the total. The outputs are valid at done: iout0 reads 11.12 uA 50 ns after done and
-11.14 uA 1 us later at tt, 9.52 and 9.54 uA at ss_cold, and 12.27 and 12.27 uA at ff_hot
-(extracted). The point reading at done's own edge is 0.3% low, for under 1 ns, because done's
-edge draws its charge through the bench's 1 Ohm supply, so the row reads the mean over the clock
-cycle after done.
+The supply current is simulated with the search logic's flip-flops in Verilator, so it leaves out
+their leakage after done, LEAKNW nW at the typical Liberty corner (flow), about 0.05 uA. It includes
+the clock's input buffer, the clock gate's clock input and the two flip-flops of the recal
+synchroniser, which keep toggling after done, and the copy's leakage, which the copy_ua rows show
+separately. After the recalibration at 52.5 MHz the supply current is higher, because the faster
+clock costs more and the new code sets a larger branch current. The outputs are valid at done. The
+point reading at done's own edge is 0.1 to 0.2% low, for under 1 ns, because done's edge draws its
+charge through the bench's 1 Ohm supply, so the row reads the mean over the clock cycle after done.
+
+While the outputs are held through a recalibration, iout0 drifts because the 48 output units' gate
+tunnelling charges the held gates, most at ff_hot, where an off NMOS on the held gates offsets most
+of it (design notes, Held gates drooping at ff_hot). The bias_hold edge itself moves iout0 for under
+0.3 ns, so recal_held_pct is the largest deviation of a clock cycle's mean.
+
+.. image:: recal_iout0.png
 
 Logic
 -----
