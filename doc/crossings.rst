@@ -293,8 +293,9 @@ Ends of the trim with the recalibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The two crossings whose codes lie nearest the trim's ends were run again on the circuit with the
-recalibration (``signoff sim crossings/sakgm_crossings.toml cal --corner
-ss_wcs_hot_low,ss_bcs_cold``, 2026-12-26, extracted core). cal steps the clock to 52.5 MHz after its
+recalibration, before the off NMOS that offsets the held gates' leakage was added and while the
+stepped clock was still a delayed pulse source (``signoff sim crossings/sakgm_crossings.toml cal
+--corner ss_wcs_hot_low,ss_bcs_cold``, 2026-12-26, extracted core). cal steps the clock to 52.5 MHz after its
 power-up figures and recalibrates.
 
 .. list-table::
