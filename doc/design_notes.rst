@@ -217,7 +217,7 @@ Replica tail after calibration at the largest branch current (open)
    the recalibration). On the circuit with the recalibration the search there ends at code 9 and the
    margin reads -6.9 mV, so the tail sits just inside triode (``signoff sim
    crossings/sakgm_crossings.toml cal --corner ss_wcs_hot_low``, before the off NMOS on the held
-   gates, which does not move the search). No row judges cal's
+   gates was added). No row judges cal's
    margin. A wider tail margin needs a lower tail Vdsat, a smaller drop in the loads at the largest
    branch current, or a search that lands on the static search's code. Not mended yet.
 
