@@ -141,11 +141,11 @@ step start before the shorter benches.
 | `model/sakgm_model.sv` | real-number model of the core, the switched-capacitor resistor and the comparator |
 | `model/sakgm_model_run.sv`, `model/model_bench.py` | the model's calibration run, and the command benches `model` and `model_mc` that simulate the blocks, write the model's table and run it |
 | `flow/` | the SAR through the OpenROAD flow for sg13g2_stdcell, its constraints and corner reports (bench `flow`) |
-| `benches/` | ngspice benches, the trim-search scripts, the sweep figure script and the trim table of `make trim-rc`; `benches/model/` holds the model bench's block decks |
+| `benches/` | ngspice benches (among them `kick.sp`, the enable and hold kicks on pbias, run by hand: `signoff sim signoff/sakgm.toml kick`), the trim-search scripts, the sweep figure script and the trim table of `make trim-rc`; `benches/model/` holds the model bench's block decks |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tests of the project's own scripts, and their inputs in `tests/cases/` |
 | `doc/datasheet.rst` | the product datasheet: ports, reset window, calibration, electrical characteristics, logic, model and curves |
-| `doc/plot_curves.py` | draws the datasheet's curves (`doc/gm_code.png`, `gm_supply.png`, `gm_temperature.png`, `core_startup.png`, `ugf_corners.png`, `gm_mismatch.png`; generated, committed) from a sign-off run (`make plots`) |
+| `doc/plot_curves.py` | draws the datasheet's curves (`doc/gm_code.png`, `gm_supply.png`, `gm_temperature.png`, `core_startup.png`, `ugf_corners.png`, `gm_mismatch.png`, `recal_iout0.png`; generated, committed) from a sign-off run (`make plots`) |
 | `doc/design_review.rst` | failing cases found in review, their fixes and the runs that cover them |
 | `doc/design_notes.rst` | design failures met so far, with cause and fix, and the record of the two open goals |
 | `doc/crossings.rst` | figures of the runs at the crossings of the specification's ranges (`make crossings`) |
