@@ -6,7 +6,6 @@
 .csparam t_step={t_step}
 .csparam t_recal={t_recal}
 .csparam recal_run={recal_run}
-.csparam fclk_recal={fclk_recal}
 .csparam cap_from={tramp+0.2u}
 .csparam cap_to={tramp+0.8u}
 
@@ -27,14 +26,21 @@ vstage stage_source 0 pwl(0 0 {tramp} {vdd})
 rstage stage_source vdd_stage 1
 
 * clock through its source impedance
-* vclock gives n_step cycles at fclk, and bclock_recal carries on at fclk_recal from the step, so that
-* a deck can move the clock in an idle frame before a recalibration. bclock_recal squares a sine
-* through tanh into edges of about 100 ps, and starts in its low phase, so it has no breakpoints.
-* Each pulse source tried for the stepped clock stopped one run with 'timestep too small' at one of
-* its edges, at ff_hot or at ss_cold, under KLU and Sparse alike (design notes, Solver options on the
-* recalibration runs).
+* vclock gives n_step cycles at fclk. vclock_recal runs at about fclk_recal from time zero, and
+* vclock_mask cancels its first pulses, so that the clock carries on at that rate from the first of
+* its edges after the step, and a deck can move the clock in an idle frame before a recalibration.
+* The stepped clock's period and edges are whole multiples of 2^-37 s (about 7 ps). Runs stopped
+* with 'timestep too small' at fixed points of the recalibration with a period of 1/(52.5 MHz) at
+* ff_hot and with multiples of 2^-36 s at ss_cold, under every solver option tried, and ran through
+* at every corner with this one (design notes, Solver options on the recalibration runs).
+.param clock_unit={1/137438953472}
+.param recal_period_units={floor(1/(fclk_recal*clock_unit)+0.5)}
+.param recal_edge={14*clock_unit} recal_period={recal_period_units*clock_unit}
+.param recal_width={(floor(recal_period_units/2)-28)*clock_unit}
+.csparam fclk_recal={1/recal_period}
 vclock clock_source clock_recal pulse(0 {vdd} 0 100p 100p {0.5/fclk-100p} {1/fclk} {n_step})
-bclock_recal clock_recal 0 v={vdd}*0.5*(1+tanh(70*sin(2*pi*{fclk_recal}*(time-{t_step})-0.3)))*u(time-{t_step})
+vclock_recal clock_recal clock_mask pulse(0 {vdd} 0 {recal_edge} {recal_edge} {recal_width} {recal_period})
+vclock_mask clock_mask 0 pulse(0 {-vdd} 0 {recal_edge} {recal_edge} {recal_width} {recal_period} {floor(t_step/recal_period)+1})
 rclock clock_source clk 50
 
 * recalibration request from the host, ten cycles long
