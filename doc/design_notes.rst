@@ -503,8 +503,8 @@ Whole-circuit runs held to small time steps
 Solver options on the recalibration runs
    cal and cal_late step the clock and run a recalibration after their power-up figures. Every run
    below stopped with 'timestep too small' and a step of 1.25e-21 s (the least step, an eighth of
-   ngspice's 1e-20 s) at one edge of the stepped clock, while the other corners of the same deck ran
-   through:
+   ngspice's 1e-20 s) at one point of the recalibration, while the other corners of the same deck
+   ran through:
 
    - a pulse source of period 1/(52.5 MHz) delayed to the step: at ff_hot, at its 21st edge
      (8.4000 us), under KLU with xtrtol = 7 and again under Sparse with xtrtol = 7;
@@ -514,12 +514,19 @@ Solver options on the recalibration runs
      rshunt = 1e12, and with trtol = 1 (no xtrtol), and again with hysteresis on the logic's input
      bridges;
    - a source whose period and edges are whole multiples of 2^-36 s, so that every edge time is exact
-     in floating point: through at ff_hot and tt, stopped at ss_cold at 10.91 us.
+     in floating point: through at ff_hot and tt, stopped at ss_cold at 10.91 us, at the same place
+     with hysteresis on the logic's input bridges, and 3 cycles later when the request came 3 cycles
+     later;
+   - a sine squared through tanh, a source with no breakpoints: stopped at every corner within 0.35 us
+     of the step.
 
-   The stop moved with the source and not with the solver, its tolerances or the bridges, so the
-   stepped clock is now a sine squared through tanh into edges of about 100 ps, a source with no
-   breakpoints, and the decks keep KLU with xtrtol = 7. The cause inside ngspice was not found. A run
-   that stops fails its rows, because every figure after the stop is missing.
+   With the period and edges in whole multiples of 2^-37 s every run of cal and cal_late went
+   through, and the decks keep that source and KLU with xtrtol = 7. The stop did not move with the
+   solver, its tolerances or the bridges, and it moved with the recalibration's own timing, so it
+   comes from the mixed-mode stepping at one event of the sequence, and which event trips it depends
+   on the exact edge times. The cause inside ngspice was not found, so another clock, circuit or
+   corner can trip it again. A run that stops fails its rows, because every figure after the stop
+   is missing.
 
 Held output current read per clock cycle
    While the outputs are held through a recalibration, iout0 shows spikes of -84% and +57% for under
