@@ -236,11 +236,12 @@ covers it. "Exists" says whether that test or run is in the project now.
      - With KLU and xtrtol = 7 a whole-circuit run whose clock stopped for 2 us mid-search stopped with
        'timestep too small', and a recalibration adds many more enable and clock edges.
      - moderate
-     - Recalibrations at ff_hot and ss_cold stopped the same way at one edge of the stepped clock, with
+     - Recalibrations at ff_hot and ss_cold stopped the same way at one point of the sequence, with
        the same step under KLU and Sparse, with trtol = 1 and with larger iteration limits or shunts,
-       and the stop moved with the clock source. The stepped clock is now a tanh-squared sine with no
-       breakpoints, and the decks keep KLU with xtrtol = 7 (design notes, Solver options on the
-       recalibration runs). An aborted run fails its rows.
+       and the stop moved with the stepped clock's source. With a period and edges in whole multiples
+       of 2^-37 s every corner ran through, and the decks keep KLU with xtrtol = 7 (design notes,
+       Solver options on the recalibration runs). The cause was not found. An aborted run fails its
+       rows.
      - cal at every corner and cal_late at tt with the recalibration, cal_low at every corner
      - yes
    * - S-1
