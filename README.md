@@ -46,12 +46,19 @@ rerun on this one, and "Model" is the real-number model, calibrated by the RTL i
 
 | Figure (bench) | Limit | Schematic (2c2efce) | Extracted | Model |
 |---|---|---|---|---|
-| Replica gm after calibration (cal; model: model) | 90 to 110 uS at tt | 93.2 / 103.1 / 114.0 uS | 92.4 / 102.3 / 113.0 uS | 92.9 / 103.2 / 114.1 uS |
+| Replica gm after calibration (cal; model: model) | 90 to 110 uS at tt | 93.2 / 103.1 / 114.0 uS | 92.2 / 102.3 / 113.0 uS | 92.9 / 103.2 / 114.1 uS |
 | gm against fclk·Cref of that corner (cal; model: model) | within 7% | 3.1 / 3.1 / 3.8 % | 2.3 / 2.3 / 2.9 % | 3.2 / 3.2 / 3.8 % |
 | Final code (cal; model: model) | at least 1 LSB from either end | 14 / 30 / 51 | 14 / 30 / 51 | 13 / 29 / 50 |
-| Code final after the 90% crossing (cal) | at most 5 us | 3.14 / 3.46 / 3.46 us | 3.14 / 3.46 / 3.46 us | — |
-| iout0 at done against its value 2 us later (cal) | within 0.5% | -0.15 / -0.02 / 0.17 % | -0.17 / -0.03 / 0.18 % | — |
-| Supply current after calibration, outputs excluded (cal) | at most 50 uA at tt | 40.5 uA | 33.9 / 40.0 / 45.0 uA | — |
+| Code final after the 90% crossing, at the last decision (cal) | at most 5 us | — | 3.46 / 3.46 / 3.46 us | — |
+| done after the 90% crossing (cal) | at most 5 us | — | 4.94 / 4.94 / 4.94 us | — |
+| iout0 at done against its value 2 us later (cal) | within 0.5% | -0.15 / -0.02 / 0.17 % | -0.014 / -0.004 / 0.019 % | — |
+| Supply current after calibration, outputs excluded (cal) | at most 50 uA at tt | 40.5 uA (copy on) | 26.9 / 31.8 / 36.2 uA | — |
+| Copy branch's current after calibration, before and after the recalibration (cal) | at most 0.05 uA | — | 0.0003 uA at most | — |
+| Recalibration after a 5% clock step: request to done (cal) | at most 5 us | — | 4.44 / 4.44 / 4.44 us | — |
+| Recalibration: iout0 held, largest clock-cycle mean against the cycle before (cal; cal_late at tt) | within 0.5% | — | -0.30 / -0.30 / -0.11 %; -0.32 % | — |
+| Recalibration: iout0 at done against 2 us later (cal) | within 0.5% | — | -0.008 / -0.008 / -0.001 % | — |
+| Recalibration: gm against the new fclk·Cref (cal) | within 7% | — | 2.1 / 3.1 / 3.5 % | — |
+| Recalibration at unchanged conditions: code change (cal_late, tt) | within 1 LSB | — | 0 | — |
 | Replica gm before calibration, code 32 (raw) | reported | 95.9 / 101.2 / 108.1 uS | 94.9 / 100.4 / 107.3 uS | — |
 | R step at the 31 to 32 carry (raw; with wire resistance: `make trim-rc`) | 0.5 to 1.5 LSB | 1.04 / 1.07 / 1.34 LSB | 1.04 / 1.07 / 1.34 LSB; with wire resistance 1.05 / 1.09 / 1.37 LSB | — |
 | Whole circuit at 95% after the 90% crossing, worst of 10 ns, 1 us and 100 us ramps (startup) | at most 1 us | 0.35 / 0.37 / 0.56 us | 0.37 / 0.39 / 0.54 us | — |
