@@ -178,6 +178,11 @@ rejoin, the IP restarts the power-up sequence with the outputs held until that s
 that stops during a recalibration leaves the outputs held on their gates, where leakage slowly moves
 them, so the clock must run until done rises.
 
+cal checks a recalibration at every corner after its power-up figures, with the clock stepped from
+50 to 52.5 MHz (52.4977 MHz in the bench, whose stepped clock has its edges on a grid of 2^-37 s),
+and cal_late checks one at tt with the clock unchanged. The figures are in the table under
+Electrical characteristics and the curve under Curves.
+
 Electrical characteristics
 --------------------------
 
