@@ -215,7 +215,7 @@ being tt's; a single value is at the corner that the parameter names. The views 
    * - Replica gm after calibration (cal; model: model)
      - 90 to 110 uS at tt
      - 93.2 / 103.1 / 114.0 uS
-     - 92.4 / 102.3 / 113.0 uS
+     - 92.2 / 102.3 / 113.0 uS
      - 92.9 / 103.2 / 114.1 uS
    * - gm against fclk·Cref of that corner (cal; model: model)
      - within 7%
@@ -227,40 +227,90 @@ being tt's; a single value is at the corner that the parameter names. The views 
      - 14 / 30 / 51
      - 14 / 30 / 51
      - 13 / 29 / 50
-   * - Code final after the 90% crossing (cal)
+   * - Code final after the 90% crossing, at the last decision (cal)
      - at most 5 us
-     - 3.14 / 3.46 / 3.46 us
-     - 3.14 / 3.46 / 3.46 us
+     - —
+     - 3.46 / 3.46 / 3.46 us
      - —
    * - Code final with the latest release (cal_late, tt)
      - at most 5 us
+     - —
      - 4.76 us
-     - 4.76 us
+     - —
+   * - done after the 90% crossing (cal)
+     - at most 5 us
+     - —
+     - 4.94 / 4.94 / 4.94 us
+     - —
+   * - done with the latest release (cal_late, tt)
+     - reported
+     - —
+     - 6.24 us
      - —
    * - Supply current after calibration, outputs excluded (cal)
      - at most 50 uA at tt
-     - 40.5 uA
-     - 33.9 / 40.0 / 45.0 uA
+     - 40.5 uA (copy on)
+     - 26.9 / 31.8 / 36.2 uA
+     - —
+   * - Copy branch's current after calibration, before and after the recalibration (cal)
+     - at most 0.05 uA
+     - —
+     - 0.27, 0.32 and 0.008 nA at ss_cold, tt and ff_hot, the same after the recalibration
      - —
    * - gm against fclk·Cref, search at 0.97 V (cal_low)
      - within 7%
      - 4.9 / 5.0 / 5.0 %
-     - 4.0 / 4.2 / 4.2 %
+     - CALLOWPLACE
      - —
    * - iout0 at done against its value 2 us later, mean over one clock cycle (cal)
      - within 0.5%
      - -0.15 / -0.02 / 0.17 %
-     - -0.17 / -0.03 / 0.18 %
-     - —
-   * - done after the 90% crossing (cal)
-     - reported
-     - 4.66 / 4.66 / 4.66 us
-     - 4.66 / 4.66 / 4.66 us
+     - -0.014 / -0.004 / 0.019 %
      - —
    * - Replica tail Vds - Vdsat after done (cal)
      - reported
      - 272 / 353 / 438 mV
-     - 276 / 356 / 441 mV
+     - 276 / 356 / 443 mV
+     - —
+   * - Recalibration, request to done, clock 5% faster (cal)
+     - at most 5 us
+     - —
+     - 4.44 / 4.44 / 4.44 us
+     - —
+   * - Recalibration, iout0 held, largest clock-cycle mean against the cycle before (cal)
+     - within 0.5%
+     - —
+     - -0.30 / -0.30 / -0.11 %
+     - —
+   * - Recalibration at unchanged conditions, iout0 held (cal_late, tt)
+     - within 0.5%
+     - —
+     - -0.32 %
+     - —
+   * - Recalibration, iout0 at done against 2 us later (cal)
+     - within 0.5%
+     - —
+     - -0.008 / -0.008 / -0.001 %
+     - —
+   * - Recalibration, gm against the new fclk·Cref (cal)
+     - within 7%
+     - —
+     - 2.1 / 3.1 / 3.5 %
+     - —
+   * - Recalibration, final code and its change (cal)
+     - reported
+     - —
+     - ss_cold, tt, ff_hot: 9 (-5), 24 (-6), 45 (-6)
+     - —
+   * - Recalibration at unchanged conditions, code change (cal_late, tt)
+     - within 1 LSB
+     - —
+     - 0 LSB
+     - —
+   * - Supply current after the recalibration at 52.5 MHz, outputs excluded (cal)
+     - reported
+     - —
+     - 29.3 / 34.8 / 39.0 uA
      - —
    * - Replica gm before calibration, code 32 (raw)
      - reported
