@@ -528,6 +528,16 @@ Solver options on the recalibration runs
    corner can trip it again. A run that stops fails its rows, because every figure after the stop
    is missing.
 
+Run time of the calibration decks with the recalibration
+   cal and cal_late now simulate about 16.3 us (power-up, 345 cycles, then the recalibration, 350
+   cycles) against 8.2 us before. The four final runs (cal at ss_cold, tt and ff_hot and cal_late at
+   tt, started together with four other cal runs on the 8 cores) took 1211, 1220, 1242 and 1260 CPU
+   seconds of their ngspice processes, read from ps every 15 s. The earlier circuit's cal at tt took
+   380 CPU seconds in a pair started together in an earlier session. The two figures were not taken
+   side by side, so their ratio also carries the load of the machine. The masked pulse sources of the
+   stepped clock set breakpoints at every edge from time zero, which adds steps during the power-up
+   search as well, and the two synchroniser flip-flops and the pass switches add devices.
+
 Held output current read per clock cycle
    While the outputs are held through a recalibration, iout0 shows spikes of -84% and +57% for under
    0.3 ns at the edge where bias_hold rises (cal at tt), from displacement currents of the switch and
