@@ -535,8 +535,8 @@ Run time of the calibration decks with the recalibration
    seconds of their ngspice processes, read from ps every 15 s. The earlier circuit's cal at tt took
    380 CPU seconds in a pair started together in an earlier session. The two figures were not taken
    side by side, so their ratio also carries the load of the machine. The masked pulse sources of the
-   stepped clock set breakpoints at every edge from time zero, which adds steps during the power-up
-   search as well, and the two synchroniser flip-flops and the pass switches add devices.
+   stepped clock run from time zero and may add time steps during the power-up search as well, and
+   the two synchroniser flip-flops and the pass switches add devices. Neither share was measured.
 
 Held output current read per clock cycle
    While the outputs are held through a recalibration, iout0 shows spikes of -84% and +57% for under
