@@ -129,13 +129,11 @@ and its mismatch seeds, the SAR benches on the model and the OpenROAD flow, and 
 (`tests/faults/replica_load_length.patch`, `preamp_load_length.patch` and `sar_early_decision.patch`);
 the layout fault `layout_port_label.patch` is planted by the core's sign-off. The whole of CI (`.ci/run` on a
 clean clone with an empty HOME: set-up, RTL testbench, script tests, layout rules and both sign-off
-runs) took 26.6 minutes on 8 cores on 2026-12-26 (commit e19fc23): the sign-off of
-`signoff/sakgm.toml` took 19.3 minutes and its planted faults 6.1 minutes. A whole-circuit
-calibration at tt took 380 CPU seconds against 1164 before the speed-up, in two runs started together
-(design notes, Whole-circuit runs held to small time steps), and the step bench's runs are now as
-long as the calibrations. Runs start in the order of
-the rows, the locked rows first, and the project's rows are ordered so that cal_low, cal_late and
-step start before the shorter benches.
+runs) CITIMEPLACE cal and cal_late now simulate a recalibration after their power-up figures, about
+16.3 us each, and took 1211 to 1260 CPU seconds apiece at 8 runs on the 8 cores (design notes, Run
+time of the calibration decks with the recalibration), against 380 CPU seconds for the earlier
+8.2 us deck. Runs start in the order of the rows, the locked rows first, so the three cal runs start
+at once and cal_late only when a core is free.
 
 ## Files
 
