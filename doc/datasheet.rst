@@ -330,7 +330,7 @@ being tt's; a single value is at the corner that the parameter names. The views 
    * - Whole circuit at 95% after the 90% crossing, worst of 10 ns, 1 us and 100 us ramps (startup)
      - at most 1 us
      - 0.35 / 0.37 / 0.56 us
-     - 0.37 / 0.39 / 0.54 us
+     - 0.37 / 0.39 / 0.55 us
      - —
    * - Core alone at 95%, worst ramp (core_startup)
      - at most 1 us
@@ -375,7 +375,7 @@ being tt's; a single value is at the corner that the parameter names. The views 
    * - Comparator offset, sigma over 30 samples at tt (offset, no core in the bench)
      - at most 1.5 mV
      - 0.997 mV
-     - —
+     - 0.794 mV
      - —
    * - Comparator decision at 1 mV on the latch, ss_cold at 0.97 V (offset)
      - at most 4 ns
@@ -460,8 +460,10 @@ called.
 The SAR's self-checking bench around the model (sar_bench, ``tb/run_sar.sh``) sweeps the target
 code over 0 to 63 at both supply and temperature ends, applies comparator offsets of either sign,
 drops the start-up sense in the wait and in the search, and releases and repeats reset; it ends
-with 0 failures in 16,887 checks. The reset test (sar_reset) drives every input to X and back and
-finds 0 unknown outputs after reset in 806 checks.
+with 0 failures in 19,422 checks, with the recalibration cases among them (a request during a search,
+recal held high, rst_n and core_ok falling during a recalibration, requests at the trim's ends and
+clock steps of 5% before a request). The reset test (sar_reset) drives every input to X and back and
+finds 0 unknown outputs after reset in 959 checks.
 
 The logic's leakage after calibration is the routed SAR's total at the typical Liberty corner, an
 average over the cells' states, not a simulation of the state it holds after done.

@@ -61,17 +61,18 @@ rerun on this one, and "Model" is the real-number model, calibrated by the RTL i
 | Recalibration at unchanged conditions: code change (cal_late, tt) | within 1 LSB | — | 0 | — |
 | Replica gm before calibration, code 32 (raw) | reported | 95.9 / 101.2 / 108.1 uS | 94.9 / 100.4 / 107.3 uS | — |
 | R step at the 31 to 32 carry (raw; with wire resistance: `make trim-rc`) | 0.5 to 1.5 LSB | 1.04 / 1.07 / 1.34 LSB | 1.04 / 1.07 / 1.34 LSB; with wire resistance 1.05 / 1.09 / 1.37 LSB | — |
-| Whole circuit at 95% after the 90% crossing, worst of 10 ns, 1 us and 100 us ramps (startup) | at most 1 us | 0.35 / 0.37 / 0.56 us | 0.37 / 0.39 / 0.54 us | — |
+| Whole circuit at 95% after the 90% crossing, worst of 10 ns, 1 us and 100 us ramps (startup) | at most 1 us | 0.35 / 0.37 / 0.56 us | 0.37 / 0.39 / 0.55 us | — |
 | Core alone at 95%, worst ramp (core_startup) | at most 1 us | 0.41 / 0.41 / 0.56 us | 0.43 / 0.43 / 0.54 us | — |
 | Replica unity-gain frequency (ugf) | within 10% of tt | 14.22 / 14.56 / 14.86 MHz | 14.08 / 14.43 / 14.72 MHz | — |
 | gm change over 1.08 to 1.32 V, code held (supply; model: model) | at most 4% | 0.79 / 0.92 / 1.19 % | 0.84 / 0.93 / 1.20 % | 0.91 / 0.96 / 1.09 % |
 | gm drift over -40 to 85 C, code held (tempco; model: model) | at most 6% (stretch) | 3.26 / 3.37 / 3.53 % | 3.15 / 3.23 / 3.33 % | 3.15 / 3.23 / 3.33 % |
-| Comparator offset, sigma over 30 samples at tt (offset, no core in the bench) | at most 1.5 mV | 0.997 mV | — | — |
+| Comparator offset, sigma over 30 samples at tt (offset, no core in the bench) | at most 1.5 mV | 0.997 mV | 0.794 mV (no core) | — |
 | Held comparator input after the first code steps (step) | at most 0.5 LSB | 0.21 / 0.24 / 0.27 LSB | 0.23 / 0.25 / 0.29 LSB | — |
 | Calibrated gm against its mismatch-free value, 20 seeds at tt (model_mc) | within 7% | — | — | -5.04 / -0.91 / 2.97 % |
 | Model's calibrated gm against the transistors' static trim search (model) | within 2% | — | — | -0.03 / -0.03 / -0.03 % |
+| Model's recalibration after a 5% clock step: code, gm change (model) | reported | — | — | 8, 23, 43; +5.74, +5.78, +5.54 % |
 | SAR through the OpenROAD flow: violations, worst setup and hold slack at the slow and fast corners with 5% derate (flow) | 0, and no negative slack | | 0; 1.015, 0.274, 1.309, 0.116 ns | |
-| SAR bench around the model, failed checks; unknown outputs after reset (sar) | 0; 0 | | | 0 of 16,887; 0 of 806 checks |
+| SAR bench around the model, failed checks; unknown outputs after reset (sar) | 0; 0 | | | 0 of 19,422; 0 of 959 checks |
 
 The two goals of 7% against the typical gm at ss_cold and ff_hot stay open in `signoff/pending`:
 calibration makes gm follow Cref, and the kit's MIM corners move Cref by +10% and -10% there, so
