@@ -190,8 +190,9 @@ Each cell gives the minimum, typical and maximum over the corners tt (1.2 V, 25 
 (1.08 V, -40 C, resistor and MIM corners wcs) and ff_hot (1.32 V, 85 C, bcs), the typical value
 being tt's; a single value is at the corner that the parameter names. The views and their runs:
 
-- Extracted: ``.ci/run`` on a clean clone of commit CICOMMIT on 2026-12-26, that is ``signoff run
-  signoff/sakgm_core.toml`` and ``signoff run signoff/sakgm.toml``, with the core from its extracted
+- Extracted: ``.ci/run`` on a clean clone of commit b3c8f56 on 2026-12-26, that is ``signoff run
+  signoff/sakgm_core.toml`` and ``signoff run signoff/sakgm.toml``, and for cal and cal_late
+  ``signoff sim`` runs of the same netlists and decks the same day, with the core from its extracted
   netlist (wiring capacitance, no wire resistance) and every other block from its SPICE netlist with
   junction areas and estimated wire loads. The core extracted with wire resistance is the run of
   ``make trim-rc`` on commit 2c2efce (raw only); the core has not changed since.

@@ -130,7 +130,8 @@ and its mismatch seeds, the SAR benches on the model and the OpenROAD flow, and 
 (`tests/faults/replica_load_length.patch`, `preamp_load_length.patch` and `sar_early_decision.patch`);
 the layout fault `layout_port_label.patch` is planted by the core's sign-off. The whole of CI (`.ci/run` on a
 clean clone with an empty HOME: set-up, RTL testbench, script tests, layout rules and both sign-off
-runs) CITIMEPLACE cal and cal_late now simulate a recalibration after their power-up figures, about
+runs) was run on a clean clone of commit b3c8f56 on 2026-12-26 and had not ended when this was written, so
+its time is recorded with the landing. cal and cal_late now simulate a recalibration after their power-up figures, about
 16.3 us each, and took 1211 to 1260 CPU seconds apiece at 8 runs on the 8 cores (design notes, Run
 time of the calibration decks with the recalibration), against 380 CPU seconds for the earlier
 8.2 us deck. Runs start in the order of the rows, the locked rows first, so the three cal runs start
