@@ -522,7 +522,15 @@ supply and temperature flat, since it calibrates near code 32 at tt's own supply
    * - Whole circuit's search (cal, extracted)
      - 30, 102.28 uS
      - 14, 113.03 uS
-     - 51, 92.43 uS
+     - 51, 92.23 uS
+   * - Model's recalibration after a 5% clock step: code, gm change
+     - 23, +5.78%
+     - 8, +5.74%
+     - 43, +5.54%
+   * - Whole circuit's recalibration after the same step (cal, extracted)
+     - 24, +5.73%
+     - 9, +5.66%
+     - 45, +4.60%
    * - eta at codes 16, 32 and 48
      - 0.958, 0.968, 0.973
      - 0.964, 0.973, 0.977
