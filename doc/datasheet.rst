@@ -405,7 +405,7 @@ being tt's; a single value is at the corner that the parameter names. The views 
      - -0.03 / -0.03 / -0.03 %
 
 The supply current is simulated with the search logic's flip-flops in Verilator, so it leaves out
-their leakage after done, LEAKNW nW at the typical Liberty corner (flow), about 0.05 uA. It includes
+their leakage after done, 49.1 nW at the typical Liberty corner (flow), about 0.05 uA. It includes
 the clock's input buffer, the clock gate's clock input and the two flip-flops of the recal
 synchroniser, which keep toggling after done, and the copy's leakage, which the copy_ua rows show
 separately. After the recalibration at 52.5 MHz the supply current is higher, because the faster
@@ -446,17 +446,17 @@ called.
    * - Router DRC and antenna violations
      - 0
    * - Setup slack, slow corner (1.08 V, 125 C), 5% derate
-     - 1.015 ns
+     - 0.826 ns
    * - Hold slack, slow corner
-     - 0.274 ns
+     - 0.275 ns
    * - Setup slack, fast corner (1.32 V, -40 C), 5% derate
-     - 1.309 ns
+     - 1.238 ns
    * - Hold slack, fast corner
-     - 0.116 ns
+     - 0.115 ns
    * - Standard-cell area, fill left out
-     - 3901 um2
+     - 4298 um2
    * - Leakage at the typical corner (1.2 V, 25 C)
-     - 43.4 nW
+     - 49.1 nW
 
 The SAR's self-checking bench around the model (sar_bench, ``tb/run_sar.sh``) sweeps the target
 code over 0 to 63 at both supply and temperature ends, applies comparator offsets of either sign,

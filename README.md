@@ -71,7 +71,7 @@ rerun on this one, and "Model" is the real-number model, calibrated by the RTL i
 | Calibrated gm against its mismatch-free value, 20 seeds at tt (model_mc) | within 7% | — | — | -5.04 / -0.91 / 2.97 % |
 | Model's calibrated gm against the transistors' static trim search (model) | within 2% | — | — | -0.03 / -0.03 / -0.03 % |
 | Model's recalibration after a 5% clock step: code, gm change (model) | reported | — | — | 8, 23, 43; +5.74, +5.78, +5.54 % |
-| SAR through the OpenROAD flow: violations, worst setup and hold slack at the slow and fast corners with 5% derate (flow) | 0, and no negative slack | | 0; 1.015, 0.274, 1.309, 0.116 ns | |
+| SAR through the OpenROAD flow: violations, worst setup and hold slack at the slow and fast corners with 5% derate (flow) | 0, and no negative slack | | 0; 0.826, 0.275, 1.238, 0.115 ns | |
 | SAR bench around the model, failed checks; unknown outputs after reset (sar) | 0; 0 | | | 0 of 19,422; 0 of 959 checks |
 
 The two goals of 7% against the typical gm at ss_cold and ff_hot stay open in `signoff/pending`:
