@@ -416,9 +416,7 @@ charge through the bench's 1 Ohm supply, so the row reads the mean over the cloc
 While the outputs are held through a recalibration, iout0 drifts because the 48 output units' gate
 tunnelling charges the held gates, most at ff_hot, where an off NMOS on the held gates offsets most
 of it (design notes, Held gates drooping at ff_hot). The bias_hold edge itself moves iout0 for under
-0.3 ns, so recal_held_pct is the largest deviation of a clock cycle's mean.
-
-.. image:: recal_iout0.png
+0.3 ns, so recal_held_pct is the largest deviation of a clock cycle's mean (curve under Curves).
 
 Logic
 -----
@@ -617,6 +615,11 @@ runs.
 .. image:: ugf_corners.png
 
 .. image:: gm_mismatch.png
+
+iout0 through the recalibration at tt, from the cal run named under Electrical characteristics
+(``make plots`` draws it from the sign-off run's cal trace):
+
+.. image:: recal_iout0.png
 
 The drawn core, from ``layout/draw_png.py`` (``make layout-png``):
 

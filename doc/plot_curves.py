@@ -386,7 +386,7 @@ def plot_recal(folders, out_dir):
             Line2D([], [], color="black", linestyle="--", label="done rises")]
     axes.set_xlabel("Time after the recal request (us)")
     axes.set_ylabel("iout0 (uA)")
-    axes.legend(handles=keys, fontsize=7, loc="lower left")
+    axes.legend(handles=keys, fontsize=7, loc="center right")
     save(figure, axes, out_dir, "recal_iout0", "iout0 through a recalibration after a 5% clock step, tt")
 
 
