@@ -76,7 +76,7 @@ rerun on this one, and "Model" is the real-number model, calibrated by the RTL i
 
 The two goals of 7% against the typical gm at ss_cold and ff_hot stay open in `signoff/pending`:
 calibration makes gm follow Cref, and the kit's MIM corners move Cref by +10% and -10% there, so
-gm reads +10.5% at ss_cold and -9.6% at ff_hot (extracted). The design notes record the analysis and three attempts. Every other
+gm reads +10.5% at ss_cold and -9.8% at ff_hot (extracted). The design notes record the analysis and three attempts. Every other
 row of the specification is met.
 
 ## Getting started
