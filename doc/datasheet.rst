@@ -261,7 +261,7 @@ being tt's; a single value is at the corner that the parameter names. The views 
    * - gm against fclk·Cref, search at 0.97 V (cal_low)
      - within 7%
      - 4.9 / 5.0 / 5.0 %
-     - CALLOWPLACE
+     - 3.9 / 4.2 / 4.2 %
      - —
    * - iout0 at done against its value 2 us later, mean over one clock cycle (cal)
      - within 0.5%

@@ -51,6 +51,7 @@ rerun on this one, and "Model" is the real-number model, calibrated by the RTL i
 | Final code (cal; model: model) | at least 1 LSB from either end | 14 / 30 / 51 | 14 / 30 / 51 | 13 / 29 / 50 |
 | Code final after the 90% crossing, at the last decision (cal) | at most 5 us | — | 3.46 / 3.46 / 3.46 us | — |
 | done after the 90% crossing (cal) | at most 5 us | — | 4.94 / 4.94 / 4.94 us | — |
+| gm against fclk·Cref, search at 0.97 V (cal_low) | within 7% | 4.9 / 5.0 / 5.0 % | 3.9 / 4.2 / 4.2 % | — |
 | iout0 at done against its value 2 us later (cal) | within 0.5% | -0.15 / -0.02 / 0.17 % | -0.014 / -0.004 / 0.019 % | — |
 | Supply current after calibration, outputs excluded (cal) | at most 50 uA at tt | 40.5 uA (copy on) | 26.9 / 31.8 / 36.2 uA | — |
 | Copy branch's current after calibration, before and after the recalibration (cal) | at most 0.05 uA | — | 0.0003 uA at most | — |
