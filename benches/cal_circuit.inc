@@ -31,8 +31,9 @@ rstage stage_source vdd_stage 1
 * its edges after the step, and a deck can move the clock in an idle frame before a recalibration.
 * The stepped clock's period and edges are whole multiples of 2^-37 s (about 7 ps). Runs stopped
 * with 'timestep too small' at fixed points of the recalibration with a period of 1/(52.5 MHz) at
-* ff_hot and with multiples of 2^-36 s at ss_cold, under every solver option tried, and ran through
-* at every corner with this one (design notes, Solver options on the recalibration runs).
+* ff_hot, under KLU and Sparse and every other option tried, and with multiples of 2^-36 s at
+* ss_cold, and ran through at every corner with this grid. The cause was not found (design notes,
+* Solver options on the recalibration runs).
 .param clock_unit={1/137438953472}
 .param recal_period_units={floor(1/(fclk_recal*clock_unit)+0.5)}
 .param recal_edge={14*clock_unit} recal_period={recal_period_units*clock_unit}

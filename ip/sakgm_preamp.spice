@@ -16,7 +16,7 @@ xen_drive tail_drive en en_late vdd vss sg13g2_or2_1
 * takes its charge from pbias while the output gates are held.
 * The pass switch is complementary, like the copy's, because an NMOS alone hardly conducts with
 * pbias 0.44 to 0.48 V under vdd at tt and ff_hot, and a PMOS alone has none at ss_cold on 0.97 V.
-XMpass_n pbias tail_pass tail_gate vss sg13_lv_nmos w=4u l=0.13u $ tens of kOhm at ss_cold with XMpass_p, a few ns on the tail's gate
+XMpass_n pbias tail_pass tail_gate vss sg13_lv_nmos w=4u l=0.13u $ between the 1 um pair's 169 kOhm and the 8 um pair's 6.7 kOhm at ss_cold (not measured at 4 um), a few ns on the tail's gate
 XMpass_p pbias tail_pass_n tail_gate vdd sg13_lv_pmos w=4u l=0.13u $ same width, so the gate edges' overlap charges cancel
 XMpullup tail_gate tail_drive vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ small, because the off gate may take tens of ns to reach vdd
 
