@@ -145,7 +145,7 @@ let step = $r_32 - $r_0
 echo "r_bit5 = $&step"
 echo "r_code63_measured = $r_63"
 
-* figures at codes 0, 32 and 63, then at code 32 over supply and temperature
+* figures at codes 0, 32 and 63, then at code 32 over supply (temperature comes last)
 set level_now = $supply
 set celsius = $corner_temp
 option temp=$corner_temp
@@ -190,18 +190,6 @@ foreach level_now 1.08 1.2 1.32
   let next = $index + 1
   set index = "$&next"
 end
-set level_now = $supply
-set names = ( temp_low temp_mid temp_high )
-set index = 1
-foreach degrees -40 25 85
-  option temp=$degrees
-  set celsius = $degrees
-  set point = $names[$index]
-  source benches/model/blocks_point.ngs
-  let next = $index + 1
-  set index = "$&next"
-end
-option temp=$corner_temp
 alter vsupply dc = $supply
 
 * lowest supply, in 50 mV steps down to 0.6 V, at which the start-up sense holds core_ok high with
@@ -270,6 +258,26 @@ ac lin 1 1e3 1e3
 let gm_final = 1e6*real(i(vshortp) - i(vshortn))
 echo "code_transistors = $code"
 echo "gm_transistors_us = $&gm_final"
+
+* code 32 over temperature, last
+* Every operating point above is taken at the corner's own temperature. At ss_cold, with the
+* preamp load fault of the fault stage, ngspice found no operating point at 0.9 V and -40 C once
+* one at 85 C had been solved in the same session (gmin stepping, source stepping and the
+* transient start all failed), and found it when the session had not been to 85 C. The
+* temperature points therefore come after the rest.
+set code = 32
+set level_now = $supply
+set names = ( temp_low temp_mid temp_high )
+set index = 1
+foreach degrees -40 25 85
+  option temp=$degrees
+  set celsius = $degrees
+  set point = $names[$index]
+  source benches/model/blocks_point.ngs
+  let next = $index + 1
+  set index = "$&next"
+end
+option temp=$corner_temp
 
 end
 .endc
