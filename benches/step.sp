@@ -67,6 +67,11 @@ xpreamp vdd 0 pbias vr_h vsc_h pre_p pre_n vdd track sakgm_preamp
 xlatch vdd 0 pre_p pre_n strobe cmp sakgm_latch
 xcmp_load cmp_buffered cmp vdd 0 sg13g2_buf_1
 
+* KLU factors the matrix faster than Sparse: 199 against 230 CPU seconds over the first 1.5 us at
+* tt with a 2 ns print step, the runs side by side, and the same held errors to six digits at
+* every corner (design notes, Run time of the calibration decks with the recalibration).
+.option klu
+
 .control
 set num_threads=1
 save v(vsc_h) v(vr_h) v(strobe) v(vdd)

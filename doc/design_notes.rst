@@ -407,6 +407,18 @@ Operating point lost in the start-up threshold sweep
    The sweep for core_ok's lowest supply went down to 0.5 V, where the operating point failed with
    'timestep too small' at ss_cold in one run and passed in another. The sweep now stops at 0.6 V.
 
+Operating point lost after a hot point
+   The planted preamp load fault (tests/faults/preamp_load_length.patch) must fail the row model_gm. In
+   CI of d6d2859 the model bench at ss_cold stopped instead: in its block run, the operating point at
+   0.9 V and -40 C of the sweep for core_ok's lowest supply failed (gmin stepping, source stepping and
+   the transient start all gave up, 'trouble with node vdd'), and the bench exited with an error, so no
+   item went from pass to fail. The same deck found that point when the session had visited -40 C or
+   25 C alone before the sweep, and lost it whenever an operating point at 85 C had been solved first,
+   as the temperature points did. The block run now takes every point at the corner's own temperature
+   first and the three temperature points last. With the fault the model bench at ss_cold then read
+   model_gm -3.165% (code 16 against the transistors' 13), and without it -0.034, -0.035 and -0.030%
+   at tt, ss_cold and ff_hot, as before.
+
 Loop counters lost in trim searches
    A ``let`` vector lives in the plot that was current when it was made, so a loop counter vanished at the
    first ``op`` inside the loop. The trim search keeps its counters and the code in ``set`` variables and
@@ -530,13 +542,61 @@ Solver options on the recalibration runs
 
 Run time of the calibration decks with the recalibration
    cal and cal_late now simulate about 16.3 us (power-up, 345 cycles, then the recalibration, 350
-   cycles) against 8.2 us before. The four final runs (cal at ss_cold, tt and ff_hot and cal_late at
-   tt, started together with four other cal runs on the 8 cores) took 1211, 1220, 1242 and 1260 CPU
-   seconds of their ngspice processes, read from ps every 15 s. The earlier circuit's cal at tt took
-   380 CPU seconds in a pair started together in an earlier session. The two figures were not taken
-   side by side, so their ratio also carries the load of the machine. The masked pulse sources of the
-   stepped clock run from time zero and may add time steps during the power-up search as well, and
-   the two synchroniser flip-flops and the pass switches add devices. Neither share was measured.
+   cycles) against 8.2 us before. The four final runs of the first circuit with the recalibration
+   (cal at ss_cold, tt and ff_hot and cal_late at tt, started together with four other cal runs on the
+   8 cores) took 1211, 1220, 1242 and 1260 CPU seconds of their ngspice processes, read from ps every
+   15 s. The earlier circuit's cal at tt took 380 CPU seconds in a pair started together in an earlier
+   session. The two figures were not taken side by side, so their ratio also carries the load of the
+   machine.
+
+   CI of d6d2859 (the record of that landing) took 2849 s. In the local CI run of b3c8f56 the sign-off
+   of sakgm spent 2238 s on its benches, and the wall time of each run under the full load of the 8
+   cores, summed over its corners and samples, was:
+
+   =========  =========  =============================================
+   Bench      Runs       Sum of run times (s)
+   =========  =========  =============================================
+   cal        3          3892 (1295 to 1302 each)
+   model_mc   20         2555 (about 130 each, half of it the
+                         mismatch-free pass that every sample repeats)
+   step       3          2078
+   cal_low    3          2073
+   offset     31         1342
+   cal_late   1          1290
+   model      3          711
+   sense      3          674
+   others     26         515 (flow 196, startup, supply, ugf, tempco,
+                         raw, sar)
+   total      93         15130
+   =========  =========  =============================================
+
+   The sum over 8 cores alone is 1891 s. The runs start in the order of the rows, the locked rows
+   first, so cal_late, whose rows are the project's, started only at 946 s and ended the sign-off at
+   2236 s. The fault stage then took 435 s, most of it the model bench at the three corners.
+
+   Two changes cut time without moving a figure:
+
+   - The stepped clock's source for the recalibration (vclock_recal) starts at the first multiple of
+     its own period after the step, in place of running from time zero with a second source
+     cancelling its first pulses. The masked edges were still breakpoints. Over the first 2.5 us of
+     cal at tt, the two decks side by side, the delayed source took 16,093 time points, 66,908
+     iterations and 280.6 CPU s against 18,638, 72,162 and 322.5 (-13%). Its period, edges and start
+     stay whole multiples of 2^-37 s. cal at ss_cold, tt and ff_hot, cal_late at tt and cal_low at
+     the three corners all ran through with it and printed the figures of the earlier source (for
+     example recal_held -0.112298, -0.298484 and -0.183891%, cal_late's -0.315856% and code change 0,
+     cal_low's gm_cref +3.979, +4.214 and +3.898%).
+   - The step bench uses KLU: 199.2 CPU s against 230.2 with Sparse over its first 1.5 us at tt (both
+     with a 2 ns print step, the runs side by side), and held_err_lsb 0.271504, 0.340619 and 0.297503
+     LSB at tt, ss_cold and ff_hot, as with Sparse.
+
+   These runs were made with up to nine ngspice processes on the 8 cores, and their CPU times (cal
+   1456 to about 1590 s, cal_low 715 to 776 s, step 657 to 687 s) are not comparable with the CI
+   figures above, which were taken on another load. The cuts are worth about 13% of the calibration
+   decks' power-up and 13% of the step bench, which is not enough to bring CI within 30 minutes. The
+   costs that remain are the whole-circuit runs, at about 150 time points a clock cycle during a
+   search and 54 after done, each time point about four Newton iterations of about 480 MOS devices,
+   and model_mc's mismatch-free pass, which each of its 20 samples repeats because benches share no
+   results.
 
 Held output current read per clock cycle
    While the outputs are held through a recalibration, iout0 shows spikes of -84% and +57% for under
