@@ -533,7 +533,11 @@ Solver options on the recalibration runs
      of the step.
 
    With the period and edges in whole multiples of 2^-37 s every run of cal and cal_late went
-   through, and the decks keep that source and KLU with xtrtol = 7. The stop did not move with the
+   through, and the decks keep that grid and KLU with xtrtol = 7. The source now starts at the first
+   multiple of its period after the step instead of running from time zero under a mask (Run time of
+   the calibration decks with the recalibration); on that grid cal at ss_cold, tt and ff_hot, cal_late
+   at tt and cal_low at the three corners ran through under KLU with xtrtol = 7, in signoff sim runs
+   and again in CI of 806662c. The stop did not move with the
    solver, its tolerances or the bridges, and it moved with the recalibration's own timing, so it
    comes from the mixed-mode stepping at one event of the sequence, and which event trips it depends
    on the exact edge times. The cause inside ngspice was not found, so another clock, circuit or
@@ -549,30 +553,33 @@ Run time of the calibration decks with the recalibration
    session. The two figures were not taken side by side, so their ratio also carries the load of the
    machine.
 
-   CI of d6d2859 (the record of that landing) took 2849 s. In the local CI run of b3c8f56 the sign-off
-   of sakgm spent 2238 s on its benches, and the wall time of each run under the full load of the 8
-   cores, summed over its corners and samples, was:
+   CI of d6d2859 (the record of that landing) took 2849 s. Two local CI runs on clean clones, with the
+   wall time of each run under the full load of the 8 cores summed over its corners and samples:
 
-   =========  =========  =============================================
-   Bench      Runs       Sum of run times (s)
-   =========  =========  =============================================
-   cal        3          3892 (1295 to 1302 each)
-   model_mc   20         2555 (about 130 each, half of it the
-                         mismatch-free pass that every sample repeats)
-   step       3          2078
-   cal_low    3          2073
-   offset     31         1342
-   cal_late   1          1290
-   model      3          711
-   sense      3          674
-   others     26         515 (flow 196, startup, supply, ugf, tempco,
-                         raw, sar)
-   total      93         15130
-   =========  =========  =============================================
+   =========  =====  ==============  ==============
+   Bench      Runs   b3c8f56 (s)     806662c (s)
+   =========  =====  ==============  ==============
+   cal        3      3892            4590
+   model_mc   20     2555            3662
+   cal_low    3      2073            2186
+   step       3      2078            1887
+   cal_late   1      1290            1514
+   offset     31     1342            1129
+   model      3      711             883
+   sense      3      674             770
+   others     26     515             515
+   total      93     15130           17136
+   =========  =====  ==============  ==============
 
-   The sum over 8 cores alone is 1891 s. The runs start in the order of the rows, the locked rows
-   first, so cal_late, whose rows are the project's, started only at 946 s and ended the sign-off at
-   2236 s. The fault stage then took 435 s, most of it the model bench at the three corners.
+   others are flow, startup, supply, ugf, tempco, raw and sar. In the run of b3c8f56 the sakgm
+   benches took 2238 s; cal_late, whose rows are the project's, started only at 946 s, because the
+   runs start in the order of the rows and the locked rows come first, and it ended the bench stage
+   at 2236 s. Its fault stage did not end in that session. The run of 806662c took 3270 s in all:
+   2645 s of sakgm benches and 542 s of faults. model_mc, whose deck did not change between the two,
+   took 43% longer in the second run and offset 16% less, so the machine's speed moved between them
+   by more than the changes below, and the two columns do not compare those changes. model_mc's
+   samples each repeat a mismatch-free pass of about half their time, because benches share no
+   results.
 
    Two changes cut time without moving a figure:
 
@@ -592,11 +599,11 @@ Run time of the calibration decks with the recalibration
    These runs were made with up to nine ngspice processes on the 8 cores, and their CPU times (cal
    1456 to about 1590 s, cal_low 715 to 776 s, step 657 to 687 s) are not comparable with the CI
    figures above, which were taken on another load. The cuts are worth about 13% of the calibration
-   decks' power-up and 13% of the step bench, which is not enough to bring CI within 30 minutes. The
-   costs that remain are the whole-circuit runs, at about 150 time points a clock cycle during a
-   search and 54 after done, each time point about four Newton iterations of about 480 MOS devices,
-   and model_mc's mismatch-free pass, which each of its 20 samples repeats because benches share no
-   results.
+   decks' power-up and 13% of the step bench, which is not enough to bring CI within 30 minutes: at
+   the speed of the run of b3c8f56 the sum of all runs would still be near 14,000 s, over 29 minutes
+   on 8 cores for the benches alone. The costs that remain are the whole-circuit runs, at about 150
+   time points a clock cycle during a search and 54 after done, each time point about four Newton
+   iterations of about 480 MOS devices, and model_mc's mismatch-free pass.
 
 Held output current read per clock cycle
    While the outputs are held through a recalibration, iout0 shows spikes of -84% and +57% for under

@@ -86,9 +86,11 @@ covers it. "Exists" says whether that test or run is in the project now.
      - minor
      - Few saved nodes, default tolerances with gear integration, no 100 us ramp of the whole circuit.
        The corners run side by side. The calibration decks run about three times faster since
-       finding 23, and CI took 26.6 minutes on 2026-12-26 (commit e19fc23).
+       finding 23, and CI took 26.6 minutes on 2026-12-26 (commit e19fc23). With the recalibration on
+       cal and cal_late it took 54.5 minutes (local run of 806662c), over the 30-minute aim (design
+       notes, Run time of the calibration decks with the recalibration).
      - CI time, recorded with each landing
-     - yes
+     - yes (the time is over the aim)
    * - 10
      - rppd's tc1 and gm·R over temperature give about +4.3% and -3.3% with the code held.
      - minor
@@ -201,7 +203,8 @@ covers it. "Exists" says whether that test or run is in the project now.
      - The copy's gates reach pbias through a complementary pass switch and are pulled to vdd while
        ref_en is low, and the dump is gone. The turn-off happens while the output gates are held.
      - cal prints copy_ua over 0.6 us after the power-up and again after the recalibration, row
-       reference_off (at most 0.05 uA) at every corner; idd (row idd)
+       reference_off (at most 0.05 uA) at every corner, and preamp_ua for the preamp's tail the same
+       way, row comparator_off (at most 0.05 uA) at every corner; idd (row idd)
      - yes
    * - 25
      - code_time read at the code's last change misread odd codes (3.14 us at ff_hot against its last

@@ -131,12 +131,13 @@ and its mismatch seeds, the SAR benches on the model and the OpenROAD flow, and 
 (`tests/faults/replica_load_length.patch`, `preamp_load_length.patch` and `sar_early_decision.patch`);
 the layout fault `layout_port_label.patch` is planted by the core's sign-off. The whole of CI (`.ci/run` on a
 clean clone with an empty HOME: set-up, RTL testbench, script tests, layout rules and both sign-off
-runs) was run on a clean clone of commit b3c8f56 on 2026-12-26 and had not ended when this was written, so
-its time is recorded with the landing. cal and cal_late now simulate a recalibration after their power-up figures, about
-16.3 us each, and took 1211 to 1260 CPU seconds apiece at 8 runs on the 8 cores (design notes, Run
-time of the calibration decks with the recalibration), against 380 CPU seconds for the earlier
-8.2 us deck. Runs start in the order of the rows, the locked rows first, so the three cal runs start
-at once and cal_late only when a core is free.
+runs) took 3270 s (54.5 minutes) on a clean clone of commit 806662c on 2026-12-26, with sakgm_core
+SIGNOFF PASS and sakgm SIGNOFF OPEN on the two Cref goals alone; the sakgm benches took 2645 s and the
+three planted faults 542 s. That is over the 30 minutes that CI should take on 8 cores. The runs that
+cost most are the whole-circuit calibrations (cal, about 25 minutes a corner, cal_late, cal_low) and
+the model's 20 mismatch seeds (design notes, Run time of the calibration decks with the
+recalibration, which lists each bench's share). Runs start in the order of the rows, the locked rows
+first, so the three cal runs start at once and cal_late only when a core is free.
 
 ## Files
 
