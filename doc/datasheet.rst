@@ -190,17 +190,16 @@ Each cell gives the minimum, typical and maximum over the corners tt (1.2 V, 25 
 (1.08 V, -40 C, resistor and MIM corners wcs) and ff_hot (1.32 V, 85 C, bcs), the typical value
 being tt's; a single value is at the corner that the parameter names. The views and their runs:
 
-- Extracted: ``.ci/run`` on a clean clone of commit b3c8f56 on 2026-12-26, that is ``signoff run
-  signoff/sakgm_core.toml`` and ``signoff run signoff/sakgm.toml``, and for cal and cal_late
-  ``signoff sim`` runs of the same netlists and decks the same day, with the core from its extracted
+- Extracted: ``.ci/run`` on a clean clone of commit e37c670 on 2026-12-26, that is ``signoff run
+  signoff/sakgm_core.toml`` and ``signoff run signoff/sakgm.toml``, with the core from its extracted
   netlist (wiring capacitance, no wire resistance) and every other block from its SPICE netlist with
   junction areas and estimated wire loads. The core extracted with wire resistance is the run of
   ``make trim-rc`` on commit 2c2efce (raw only); the core has not changed since.
 - Schematic: ``signoff sim signoff/sakgm.toml cal cal_low cal_late raw startup supply ugf tempco
   step --schematic --samples 0`` and ``signoff sim signoff/sakgm_core.toml core_startup --schematic
-  --samples 0`` of 2026-12-26 on commit 2c2efce, the circuit before the recalibration, whose copy
-  branch, preamp tail and hold switch differ from this one. They were not rerun on this circuit, and
-  the rows that only this circuit has are empty in this column.
+  --samples 0`` of 2026-12-26 on commit d5cf942, the same circuit and decks as e37c670, with every
+  block from its SPICE netlist. The offset and sense benches hold no core, so their figures, from
+  the extracted run, stand in this column.
 - Model: the model bench and the mismatch bench in the extracted run, the model calibrated by the
   RTL in Icarus with the table that the bench wrote at that corner.
 
@@ -210,19 +209,19 @@ being tt's; a single value is at the corner that the parameter names. The views 
 
    * - Parameter (bench)
      - Limit
-     - Schematic (2c2efce)
+     - Schematic
      - Extracted
      - Model
    * - Replica gm after calibration (cal; model: model)
      - 90 to 110 uS at tt
-     - 93.2 / 103.1 / 114.0 uS
+     - 93.0 / 103.1 / 114.0 uS
      - 92.2 / 102.3 / 113.0 uS
-     - 92.9 / 103.2 / 114.1 uS
+     - 92.9 / 103.2 / 114.2 uS
    * - gm against fclk·Cref of that corner (cal; model: model)
      - within 7%
      - 3.1 / 3.1 / 3.8 %
      - 2.3 / 2.3 / 2.9 %
-     - 3.2 / 3.2 / 3.8 %
+     - 3.2 / 3.3 / 3.9 %
    * - Final code (cal; model: model)
      - at least 1 LSB from either end
      - 14 / 30 / 51
@@ -230,93 +229,98 @@ being tt's; a single value is at the corner that the parameter names. The views 
      - 13 / 29 / 50
    * - Code final after the 90% crossing, at the last decision (cal)
      - at most 5 us
-     - —
+     - 3.46 / 3.46 / 3.46 us
      - 3.46 / 3.46 / 3.46 us
      - —
    * - Code final with the latest release (cal_late, tt)
      - at most 5 us
-     - —
+     - 4.76 us
      - 4.76 us
      - —
    * - done after the 90% crossing (cal)
      - at most 5 us
-     - —
+     - 4.94 / 4.94 / 4.94 us
      - 4.94 / 4.94 / 4.94 us
      - —
    * - done with the latest release (cal_late, tt)
      - reported
-     - —
+     - 6.24 us
      - 6.24 us
      - —
    * - Supply current after calibration, outputs excluded (cal)
      - at most 50 uA at tt
-     - 40.5 uA (copy on)
+     - 27.2 / 32.2 / 36.6 uA
      - 26.9 / 31.8 / 36.2 uA
      - —
    * - Copy branch's current after calibration, before and after the recalibration (cal)
      - at most 0.05 uA
+     - 0.27, 0.32 and 0.0072 nA at ss_cold, tt and ff_hot after power-up; 0.27, 0.32 and 0.0063 nA after the recalibration
+     - 0.27, 0.32 and 0.0077 nA at ss_cold, tt and ff_hot after power-up; 0.27, 0.32 and 0.0067 nA after the recalibration
      - —
-     - 0.27, 0.32 and 0.008 nA at ss_cold, tt and ff_hot, the same after the recalibration
+   * - Preamp tail's current after calibration, before and after the recalibration (cal)
+     - at most 0.05 uA
+     - 0.05 pA, 41 pA and 3.4 nA at ss_cold, tt and ff_hot, the same after the recalibration
+     - 0.05 pA, 41 pA and 3.4 nA at ss_cold, tt and ff_hot, the same after the recalibration
      - —
    * - gm against fclk·Cref, search at 0.97 V (cal_low)
      - within 7%
-     - 4.9 / 5.0 / 5.0 %
+     - 4.7 / 5.0 / 5.0 %
      - 3.9 / 4.2 / 4.2 %
      - —
    * - iout0 at done against its value 2 us later, mean over one clock cycle (cal)
      - within 0.5%
-     - -0.15 / -0.02 / 0.17 %
-     - -0.014 / -0.004 / 0.019 %
+     - -0.012 / -0.003 / 0.017 %
+     - -0.015 / -0.004 / 0.019 %
      - —
    * - Replica tail Vds - Vdsat after done (cal)
      - reported
-     - 272 / 353 / 438 mV
+     - 272 / 353 / 439 mV
      - 276 / 356 / 443 mV
      - —
    * - Recalibration, request to done, clock 5% faster (cal)
      - at most 5 us
-     - —
+     - 4.44 / 4.44 / 4.44 us
      - 4.44 / 4.44 / 4.44 us
      - —
    * - Recalibration, iout0 held, largest clock-cycle mean against the cycle before (cal)
      - within 0.5%
-     - —
+     - -0.30 / -0.30 / -0.11 %
      - -0.30 / -0.30 / -0.11 %
      - —
    * - Recalibration at unchanged conditions, iout0 held (cal_late, tt)
      - within 0.5%
-     - —
+     - -0.32 %
      - -0.32 %
      - —
    * - Recalibration, iout0 at done against 2 us later (cal)
      - within 0.5%
-     - —
+     - -0.007 / -0.007 / -0.001 %
      - -0.008 / -0.008 / -0.001 %
      - —
    * - Recalibration, gm against the new fclk·Cref (cal)
      - within 7%
-     - —
+     - 2.9 / 3.8 / 4.4 %
      - 2.1 / 3.1 / 3.5 %
      - —
    * - Recalibration, final code and its change (cal)
      - reported
-     - —
+     - ss_cold, tt, ff_hot: 9 (-5), 24 (-6), 45 (-6)
      - ss_cold, tt, ff_hot: 9 (-5), 24 (-6), 45 (-6)
      - —
    * - Recalibration at unchanged conditions, code change (cal_late, tt)
      - within 1 LSB
-     - —
+     - 0 LSB
      - 0 LSB
      - —
    * - Supply current after the recalibration at 52.5 MHz, outputs excluded (cal)
      - reported
-     - —
+     - 29.7 / 35.2 / 39.4 uA
      - 29.3 / 34.8 / 39.0 uA
      - —
    * - Replica gm before calibration, code 32 (raw)
      - reported
      - 95.9 / 101.2 / 108.1 uS
-     - 94.9 / 100.4 / 107.3 uS
+     - 94.9 / 100.4 / 107.4 uS
      - —
    * - R step at the 31 to 32 carry (raw)
      - 0.5 to 1.5 LSB
@@ -330,18 +334,18 @@ being tt's; a single value is at the corner that the parameter names. The views 
      - —
    * - Whole circuit at 95% after the 90% crossing, worst of 10 ns, 1 us and 100 us ramps (startup)
      - at most 1 us
-     - 0.35 / 0.37 / 0.56 us
+     - 0.35 / 0.37 / 0.57 us
      - 0.37 / 0.39 / 0.55 us
      - —
    * - Core alone at 95%, worst ramp (core_startup)
      - at most 1 us
-     - 0.41 / 0.41 / 0.56 us
+     - 0.40 / 0.40 / 0.56 us
      - 0.43 / 0.43 / 0.54 us
      - —
    * - Replica unity-gain frequency (ugf)
      - within 10% of tt
      - 14.22 / 14.56 / 14.86 MHz
-     - 14.08 / 14.43 / 14.72 MHz
+     - 14.09 / 14.43 / 14.72 MHz
      - —
    * - Replica gain (ugf)
      - at least 3
@@ -365,51 +369,52 @@ being tt's; a single value is at the corner that the parameter names. The views 
      - —
    * - gm change over 1.08 to 1.32 V, code held (supply; model: model)
      - at most 4%
-     - 0.79 / 0.92 / 1.19 %
-     - 0.84 / 0.93 / 1.20 %
-     - 0.91 / 0.96 / 1.09 %
+     - 0.80 / 0.92 / 1.19 %
+     - 0.85 / 0.93 / 1.20 %
+     - 0.89 / 0.93 / 1.06 %
    * - gm drift over -40 to 85 C, code held (tempco; model: model)
      - at most 6% (stretch)
-     - 3.26 / 3.37 / 3.53 %
+     - 3.25 / 3.36 / 3.52 %
      - 3.15 / 3.23 / 3.33 %
-     - 3.15 / 3.23 / 3.33 %
+     - 3.15 / 3.23 / 3.34 %
    * - Comparator offset, sigma over 30 samples at tt (offset, no core in the bench)
      - at most 1.5 mV
-     - 0.997 mV
      - 0.794 mV
+     - —
      - —
    * - Comparator decision at 1 mV on the latch, ss_cold at 0.97 V (offset)
      - at most 4 ns
-     - 2.38 ns
+     - 2.50 ns
      - —
      - —
    * - Held sense error after an MSB step (sense, no core in the bench)
      - at most 0.25 LSB
-     - 0.003 / 0.003 / 0.008 LSB
+     - 0.003 / 0.004 / 0.004 LSB
      - —
      - —
    * - Held comparator input after the first code steps (step)
      - at most 0.5 LSB
-     - 0.21 / 0.24 / 0.27 LSB
-     - 0.23 / 0.25 / 0.29 LSB
+     - 0.26 / 0.26 / 0.33 LSB
+     - 0.27 / 0.27 / 0.34 LSB
      - —
    * - Calibrated gm against its mismatch-free value, 20 seeds at tt (model_mc)
      - within 7%
      - —
      - —
-     - -5.04 / -0.91 / 2.97 %
+     - -3.72 / -0.95 / 1.92 %
    * - Model's calibrated gm against the transistors' static trim search (model)
      - within 2%
      - —
      - —
-     - -0.03 / -0.03 / -0.03 %
+     - -0.035 / -0.034 / -0.030 %
 
 The supply current is simulated with the search logic's flip-flops in Verilator, so it leaves out
 their leakage after done, 49.1 nW at the typical Liberty corner (flow), about 0.05 uA. It includes
 the clock's input buffer, the clock gate's clock input and the two flip-flops of the recal
-synchroniser, which keep toggling after done, and the copy's leakage, which the copy_ua rows show
-separately. After the recalibration at 52.5 MHz the supply current is higher, because the faster
-clock costs more and the new code sets a larger branch current. The outputs are valid at done. The
+synchroniser, which keep toggling after done, and the leakage of the copy and of the preamp's tail,
+which the copy_ua and preamp_ua rows show separately. After the recalibration at 52.5 MHz the
+supply current is higher, because the faster clock costs more and the new code sets a larger branch
+current. The outputs are valid at done. The
 point reading at done's own edge is 0.1 to 0.2% low, for under 1 ns, because done's edge draws its
 charge through the bench's 1 Ohm supply, so the row reads the mean over the clock cycle after done.
 
@@ -590,11 +595,13 @@ the calibrated gm.
 After calibration, the mismatch bench (model_mc, in the sign-off run named under Electrical
 characteristics) calibrates the model with each of 20 fixed seeds' block figures (core pair,
 mirrors, copy, comparator, track-and-hold) and again without mismatch. The calibrated gm deviates
-from its mismatch-free value (103.18 uS, code 29) by -5.04% to +2.97%, mean -0.91% and sigma 2.26%,
-against the specification's 7%. The seeds draw other numbers than in earlier runs, because the
-output mirrors and the trim switches are now fewer devices. The comparator's offset over the same
-seeds has a sigma of 1.00 mV, and one millivolt moves the code by about one
-LSB (0.9% of gm), so the offset and the code's quantization make most of the spread.
+from its mismatch-free value (103.185 uS, code 29) by -3.72% to +1.92%, mean -0.95% and sample
+standard deviation 1.66%, against the specification's 7%. The seeds draw other numbers than in
+earlier runs, because the copy and the preamp's tail gained their pass switches and the hold switch
+its dummies, and ngspice draws each device's mismatch in the order of the netlist. The comparator's
+offset over the same seeds has a sample standard deviation of 0.84 mV, and one millivolt moves the
+code by about one LSB (0.9% of gm), so the offset and the code's quantization make most of the
+spread.
 
 Curves
 ------

@@ -556,28 +556,31 @@ Run time of the calibration decks with the recalibration
    CI of d6d2859 (the record of that landing) took 2849 s. Two local CI runs on clean clones, with the
    wall time of each run under the full load of the 8 cores summed over its corners and samples:
 
-   =========  =====  ==============  ==============
-   Bench      Runs   b3c8f56 (s)     806662c (s)
-   =========  =====  ==============  ==============
-   cal        3      3892            4590
-   model_mc   20     2555            3662
-   cal_low    3      2073            2186
-   step       3      2078            1887
-   cal_late   1      1290            1514
-   offset     31     1342            1129
-   model      3      711             883
-   sense      3      674             770
-   others     26     515             515
-   total      93     15130           17136
-   =========  =====  ==============  ==============
+   =========  =====  ===========  ===========  ===========
+   Bench      Runs   b3c8f56 (s)  806662c (s)  e37c670 (s)
+   =========  =====  ===========  ===========  ===========
+   cal        3      3892         4590         4213
+   model_mc   20     2555         3662         3288
+   cal_low    3      2073         2186         1813
+   step       3      2078         1887         1529
+   cal_late   1      1290         1514         1156
+   offset     31     1342         1129         1110
+   model      3      711          883          914
+   sense      3      674          770          642
+   others     26     515          515          496
+   total      93     15130        17136        15161
+   =========  =====  ===========  ===========  ===========
 
    others are flow, startup, supply, ugf, tempco, raw and sar. In the run of b3c8f56 the sakgm
    benches took 2238 s; cal_late, whose rows are the project's, started only at 946 s, because the
    runs start in the order of the rows and the locked rows come first, and it ended the bench stage
    at 2236 s. Its fault stage did not end in that session. The run of 806662c took 3270 s in all:
-   2645 s of sakgm benches and 542 s of faults. model_mc, whose deck did not change between the two,
-   took 43% longer in the second run and offset 16% less, so the machine's speed moved between them
-   by more than the changes below, and the two columns do not compare those changes. model_mc's
+   2645 s of sakgm benches and 542 s of faults; that of e37c670 (806662c with the preamp tail's
+   current read in the calibration decks) took 2702 s: 2222 s of benches, cal_late again starting
+   last (1065 s) and ending the stage (2221 s), and 399 s of faults. model_mc, whose deck did not
+   change between the runs, took 43% longer in the second run than in the first and offset 16% less,
+   so the machine's speed moved between runs by more than the changes below, and the columns do not
+   compare those changes. model_mc's
    samples each repeat a mismatch-free pass of about half their time, because benches share no
    results.
 

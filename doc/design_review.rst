@@ -87,8 +87,8 @@ covers it. "Exists" says whether that test or run is in the project now.
      - Few saved nodes, default tolerances with gear integration, no 100 us ramp of the whole circuit.
        The corners run side by side. The calibration decks run about three times faster since
        finding 23, and CI took 26.6 minutes on 2026-12-26 (commit e19fc23). With the recalibration on
-       cal and cal_late it took 54.5 minutes (local run of 806662c), over the 30-minute aim (design
-       notes, Run time of the calibration decks with the recalibration).
+       cal and cal_late it took 45 and 54.5 minutes (local runs of e37c670 and 806662c), over the
+       30-minute aim (design notes, Run time of the calibration decks with the recalibration).
      - CI time, recorded with each landing
      - yes (the time is over the aim)
    * - 10

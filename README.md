@@ -41,36 +41,37 @@ and ff_hot (1.32 V, 85 C, bcs), typical being tt. The runs that made each column
 datasheet under Electrical characteristics. "Extracted" simulates the core (`sakgm_core`, drawn by
 `layout/sakgm_core.py`) from its extracted netlist with wiring capacitance and every other block from
 its SPICE netlist with junction areas and estimated wire loads, in the CI run of this circuit.
-"Schematic" is the core's schematic on the circuit before the recalibration (commit 2c2efce), not
-rerun on this one, and "Model" is the real-number model, calibrated by the RTL in Icarus.
+"Schematic" simulates every block, the core too, from its SPICE netlist, on the same circuit and
+decks; the offset and sense benches hold no core, so their figures stand in that column alone. "Model" is the real-number model, calibrated by the RTL in Icarus.
 
-| Figure (bench) | Limit | Schematic (2c2efce) | Extracted | Model |
+| Figure (bench) | Limit | Schematic | Extracted | Model |
 |---|---|---|---|---|
-| Replica gm after calibration (cal; model: model) | 90 to 110 uS at tt | 93.2 / 103.1 / 114.0 uS | 92.2 / 102.3 / 113.0 uS | 92.9 / 103.2 / 114.1 uS |
-| gm against fclk·Cref of that corner (cal; model: model) | within 7% | 3.1 / 3.1 / 3.8 % | 2.3 / 2.3 / 2.9 % | 3.2 / 3.2 / 3.8 % |
+| Replica gm after calibration (cal; model: model) | 90 to 110 uS at tt | 93.0 / 103.1 / 114.0 uS | 92.2 / 102.3 / 113.0 uS | 92.9 / 103.2 / 114.2 uS |
+| gm against fclk·Cref of that corner (cal; model: model) | within 7% | 3.1 / 3.1 / 3.8 % | 2.3 / 2.3 / 2.9 % | 3.2 / 3.3 / 3.9 % |
 | Final code (cal; model: model) | at least 1 LSB from either end | 14 / 30 / 51 | 14 / 30 / 51 | 13 / 29 / 50 |
-| Code final after the 90% crossing, at the last decision (cal) | at most 5 us | — | 3.46 / 3.46 / 3.46 us | — |
-| done after the 90% crossing (cal) | at most 5 us | — | 4.94 / 4.94 / 4.94 us | — |
-| gm against fclk·Cref, search at 0.97 V (cal_low) | within 7% | 4.9 / 5.0 / 5.0 % | 3.9 / 4.2 / 4.2 % | — |
-| iout0 at done against its value 2 us later (cal) | within 0.5% | -0.15 / -0.02 / 0.17 % | -0.014 / -0.004 / 0.019 % | — |
-| Supply current after calibration, outputs excluded (cal) | at most 50 uA at tt | 40.5 uA (copy on) | 26.9 / 31.8 / 36.2 uA | — |
-| Copy branch's current after calibration, before and after the recalibration (cal) | at most 0.05 uA | — | 0.0003 uA at most | — |
-| Recalibration after a 5% clock step: request to done (cal) | at most 5 us | — | 4.44 / 4.44 / 4.44 us | — |
-| Recalibration: iout0 held, largest clock-cycle mean against the cycle before (cal; cal_late at tt) | within 0.5% | — | -0.30 / -0.30 / -0.11 %; -0.32 % | — |
-| Recalibration: iout0 at done against 2 us later (cal) | within 0.5% | — | -0.008 / -0.008 / -0.001 % | — |
-| Recalibration: gm against the new fclk·Cref (cal) | within 7% | — | 2.1 / 3.1 / 3.5 % | — |
-| Recalibration at unchanged conditions: code change (cal_late, tt) | within 1 LSB | — | 0 | — |
-| Replica gm before calibration, code 32 (raw) | reported | 95.9 / 101.2 / 108.1 uS | 94.9 / 100.4 / 107.3 uS | — |
+| Code final after the 90% crossing, at the last decision (cal) | at most 5 us | 3.46 / 3.46 / 3.46 us | 3.46 / 3.46 / 3.46 us | — |
+| done after the 90% crossing (cal) | at most 5 us | 4.94 / 4.94 / 4.94 us | 4.94 / 4.94 / 4.94 us | — |
+| gm against fclk·Cref, search at 0.97 V (cal_low) | within 7% | 4.7 / 5.0 / 5.0 % | 3.9 / 4.2 / 4.2 % | — |
+| iout0 at done against its value 2 us later (cal) | within 0.5% | -0.012 / -0.003 / 0.017 % | -0.015 / -0.004 / 0.019 % | — |
+| Supply current after calibration, outputs excluded (cal) | at most 50 uA at tt | 27.2 / 32.2 / 36.6 uA | 26.9 / 31.8 / 36.2 uA | — |
+| Copy branch's current after calibration, before and after the recalibration (cal) | at most 0.05 uA | 0.27, 0.32 and 0.0072 nA at ss_cold, tt and ff_hot after power-up; 0.27, 0.32 and 0.0063 nA after the recalibration | 0.27, 0.32 and 0.0077 nA at ss_cold, tt and ff_hot after power-up; 0.27, 0.32 and 0.0067 nA after the recalibration | — |
+| Preamp tail's current after calibration, before and after the recalibration (cal) | at most 0.05 uA | 0.05 pA, 41 pA and 3.4 nA at ss_cold, tt and ff_hot, the same after the recalibration | 0.05 pA, 41 pA and 3.4 nA at ss_cold, tt and ff_hot, the same after the recalibration | — |
+| Recalibration after a 5% clock step: request to done (cal) | at most 5 us | 4.44 / 4.44 / 4.44 us | 4.44 / 4.44 / 4.44 us | — |
+| Recalibration: iout0 held, largest clock-cycle mean against the cycle before (cal; cal_late at tt) | within 0.5% | -0.30 / -0.30 / -0.11 %; -0.32 % | -0.30 / -0.30 / -0.11 %; -0.32 % | — |
+| Recalibration: iout0 at done against 2 us later (cal) | within 0.5% | -0.007 / -0.007 / -0.001 % | -0.008 / -0.008 / -0.001 % | — |
+| Recalibration: gm against the new fclk·Cref (cal) | within 7% | 2.9 / 3.8 / 4.4 % | 2.1 / 3.1 / 3.5 % | — |
+| Recalibration at unchanged conditions: code change (cal_late, tt) | within 1 LSB | 0 | 0 | — |
+| Replica gm before calibration, code 32 (raw) | reported | 95.9 / 101.2 / 108.1 uS | 94.9 / 100.4 / 107.4 uS | — |
 | R step at the 31 to 32 carry (raw; with wire resistance: `make trim-rc`) | 0.5 to 1.5 LSB | 1.04 / 1.07 / 1.34 LSB | 1.04 / 1.07 / 1.34 LSB; with wire resistance 1.05 / 1.09 / 1.37 LSB | — |
-| Whole circuit at 95% after the 90% crossing, worst of 10 ns, 1 us and 100 us ramps (startup) | at most 1 us | 0.35 / 0.37 / 0.56 us | 0.37 / 0.39 / 0.55 us | — |
-| Core alone at 95%, worst ramp (core_startup) | at most 1 us | 0.41 / 0.41 / 0.56 us | 0.43 / 0.43 / 0.54 us | — |
-| Replica unity-gain frequency (ugf) | within 10% of tt | 14.22 / 14.56 / 14.86 MHz | 14.08 / 14.43 / 14.72 MHz | — |
-| gm change over 1.08 to 1.32 V, code held (supply; model: model) | at most 4% | 0.79 / 0.92 / 1.19 % | 0.84 / 0.93 / 1.20 % | 0.91 / 0.96 / 1.09 % |
-| gm drift over -40 to 85 C, code held (tempco; model: model) | at most 6% (stretch) | 3.26 / 3.37 / 3.53 % | 3.15 / 3.23 / 3.33 % | 3.15 / 3.23 / 3.33 % |
-| Comparator offset, sigma over 30 samples at tt (offset, no core in the bench) | at most 1.5 mV | 0.997 mV | 0.794 mV (no core) | — |
-| Held comparator input after the first code steps (step) | at most 0.5 LSB | 0.21 / 0.24 / 0.27 LSB | 0.23 / 0.25 / 0.29 LSB | — |
-| Calibrated gm against its mismatch-free value, 20 seeds at tt (model_mc) | within 7% | — | — | -5.04 / -0.91 / 2.97 % |
-| Model's calibrated gm against the transistors' static trim search (model) | within 2% | — | — | -0.03 / -0.03 / -0.03 % |
+| Whole circuit at 95% after the 90% crossing, worst of 10 ns, 1 us and 100 us ramps (startup) | at most 1 us | 0.35 / 0.37 / 0.57 us | 0.37 / 0.39 / 0.55 us | — |
+| Core alone at 95%, worst ramp (core_startup) | at most 1 us | 0.40 / 0.40 / 0.56 us | 0.43 / 0.43 / 0.54 us | — |
+| Replica unity-gain frequency (ugf) | within 10% of tt | 14.22 / 14.56 / 14.86 MHz | 14.09 / 14.43 / 14.72 MHz | — |
+| gm change over 1.08 to 1.32 V, code held (supply; model: model) | at most 4% | 0.80 / 0.92 / 1.19 % | 0.85 / 0.93 / 1.20 % | 0.89 / 0.93 / 1.06 % |
+| gm drift over -40 to 85 C, code held (tempco; model: model) | at most 6% (stretch) | 3.25 / 3.36 / 3.52 % | 3.15 / 3.23 / 3.33 % | 3.15 / 3.23 / 3.34 % |
+| Comparator offset, sigma over 30 samples at tt (offset, no core in the bench) | at most 1.5 mV | 0.794 mV | — | — |
+| Held comparator input after the first code steps (step) | at most 0.5 LSB | 0.26 / 0.26 / 0.33 LSB | 0.27 / 0.27 / 0.34 LSB | — |
+| Calibrated gm against its mismatch-free value, 20 seeds at tt (model_mc) | within 7% | — | — | -3.72 / -0.95 / 1.92 % |
+| Model's calibrated gm against the transistors' static trim search (model) | within 2% | — | — | -0.035 / -0.034 / -0.030 % |
 | Model's recalibration after a 5% clock step: code, gm change (model) | reported | — | — | 8, 23, 43; +5.74, +5.78, +5.54 % |
 | SAR through the OpenROAD flow: violations, worst setup and hold slack at the slow and fast corners with 5% derate (flow) | 0, and no negative slack | | 0; 0.826, 0.275, 1.238, 0.115 ns | |
 | SAR bench around the model, failed checks; unknown outputs after reset (sar) | 0; 0 | | | 0 of 19,422; 0 of 959 checks |
@@ -131,9 +132,10 @@ and its mismatch seeds, the SAR benches on the model and the OpenROAD flow, and 
 (`tests/faults/replica_load_length.patch`, `preamp_load_length.patch` and `sar_early_decision.patch`);
 the layout fault `layout_port_label.patch` is planted by the core's sign-off. The whole of CI (`.ci/run` on a
 clean clone with an empty HOME: set-up, RTL testbench, script tests, layout rules and both sign-off
-runs) took 3270 s (54.5 minutes) on a clean clone of commit 806662c on 2026-12-26, with sakgm_core
-SIGNOFF PASS and sakgm SIGNOFF OPEN on the two Cref goals alone; the sakgm benches took 2645 s and the
-three planted faults 542 s. That is over the 30 minutes that CI should take on 8 cores. The runs that
+runs) took 2702 s (45 minutes) on a clean clone of commit e37c670 on 2026-12-26, with sakgm_core
+SIGNOFF PASS and sakgm SIGNOFF OPEN on the two Cref goals alone; the sakgm benches took 2222 s and the
+three planted faults 399 s. An earlier run of the same benches on this machine took 3270 s, so the
+time moves with the machine's load. Either is over the 30 minutes that CI should take on 8 cores. The runs that
 cost most are the whole-circuit calibrations (cal, about 25 minutes a corner, cal_late, cal_low) and
 the model's 20 mismatch seeds (design notes, Run time of the calibration decks with the
 recalibration, which lists each bench's share). Runs start in the order of the rows, the locked rows
