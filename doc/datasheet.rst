@@ -597,8 +597,9 @@ characteristics) calibrates the model with each of 20 fixed seeds' block figures
 mirrors, copy, comparator, track-and-hold) and again without mismatch. The calibrated gm deviates
 from its mismatch-free value (103.185 uS, code 29) by -3.72% to +1.92%, mean -0.95% and sample
 standard deviation 1.66%, against the specification's 7%. The seeds draw other numbers than in
-earlier runs, because the copy and the preamp's tail gained their pass switches and the hold switch
-its dummies, and ngspice draws each device's mismatch in the order of the netlist. The comparator's
+earlier runs. ngspice draws each device's mismatch in the order of the netlist, and the copy and the
+preamp's tail have gained pass switches and the hold switch dummies since; that this is the whole
+cause was not checked. The comparator's
 offset over the same seeds has a sample standard deviation of 0.84 mV, and one millivolt moves the
 code by about one LSB (0.9% of gm), so the offset and the code's quantization make most of the
 spread.

@@ -577,8 +577,9 @@ Run time of the calibration decks with the recalibration
    at 2236 s. Its fault stage did not end in that session. The run of 806662c took 3270 s in all:
    2645 s of sakgm benches and 542 s of faults; that of e37c670 (806662c with the preamp tail's
    current read in the calibration decks) took 2702 s: 2222 s of benches, cal_late again starting
-   last (1065 s) and ending the stage (2221 s), and 399 s of faults. model_mc, whose deck did not
-   change between the runs, took 43% longer in the second run than in the first and offset 16% less,
+   last (1065 s) and ending the stage (2221 s), and 399 s of faults. model_mc, whose decks changed only
+   in the order of their operating points, took 43% longer in the second run than in the first and
+   offset, whose deck did not change, 16% less,
    so the machine's speed moved between runs by more than the changes below, and the columns do not
    compare those changes. model_mc's
    samples each repeat a mismatch-free pass of about half their time, because benches share no
@@ -588,8 +589,9 @@ Run time of the calibration decks with the recalibration
 
    - The stepped clock's source for the recalibration (vclock_recal) starts at the first multiple of
      its own period after the step, in place of running from time zero with a second source
-     cancelling its first pulses. The masked edges were still breakpoints. Over the first 2.5 us of
-     cal at tt, the two decks side by side, the delayed source took 16,093 time points, 66,908
+     cancelling its first pulses. A pulse source sets a solver breakpoint at each of its edges,
+     masked or not, which the time-point counts below bear out. Over the first 2.5 us of cal at tt,
+     the two decks side by side, the delayed source took 16,093 time points, 66,908
      iterations and 280.6 CPU s against 18,638, 72,162 and 322.5 (-13%). Its period, edges and start
      stay whole multiples of 2^-37 s. cal at ss_cold, tt and ff_hot, cal_late at tt and cal_low at
      the three corners all ran through with it and printed the figures of the earlier source (for
@@ -602,11 +604,12 @@ Run time of the calibration decks with the recalibration
    These runs were made with up to nine ngspice processes on the 8 cores, and their CPU times (cal
    1456 to about 1590 s, cal_low 715 to 776 s, step 657 to 687 s) are not comparable with the CI
    figures above, which were taken on another load. The cuts are worth about 13% of the calibration
-   decks' power-up and 13% of the step bench, which is not enough to bring CI within 30 minutes: at
-   the speed of the run of b3c8f56 the sum of all runs would still be near 14,000 s, over 29 minutes
-   on 8 cores for the benches alone. The costs that remain are the whole-circuit runs, at about 150
-   time points a clock cycle during a search and 54 after done, each time point about four Newton
-   iterations of about 480 MOS devices, and model_mc's mismatch-free pass.
+   decks' power-up and 13% of the step bench, which is not enough to bring CI within 30 minutes: the
+   runs of e37c670, with both cuts, sum to 15,161 s, 1,895 s on 8 cores for the benches alone. The
+   costs that remain are the whole-circuit runs, at about 150 time points a clock cycle during the
+   power-up search (cal at tt, first 2.5 us) and about four Newton iterations a time point over every
+   MOS device (483 at c55d48f, more since the pass switches, dummies and synchroniser flip-flops were
+   added; not counted again), and model_mc's mismatch-free pass.
 
 Held output current read per clock cycle
    While the outputs are held through a recalibration, iout0 shows spikes of -84% and +57% for under

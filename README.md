@@ -134,9 +134,10 @@ the layout fault `layout_port_label.patch` is planted by the core's sign-off. Th
 clean clone with an empty HOME: set-up, RTL testbench, script tests, layout rules and both sign-off
 runs) took 2702 s (45 minutes) on a clean clone of commit e37c670 on 2026-12-26, with sakgm_core
 SIGNOFF PASS and sakgm SIGNOFF OPEN on the two Cref goals alone; the sakgm benches took 2222 s and the
-three planted faults 399 s. An earlier run of the same benches on this machine took 3270 s, so the
-time moves with the machine's load. Either is over the 30 minutes that CI should take on 8 cores. The runs that
-cost most are the whole-circuit calibrations (cal, about 25 minutes a corner, cal_late, cal_low) and
+three planted faults 399 s. An earlier run on this machine, of 806662c (the same benches without
+the preamp tail's reading), took 3270 s, so the time moves with the machine's load. Either is over
+the 30 minutes that CI should take on 8 cores. The runs that cost most are the whole-circuit
+calibrations (cal, 23 to 26 minutes a corner in those two runs, cal_late, cal_low) and
 the model's 20 mismatch seeds (design notes, Run time of the calibration decks with the
 recalibration, which lists each bench's share). Runs start in the order of the rows, the locked rows
 first, so the three cal runs start at once and cal_late only when a core is free.
