@@ -10,6 +10,7 @@ VVP ?= vvp
 SAR_RTL := rtl/sakgm_sar.sv
 SAR_DIR := build/sar
 SAR_LIB := $(SAR_DIR)/sakgm_sar.so
+SAR_PARAMS := tests/cases/sar_model_params.txt
 TB_DIR := build/tb
 CORNER ?= tt
 VENV := build/venv
@@ -134,11 +135,18 @@ crossings: $(BENCH_INPUTS)
 plots:
 	$(VENV)/bin/python doc/plot_curves.py --runs build/signoff/sakgm/spec --out doc
 
-# Run the self-checking testbench in Icarus
+# Run the self-checking testbench in Icarus with the comparator stand-in
+#
+# The bench is built with the model, which reads its table even when it only
+# looks on, and the bench ends with status 0 whatever it finds, so the log is
+# the test.
 test-rtl:
 	mkdir -p $(TB_DIR)
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(TB_DIR)/sakgm_sar_tb.vvp -s sakgm_sar_tb tb/sakgm_sar_tb.sv $(SAR_RTL)
-	$(VVP) -N $(TB_DIR)/sakgm_sar_tb.vvp
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(TB_DIR)/sakgm_sar_tb.vvp -s sakgm_sar_tb \
+	  tb/sakgm_sar_tb.sv model/sakgm_model.sv $(SAR_RTL)
+	$(VVP) -N $(TB_DIR)/sakgm_sar_tb.vvp +comparator=stand_in +model_params=$(SAR_PARAMS) | tee $(TB_DIR)/sakgm_sar_tb.log
+	@grep -qx 'failures = 0' $(TB_DIR)/sakgm_sar_tb.log && grep -qx 'unknown_outputs = 0' $(TB_DIR)/sakgm_sar_tb.log \
+	  || { echo "SAR bench with the stand-in: failures or unknown outputs"; exit 1; }
 
 # Run the SAR benches on the model and stop on a failed check or an unknown output
 test-sar-model:

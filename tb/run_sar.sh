@@ -7,7 +7,7 @@ rtl=${SAR_RTL:-rtl/sakgm_sar.sv}
 params=tests/cases/sar_model_params.txt
 build=${SIGNOFF_DIR:-build/sar_model}
 model=model/sakgm_model.sv
-harness=tb/sakgm_sar_model_bench.sv
+bench=tb/sakgm_sar_tb.sv
 started=$SECONDS
 
 stop() {
@@ -19,18 +19,18 @@ stop() {
 for tool in iverilog vvp; do
   command -v "$tool" > /dev/null || stop "missing tool: $tool must be on PATH"
 done
-for file in "$rtl" "$params" "$model" "$harness" tb/sakgm_sar_model_tb.sv tb/sakgm_sar_reset_tb.sv; do
+for file in "$rtl" "$params" "$model" "$bench"; do
   [[ -f $file ]] || stop "missing file: $file"
 done
 mkdir -p "$build"
 echo "progress: RTL $rtl, table $params, build in $build"
 
-# Compile one bench
+# Compile one top of the bench
 compile() {
-  local name=$1 top=$2 source=$3
+  local name=$1 top=$2
   echo "progress: compiling $top"
   if ! iverilog -g2012 -Wall -Wno-timescale -o "$build/$name.vvp" -s "$top" \
-       "$source" "$harness" "$model" "$rtl" > "$build/$name.compile.log" 2>&1; then
+       "$bench" "$model" "$rtl" > "$build/$name.compile.log" 2>&1; then
     cat "$build/$name.compile.log"
     stop "compile of $top failed"
   fi
@@ -38,13 +38,13 @@ compile() {
   return 0
 }
 
-# Run one bench, showing its progress and holding back its figures
+# Run one top on the model, showing its progress and holding back its figures
 #
 # vvp prints run-time errors and still exits 0, so the log is searched for them.
 run() {
   local name=$1
   echo "progress: running $name"
-  if ! vvp -N "$build/$name.vvp" +model_params="$params" 2>&1 | tee "$build/$name.log" \
+  if ! vvp -N "$build/$name.vvp" +comparator=model +model_params="$params" 2>&1 | tee "$build/$name.log" \
        | sed -E '/^[A-Za-z_][A-Za-z0-9_]* = /d'; then
     stop "simulation of $name failed"
   fi
@@ -61,20 +61,21 @@ figure() {
   sed -nE "s/^$name = ([0-9]+)\$/\1/p" "$log"
 }
 
-compile sar_bench sakgm_sar_model_tb tb/sakgm_sar_model_tb.sv
-compile sar_reset sakgm_sar_reset_tb tb/sakgm_sar_reset_tb.sv
+compile sar_bench sakgm_sar_tb
+compile sar_reset sakgm_sar_reset_tb
 
 run sar_bench
 run sar_reset
 
 bench_failures=$(figure failures "$build/sar_bench.log")
 bench_checks=$(figure checks "$build/sar_bench.log")
+bench_unknown=$(figure unknown_outputs "$build/sar_bench.log")
 reset_failures=$(figure failures "$build/sar_reset.log")
 reset_checks=$(figure checks "$build/sar_reset.log")
-unknown_outputs=$(figure unknown_outputs "$build/sar_reset.log")
+reset_unknown=$(figure unknown_outputs "$build/sar_reset.log")
 
-echo "progress: sar_bench failed $bench_failures of $bench_checks checks"
-echo "progress: sar_reset failed $reset_failures of $reset_checks checks"
+echo "progress: sar_bench failed $bench_failures of $bench_checks checks, $bench_unknown unknown outputs"
+echo "progress: sar_reset failed $reset_failures of $reset_checks checks, $reset_unknown unknown outputs"
 echo "progress: both benches took $((SECONDS - started)) s"
 echo "failures = $((bench_failures + reset_failures))"
-echo "unknown_outputs = $unknown_outputs"
+echo "unknown_outputs = $((bench_unknown + reset_unknown))"
