@@ -1236,6 +1236,29 @@ module sakgm_sar_tb;
 
 endmodule
 
+// Every state flop of the RTL
+//
+// This list must follow the RTL's registers. A flop missing here is not
+// tested for its reset, because Icarus takes an X on rst_n or clk as an edge
+// or as the else branch, which can write the flop before the reset does.
+`define SAKGM_SAR_STATE(action, value) \
+  action bench.sar.recal_synchroniser.stages value \
+  action bench.sar.search.reset_sync value \
+  action bench.sar.search.core_ok_sync value \
+  action bench.sar.search.recal_seen value \
+  action bench.sar.search.code_stored value \
+  action bench.sar.search.settle_cycles value \
+  action bench.sar.search.bit_cycles value \
+  action bench.sar.search.bit_index value \
+  action bench.sar.search.end_cycles value \
+  action bench.sar.search.searching value \
+  action bench.sar.search.ending value \
+  action bench.sar.search.holding value \
+  action bench.sar.search.recalibrating value \
+  action bench.sar.search.strobe_en value \
+  action bench.sar.search.running value \
+  action bench.sar.search.done value
+
 module sakgm_sar_reset_tb;
 
   localparam int Window = 8;
@@ -1251,6 +1274,16 @@ module sakgm_sar_reset_tb;
   string input_names [6] = '{"clk", "rst_n", "recal", "cmp", "core_ok", "every input"};
   bit [4:0] input_masks [6] = '{5'b10000, 5'b01000, 5'b00100, 5'b00010, 5'b00001, 5'b11111};
   string phases [5] = '{"during reset", "in the reset synchroniser", "in the settle wait", "mid-search", "after done"};
+
+  // Hold every state flop at X
+  task force_state;
+    `SAKGM_SAR_STATE(force, = 'x;)
+  endtask
+
+  // Let the flops go, each keeping its X until it is next written
+  task release_state;
+    `SAKGM_SAR_STATE(release, ;)
+  endtask
 
   task automatic drive_unknown(input bit [4:0] mask);
     {bench.clk_unknown, bench.rst_n_unknown, bench.recal_unknown, bench.cmp_unknown, bench.core_ok_unknown} = mask;
@@ -1295,20 +1328,35 @@ module sakgm_sar_reset_tb;
     bench.count_unknown($sformatf("30 cycles after done (%s)", what));
   endtask
 
-  // Power up with every input at X, then reset and calibrate
+  // Power up with every state flop and every input at X, then reset
+  //
+  // The flops are let go in the step that drives rst_n low, so that no clock
+  // edge can write them before the reset does.
   task automatic power_up;
     int unknown_before;
+    force_state();
     drive_unknown(5'b11111);
     bench.start();
     bench.cycles(5);
     unknown_before = bench.unknown_bits();
+
+    #3 release_state();
+    bench.rst_n = 1'b0;
     drive_unknown(5'b00000);
+    bench.decisions = 0;
+    #1 bench.count_unknown("at once after rst_n fell");
+    bench.check_reset_values("at once after rst_n fell");
+    bench.cycles(3);
+    bench.count_unknown("with rst_n held low");
+    bench.check_reset_values("with rst_n held low");
+
     bench.core_up();
     bench.wait_core_ok("power-up");
     bench.aim(33.5, 33, "power-up");
-    calibrate_checked(33, 1'b1, "every input X at power-up");
+    bench.release_reset();
+    calibrate_checked(33, 1'b0, "every flop and input X at power-up");
     episodes++;
-    $display("progress: every input X at power-up: %0d output bits unknown before the reset, code %0d after it",
+    $display("progress: every flop and input X at power-up: %0d output bits unknown before the reset, code %0d after it",
              unknown_before, bench.code);
   endtask
 
