@@ -461,13 +461,16 @@ called.
    * - Leakage at the typical corner (1.2 V, 25 C)
      - 49.1 nW
 
-The SAR's self-checking bench around the model (sar_bench, ``tb/run_sar.sh``) sweeps the target
+The SAR's self-checking bench ``tb/sakgm_sar_tb.sv`` runs on the model (sar_bench, ``tb/run_sar.sh``)
+or with a comparator stand-in (``make test-rtl``). On the model it sweeps the target
 code over 0 to 63 at both supply and temperature ends, applies comparator offsets of either sign,
 drops the start-up sense in the wait and in the search, and releases and repeats reset; it ends
-with 0 failures in 19,422 checks, with the recalibration cases among them (a request during a search,
+with 0 failures in 22,761 checks, with the recalibration cases among them (a request during a search,
 recal held high, rst_n and core_ok falling during a recalibration, requests at the trim's ends and
-clock steps of 5% before a request). The reset test (sar_reset) drives every input to X and back and
-finds 0 unknown outputs after reset in 959 checks.
+clock steps of 5% before a request). With the stand-in it ends with 0 failures in 1,772 checks. The
+reset test (sar_reset) powers up with every state flop of the RTL and every input at X, then drives
+each input to X and back in five phases of a calibration, and finds 0 unknown outputs after reset in
+1,233 checks.
 
 The logic's leakage after calibration is the routed SAR's total at the typical Liberty corner, an
 average over the cells' states, not a simulation of the state it holds after done.

@@ -128,8 +128,9 @@ from `layout/sakgm_core.py` before either sign-off run, and `make layout-rules` 
 latch-up and wide-metal spacing rules that the DRC deck leaves out (`layout/check_rules.py`).
 
 `signoff run signoff/sakgm.toml` runs every bench of the specification at its corners, the model
-and its mismatch seeds, the SAR benches on the model and the OpenROAD flow, and plants its three faults
-(`tests/faults/replica_load_length.patch`, `preamp_load_length.patch` and `sar_early_decision.patch`);
+and its mismatch seeds, the SAR benches on the model and the OpenROAD flow, and plants its four faults
+(`tests/faults/replica_load_length.patch`, `preamp_load_length.patch`, `sar_early_decision.patch` and
+`sar_reset_flop.patch`);
 the layout fault `layout_port_label.patch` is planted by the core's sign-off. The whole of CI (`.ci/run` on a
 clean clone with an empty HOME: set-up, RTL testbench, script tests, layout rules and both sign-off
 runs) took 2702 s (45 minutes) on a clean clone of commit e37c670 on 2026-12-26, with sakgm_core
@@ -148,8 +149,7 @@ first, so the three cal runs start at once and cal_late only when a core is free
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and `sakgm_top.spice`, which wires them with the kit cells and the logic |
 | `rtl/sakgm_sar.sv` | SAR logic |
-| `tb/sakgm_sar_tb.sv` | self-checking Icarus testbench of the RTL with a comparator stand-in |
-| `tb/sakgm_sar_model_tb.sv`, `tb/sakgm_sar_reset_tb.sv`, `tb/sakgm_sar_model_bench.sv` | the SAR's self-checking bench and reset test around the model (`tb/run_sar.sh`, bench `sar`) |
+| `tb/sakgm_sar_tb.sv` | the SAR's self-checking Icarus bench, with a comparator stand-in (`make test-rtl`) or around the model, and its reset test (`tb/run_sar.sh`, bench `sar`) |
 | `model/sakgm_model.sv` | real-number model of the core, the switched-capacitor resistor and the comparator |
 | `model/sakgm_model_run.sv`, `model/model_bench.py` | the model's calibration run, and the command benches `model` and `model_mc` that simulate the blocks, write the model's table and run it |
 | `flow/` | the SAR through the OpenROAD flow for sg13g2_stdcell, its constraints and corner reports (bench `flow`) |
