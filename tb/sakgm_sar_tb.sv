@@ -359,6 +359,12 @@ module sakgm_sar_bench;
     check(core_ok === 1'b1, $sformatf("%s: core_ok rose", what));
   endtask
 
+  // Raise the start-up sense and wait for core_ok
+  task automatic raise_core(input string what);
+    core_up();
+    wait_core_ok(what);
+  endtask
+
   task automatic check_reset_values(input string when);
     check(code == 6'd32, $sformatf("code %0d, not 32, %s", code, when));
     check(!done && !strobe_en && !bias_hold, $sformatf("done, strobe_en or bias_hold high %s", when));
@@ -379,6 +385,11 @@ module sakgm_sar_bench;
   task automatic release_reset;
     #4 rst_n = 1'b1;
     release_edge = gclk_edges;
+  endtask
+
+  task automatic restart;
+    assert_reset();
+    release_reset();
   endtask
 
   // Wait for done and check its edge against the later of release and core_ok
@@ -434,14 +445,18 @@ module sakgm_sar_bench;
     end
   endtask
 
-  // Run one calibration from a reset with the core already up
-  task automatic calibrate(input int expected, input string what);
-    assert_reset();
-    release_reset();
-    cycles(4);
-    check(sc_en && cmp_en && ref_en, $sformatf("%s: enables high after reset", what));
+  // Wait for done and check the end of the calibration
+  task automatic check_done(input int expected, input string what);
     wait_done(what);
     check_final(expected, what);
+  endtask
+
+  // Run one calibration from a reset with the core already up
+  task automatic calibrate(input int expected, input string what);
+    restart();
+    cycles(4);
+    check(sc_en && cmp_en && ref_en, $sformatf("%s: enables high after reset", what));
+    check_done(expected, what);
   endtask
 
   // Wait until the table is read and the model has a clock period
@@ -598,8 +613,7 @@ module sakgm_sar_tb;
     bench.check(bench.sc_en && bench.cmp_en && bench.ref_en && bench.clk_en, "enables high after reset release");
 
     bench.start();
-    bench.core_up();
-    bench.wait_core_ok("power-up");
+    bench.raise_core("power-up");
     bench.monitoring = 1'b1;
   endtask
 
@@ -705,12 +719,10 @@ module sakgm_sar_tb;
                      rise_after > 0 ? "it rose" : "release");
     bench.aim(goal + 0.5, goal, what);
     if (rise_after > 0) bench.core_down();
-    bench.assert_reset();
-    bench.release_reset();
+    bench.restart();
     if (rise_after > 0) begin
       bench.cycles(rise_after);
-      bench.core_up();
-      bench.wait_core_ok(what);
+      bench.raise_core(what);
     end
     bench.cycles(after);
     #3 bench.core_down();
@@ -725,10 +737,8 @@ module sakgm_sar_tb;
     bench.check(bench.code == 6'd32 && !bench.strobe_en, $sformatf("%s: search held while core_ok low", what));
 
     bench.decisions = 0;
-    bench.core_up();
-    bench.wait_core_ok(what);
-    bench.wait_done(what);
-    bench.check_final(goal, what);
+    bench.raise_core(what);
+    bench.check_done(goal, what);
     $display("  %s: code %0d, done %0d cycles after core_ok", what, bench.code, bench.done_edge - bench.core_edge);
   endtask
 
@@ -738,16 +748,13 @@ module sakgm_sar_tb;
     what = $sformatf("%s target %0d, released %0d cycles before power-up", where, goal, lead);
     bench.aim(goal + 0.5, goal, what);
     bench.core_down();
-    bench.assert_reset();
-    bench.release_reset();
+    bench.restart();
     bench.cycles(lead);
     bench.check(bench.code == 6'd32 && !bench.done && bench.decisions == 0 && !bench.bias_hold,
                 $sformatf("%s: search waits for core_ok", what));
     if (lead >= 4) bench.check(bench.sc_en && bench.clk_en, $sformatf("%s: calibration enabled", what));
-    bench.core_up();
-    bench.wait_core_ok(what);
-    bench.wait_done(what);
-    bench.check_final(goal, what);
+    bench.raise_core(what);
+    bench.check_done(goal, what);
     $display("  %s: code %0d, done %0d cycles after core_ok", what, bench.code, bench.done_edge - bench.core_edge);
   endtask
 
@@ -762,8 +769,7 @@ module sakgm_sar_tb;
     bench.cycles(wait_cycles);
     bench.release_reset();
     bench.wait_core_ok(what);
-    bench.wait_done(what);
-    bench.check_final(goal, what);
+    bench.check_done(goal, what);
     $display("  %s: code %0d, done %0d cycles after release, %0d after core_ok", what, bench.code,
              bench.done_edge - bench.release_edge, bench.done_edge - bench.core_edge);
   endtask
@@ -773,16 +779,14 @@ module sakgm_sar_tb;
     string what;
     what = $sformatf("%s target %0d, 2 ns pulse on rst_n %0d cycles after release", where, goal, after);
     bench.aim(goal + 0.5, goal, what);
-    bench.assert_reset();
-    bench.release_reset();
+    bench.restart();
     bench.cycles(after);
     #7 bench.rst_n = 1'b0;
     #2 bench.rst_n = 1'b1;
     bench.release_edge = bench.gclk_edges;
     bench.decisions = 0;
     #0.5 bench.check_reset_values($sformatf("after the pulse (%s)", what));
-    bench.wait_done(what);
-    bench.check_final(goal, what);
+    bench.check_done(goal, what);
     $display("  %s: code %0d", what, bench.code);
   endtask
 
@@ -792,8 +796,7 @@ module sakgm_sar_tb;
     what = $sformatf("%s target %0d, reset %0d cycles after release, then target %0d",
                      where, first, after, second);
     bench.place(first + 0.5, first);
-    bench.assert_reset();
-    bench.release_reset();
+    bench.restart();
     bench.cycles(after);
     calibrate_at(second + 0.5, second, what);
     $display("  %s: code %0d", what, bench.code);
@@ -817,8 +820,7 @@ module sakgm_sar_tb;
     bench.aim(second + 0.5, second, what);
     bench.decisions = 0;
     bench.release_reset();
-    bench.wait_done(what);
-    bench.check_final(second, what);
+    bench.check_done(second, what);
     $display("  %s: code %0d", what, bench.code);
   endtask
 
@@ -883,16 +885,14 @@ module sakgm_sar_tb;
     int frozen;
     what = $sformatf("%s target %0d, recal %0d cycles after release, high for %0d", where, goal, after, high_cycles);
     bench.aim(goal + 0.5, goal, what);
-    bench.assert_reset();
-    bench.release_reset();
+    bench.restart();
     bench.cycles(after);
     bench.set_recal(1'b1);
     if (high_cycles > 0) begin
       bench.cycles(high_cycles);
       bench.set_recal(1'b0);
     end
-    bench.wait_done(what);
-    bench.check_final(goal, what);
+    bench.check_done(goal, what);
     frozen = bench.gclk_edges;
     bench.cycles(100);
     bench.check(bench.gclk_edges == frozen && bench.done, $sformatf("%s: no recalibration after done", what));
@@ -906,8 +906,7 @@ module sakgm_sar_tb;
     int frozen;
     what = $sformatf("%s target %0d, recal %0d cycles from done", where, goal, offset);
     bench.aim(goal + 0.5, goal, what);
-    bench.assert_reset();
-    bench.release_reset();
+    bench.restart();
     bench.cycles(bench.ReleaseToDone + offset - 1);
     if (offset < 0) begin
       bench.set_recal(1'b1);
@@ -970,8 +969,7 @@ module sakgm_sar_tb;
     bench.cycles(3);
     bench.check_reset_values($sformatf("in reset (%s)", what));
     bench.release_reset();
-    bench.wait_done(what);
-    bench.check_final(second, what);
+    bench.check_done(second, what);
     frozen = bench.gclk_edges;
     bench.cycles(50);
     bench.check(bench.gclk_edges == frozen, $sformatf("%s: no recalibration after done", what));
@@ -1002,8 +1000,7 @@ module sakgm_sar_tb;
     bench.check(bench.code == 6'd32 && bench.bias_hold == held, $sformatf("%s: held while core_ok low", what));
 
     bench.decisions = 0;
-    bench.core_up();
-    bench.wait_core_ok(what);
+    bench.raise_core(what);
     hold_drops = 0;
     rejoin_at = -1;
     last_at = -1;
@@ -1311,8 +1308,7 @@ module sakgm_sar_reset_tb;
   // Calibrate from the present state and sample the outputs along the way
   task automatic calibrate_checked(input int goal, input bit reset, input string what);
     if (reset) begin
-      bench.assert_reset();
-      bench.release_reset();
+      bench.restart();
     end
     bench.cycles(1);
     bench.count_unknown($sformatf("a cycle after release (%s)", what));
@@ -1350,8 +1346,7 @@ module sakgm_sar_reset_tb;
     bench.count_unknown("with rst_n held low");
     bench.check_reset_values("with rst_n held low");
 
-    bench.core_up();
-    bench.wait_core_ok("power-up");
+    bench.raise_core("power-up");
     bench.aim(33.5, 33, "power-up");
     bench.release_reset();
     calibrate_checked(33, 1'b0, "every flop and input X at power-up");
@@ -1369,8 +1364,7 @@ module sakgm_sar_reset_tb;
 
     case (phase)
       MidSearch: begin
-        bench.assert_reset();
-        bench.release_reset();
+        bench.restart();
         bench.cycles(90);
         wait_strobe();
         unknown_window(input_masks[which], Window);
@@ -1387,16 +1381,14 @@ module sakgm_sar_reset_tb;
         bench.check_reset_values($sformatf("in reset after the window (%s)", what));
       end
       InSynchroniser: begin
-        bench.assert_reset();
-        bench.release_reset();
+        bench.restart();
         #2 drive_unknown(input_masks[which]);
         bench.monitoring = 1'b0;
         bench.cycles(3);
         #3 drive_unknown(5'b00000);
       end
       InSettleWait: begin
-        bench.assert_reset();
-        bench.release_reset();
+        bench.restart();
         bench.cycles(20);
         unknown_window(input_masks[which], Window);
       end
@@ -1426,8 +1418,7 @@ module sakgm_sar_reset_tb;
     // Show that X on cmp away from a decision needs no reset
     $display("progress: cmp X in the settle wait, no reset after it");
     bench.aim(44.5, 44, "cmp X in the settle wait");
-    bench.assert_reset();
-    bench.release_reset();
+    bench.restart();
     bench.cycles(10);
     unknown_window(5'b00010, 30);
     bench.count_unknown("after cmp X in the settle wait");
