@@ -259,7 +259,7 @@ def plot_code(folders, out_dir):
         if code != int(code) or not 0 <= code <= 63:
             raise PlotError(f"{folder}/command.log: code_model = {code:g} is not a 6-bit code")
         runs[corner] = (read_code_table(os.path.join(folder, "model_gm_code.txt")),
-                        read_transistor_points(os.path.join(folder, "corner_blocks_dc.log")), int(code))
+                        read_transistor_points(os.path.join(folder, "corner_chip.log")), int(code))
 
     figure, axes = new_axes()
     for corner, (model, transistors, code) in runs.items():

@@ -11,21 +11,63 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 FCLK = 50e6
+FCLK_FAST = 1.05 * FCLK
 
 TABLE = [
     "vdd0", "temp0", "r_base", "r_bit0", "r_bit1", "r_bit2", "r_bit3", "r_bit4", "r_bit5",
     "g_code0", "g_code32", "g_code63", "i_code0", "i_code32", "i_code63",
     "k_code0", "k_code32", "k_code63", "cref", "vos", "share",
     "eta_code16", "eta_code32", "eta_code48", "ped_r_code16", "ped_r_code32", "ped_r_code48",
+    "fclk_base", "fclk_fast", "eta_fast_code16", "eta_fast_code32", "eta_fast_code48",
+    "ped_r_fast_code16", "ped_r_fast_code32", "ped_r_fast_code48",
     "vdd_core_ok", "startup_ns",
     "vdd_low", "vdd_mid", "vdd_high", "temp_low", "temp_mid", "temp_high",
 ] + [f"{q}_{axis}_{end}" for q in "rgik" for axis in ("vdd", "temp") for end in ("low", "mid", "high")]
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.M | re.I)
 
 
 class BenchError(Exception):
     pass
+
+
+def written_in(lines):
+    """Return the lines with each .include of a project file replaced by the file's text."""
+    result = []
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not words[1].startswith("/"):
+            source = ROOT / words[1]
+            if not source.is_file():
+                raise BenchError(f"no file {source} for an include")
+            result += written_in(source.read_text().splitlines())
+        else:
+            result.append(line.replace("$ROOT", str(ROOT)))
+    return result
+
+
+def kit_cells(lines, netlist):
+    """Return the kit's subcircuits that the deck's instances call and the netlist lacks."""
+    defined = set(SUBCKT.findall(netlist)) | set(SUBCKT.findall("\n".join(lines)))
+    called = set()
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "xX" and "=" not in words[-1]:
+            called.add(words[-1])
+    missing = sorted(name for name in called if name.startswith("sg13g2_") and name not in defined)
+    if not missing:
+        return []
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    text = library.read_text()
+    cells = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", text, re.M | re.S | re.I):
+        cells[match.group(1)] = match.group(0)
+    absent = [name for name in missing if name not in cells]
+    if absent:
+        raise BenchError("the kit's cell library has no " + ", ".join(absent))
+    return [cells[name] for name in missing]
+
 
 
 def environment():
@@ -76,7 +118,11 @@ class Runner:
         self.tag = tag
 
     def deck(self, name, params, tag=""):
-        """Write a block deck with the corner's header, the netlist and the run's parameters."""
+        """Write a deck with the corner's header, the netlist and the run's parameters.
+
+        The deck's own includes of project files are written in, and the kit's cells that the
+        netlist lacks are added from the kit's library.
+        """
         body = (DECKS / f"{name}.sp").read_text().splitlines()
         lines = [body[0], f".include {self.header}", f".include {self.env['SIGNOFF_NETLIST']}"]
         lines.append(".csparam supply_start={vdd}")
@@ -84,7 +130,9 @@ class Runner:
         for key, value in params.items():
             lines.append(f".param {key}={value}")
             lines.append(f".csparam {key}={{{key}}}")
-        lines += body[1:]
+        lines += written_in(body[1:])
+        netlist = Path(self.env["SIGNOFF_NETLIST"]).read_text()
+        lines[3:3] = kit_cells(lines, netlist)
         path = self.folder / f"{self.tag}_{name}{'_' + tag if tag else ''}.sp"
         path.write_text("\n".join(lines) + "\n")
         return path
@@ -106,9 +154,10 @@ class Runner:
                 print(f"  {line}", flush=True)
         if result.returncode != 0:
             raise BenchError(f"ngspice exited {result.returncode} on {path.name}; see {log} and {notes}")
-        for marker in ("error:", "Error:", "fatal", "simulation(s) aborted", "no such vector"):
+        for marker in ("error:", "Error:", "fatal", "simulation(s) aborted", "no such vector", "failed!", "failed to load"):
             if marker in text or marker in messages:
                 raise BenchError(f"{path.name}: '{marker}' in {log} or {notes}")
+        self.text = text
         return read_figures(text)
 
 
@@ -118,45 +167,42 @@ def need(figures, names, where):
         raise BenchError(f"{where} printed no " + ", ".join(missing))
 
 
-def held_sense(runner, cycles, code):
-    """Run the switched-capacitor block on the core at a code and return its held levels.
+def chip_runs(runner, full, strobe_cycle, gm_codes=(-1, -1), startup=None):
+    """Run the blocks of one chip at the corner in one session and return the model's table.
 
-    The strobe falls in the given cycle from the operating point, as the search strobes once a bit.
+    The full pass takes the held levels at codes 16, 32 and 48 and adds the points over supply and
+    temperature and the start-up sense's lowest supply. Otherwise the held level comes at code 32
+    alone, and eta and the vr pedestal are taken flat over code. gm_codes names the codes of the
+    whole circuit's two searches, at which the replica's gm is read on the transistors. A given
+    start-up time is taken in place of the start-up run.
     """
-    held = runner.spice("sense_hold", {"fclk": FCLK, "strobe_cycle": cycles, "code": code},
-                        tag=f"code{code}")
-    need(held, ["held_sense", "ped_r"], "sense_hold")
-    return held
-
-
-def block_runs(runner, held, startup, full):
-    """Run the blocks at the corner and return the model's parameter table and the deck's figures.
-
-    held maps codes 16, 32 and 48 to their held levels; where it holds code 32 alone, eta and the
-    vr pedestal are taken flat over code. The full pass adds the points over supply and
-    temperature, the start-up sense's lowest supply and the static trim search on the transistors.
-    """
-    levels = {code: held.get(code, held[32]) for code in (16, 32, 48)}
-    params = {"fclk": FCLK, "vsense_level": held[32]["held_sense"], "full_pass": 1 if full else 0,
-              "flat_eta": 0 if len(held) == 3 else 1}
-    for code, figures in levels.items():
-        params[f"held_code{code}"] = figures["held_sense"]
-        params[f"ped_r_code{code}"] = figures["ped_r"]
-    blocks = runner.spice("blocks_dc", params)
-    need(blocks, ["i_code32", "eta_code16", "eta_code32", "eta_code48"], "blocks_dc")
-    comparator = runner.spice("comparator", {"fclk": FCLK, "vsense_level": held[32]["held_sense"],
-                                             "branch_current": blocks["i_code32"]})
-    need(comparator, ["vos"], "comparator")
+    params = {"fclk": FCLK, "fclk_fast": FCLK_FAST, "full_pass": 1 if full else 0,
+              "flat_eta": 0 if full else 1, "strobe_cycle": strobe_cycle,
+              "gm_code_power": gm_codes[0], "gm_code_recal": gm_codes[1],
+              "start_up": 1 if startup is None else 0}
+    blocks = runner.spice("chip", params)
+    if startup is not None:
+        blocks["startup_ns"] = startup
+    need(blocks, ["startup_ns", "held_sense", "vos", "draws_checked", "cref", "share", "i_code32",
+                  "eta_code16", "eta_code32", "eta_code48", "ped_r_code32"], "chip")
+    analyses = 4 if startup is None else 3
+    if blocks["draws_checked"] != analyses:
+        raise BenchError(f"chip checked the mismatch draws {blocks['draws_checked']:.0f} times, not {analyses}")
+    if not full:
+        blocks["ped_r_code16"] = blocks["ped_r_code48"] = blocks["ped_r_code32"]
+        for code in (16, 32, 48):
+            blocks[f"eta_fast_code{code}"] = blocks[f"eta_code{code}"]
+            blocks[f"ped_r_fast_code{code}"] = blocks[f"ped_r_code{code}"]
+    blocks["fclk_base"] = FCLK
+    blocks["fclk_fast"] = FCLK_FAST
 
     table = {"vdd0": float(runner.env["SIGNOFF_VDD"]), "temp0": float(runner.env["SIGNOFF_TEMP"]),
              "vdd_low": 1.08, "vdd_mid": 1.2, "vdd_high": 1.32,
-             "temp_low": -40.0, "temp_mid": 25.0, "temp_high": 85.0,
-             "vos": comparator["vos"], "startup_ns": startup}
-    for code, figures in levels.items():
-        table[f"ped_r_code{code}"] = figures["ped_r"]
+             "temp_low": -40.0, "temp_mid": 25.0, "temp_high": 85.0}
     table.update({name: blocks[name] for name in TABLE if name in blocks and name not in table})
     print(f"progress: {runner.tag} eta {table['eta_code16']:.4f} {table['eta_code32']:.4f} "
-          f"{table['eta_code48']:.4f} at codes 16, 32, 48, offset {1e3 * table['vos']:.3f} mV", flush=True)
+          f"{table['eta_code48']:.4f} at codes 16, 32, 48, offset {1e3 * table['vos']:.3f} mV, "
+          f"mismatch draws checked {blocks['draws_checked']:.0f} times", flush=True)
     return table, blocks
 
 
@@ -192,25 +238,70 @@ def calibrate(binary, table_path):
     return figures
 
 
-def start_up(runner):
-    figures = runner.spice("startup_time")
-    need(figures, ["startup_ns"], "startup_time")
-    return figures["startup_ns"]
+def whole_circuit(runner):
+    """Run the whole circuit's power-up search and its recalibration after the clock step."""
+    figures = runner.spice("calibration", {"fclk": FCLK})
+    need(figures, ["code_circuit", "code_recal_circuit"], "calibration")
+    strobes = [line.split(" ", 1)[1] for line in runner.text.splitlines() if line.startswith("strobe ")]
+    if len(strobes) != 12:
+        raise BenchError(f"calibration printed {len(strobes)} strobes, not 12")
+    return figures, strobes
+
+
+def predicted_split(table, code, fclk):
+    """Return the model's held vr less held sense in mV at a code, from its table."""
+    def quadratic(x, xs, ys):
+        total = 0.0
+        for i, (xi, yi) in enumerate(zip(xs, ys)):
+            term = yi
+            for j, xj in enumerate(xs):
+                if j != i:
+                    term *= (x - xj) / (xi - xj)
+            total += term
+        return total
+    bits = [(code >> k) & 1 for k in range(6)]
+    resistance = table["r_base"] + sum(bit * table[f"r_bit{k}"] for k, bit in enumerate(bits))
+    branch = quadratic(code, (0, 32, 63), (table["i_code0"], table["i_code32"], table["i_code63"]))
+    ratio = quadratic(code, (0, 32, 63), (table["k_code0"], table["k_code32"], table["k_code63"]))
+    along = (fclk - table["fclk_base"]) / (table["fclk_fast"] - table["fclk_base"])
+    held = {}
+    for name in ("eta", "ped_r"):
+        base = quadratic(code, (16, 32, 48), [table[f"{name}_code{c}"] for c in (16, 32, 48)])
+        fast = quadratic(code, (16, 32, 48), [table[f"{name}_fast_code{c}"] for c in (16, 32, 48)])
+        held[name] = base + along * (fast - base)
+    eta, pedestal = held["eta"], held["ped_r"]
+    sense = eta * ratio * branch / (fclk * table["cref"])
+    return 1e3 * (branch * resistance + pedestal - sense)
 
 
 def bench_gm(env):
     folder = Path(env["SIGNOFF_DIR"])
     runner = Runner(env, env["SIGNOFF_HEADER"], "corner")
-    startup = start_up(runner)
-    held = {code: held_sense(runner, 20, code) for code in (16, 32, 48)}
-    table, blocks = block_runs(runner, held, startup, full=True)
+    circuit, strobes = whole_circuit(runner)
+    code_power = int(circuit["code_circuit"])
+    code_recal = int(circuit["code_recal_circuit"])
+    table, blocks = chip_runs(runner, full=True, strobe_cycle=20, gm_codes=(code_power, code_recal))
     need(table, TABLE, "the block runs")
-    need(blocks, ["code_transistors", "gm_transistors_us"], "blocks_dc")
+    need(blocks, ["gm_circuit_us", "gm_recal_circuit_us"], "chip")
     table_path = folder / "model_params.txt"
     write_table(table, table_path)
 
+    # Set the whole circuit's held comparator inputs beside the model's at the same trial codes
+    rows = ["# strobe time_us code held_split_circuit_mv held_split_model_mv cmp"]
+    for number, line in enumerate(strobes, start=1):
+        fields = line.replace(",", "").split()
+        time_us, trial, split, decision = float(fields[2]), int(fields[5]), float(fields[17]), int(fields[20])
+        fclk = FCLK if number <= 6 else 1.05 * FCLK
+        model_split = predicted_split(table, trial, fclk)
+        rows.append(f"{number} {time_us:.4f} {trial} {split:.4f} {model_split:.4f} {decision}")
+        print(f"progress: strobe {number}, code {trial}, vr - sense {split:.3f} mV on the circuit, "
+              f"{model_split:.3f} mV in the model, cmp {decision}", flush=True)
+    (folder / "model_strobes.txt").write_text("\n".join(rows) + "\n")
+
     model = calibrate(compile_model(folder), table_path)
-    error = 100.0 * (model["gm_us"] / blocks["gm_transistors_us"] - 1.0)
+    need(model, ["recal_gm_us"], "the model's calibration")
+    error = 100.0 * (model["gm_us"] / blocks["gm_circuit_us"] - 1.0)
+    recal_error = 100.0 * (model["recal_gm_us"] / blocks["gm_recal_circuit_us"] - 1.0)
     sweep = [line for line in model["log"].splitlines() if line.startswith("code_sweep ")]
     if len(sweep) != 64:
         raise BenchError(f"the model listed gm at {len(sweep)} codes, not 64")
@@ -218,17 +309,21 @@ def bench_gm(env):
                                                + "\n".join(line.split(" ", 1)[1] for line in sweep) + "\n")
 
     print(f"code_model = {model['code']:.0f}")
-    print(f"code_transistors = {blocks['code_transistors']:.0f}")
+    print(f"code_circuit = {code_power}")
     print(f"gm_model_us = {model['gm_us']:.4f}")
-    print(f"gm_transistors_us = {blocks['gm_transistors_us']:.4f}")
+    print(f"gm_circuit_us = {blocks['gm_circuit_us']:.4f}")
+    print(f"code_recal_model = {model['recal_code']:.0f}")
+    print(f"code_recal_circuit = {code_recal}")
+    print(f"gm_recal_model_us = {model['recal_gm_us']:.4f}")
+    print(f"gm_recal_circuit_us = {blocks['gm_recal_circuit_us']:.4f}")
     print(f"gm_cref_pct = {100.0 * (1e-6 * model['gm_us'] / (FCLK * table['cref']) - 1.0):.3f}")
     print(f"eta = {table['eta_code32']:.5f}")
     print(f"vos_mv = {1e3 * table['vos']:.4f}")
     print(f"supply_pct = {model['supply_pct']:.3f}")
     print(f"tempco_pct = {model['tempco_pct']:.3f}")
-    print(f"gm_error_pct = {error:.3f}")
-    print(f"code_recal_model = {model['recal_code']:.0f}")
     print(f"gm_recal_step_pct = {model['recal_gm_step_pct']:.3f}")
+    print(f"gm_recal_error_pct = {recal_error:.3f}")
+    print(f"gm_error_pct = {error:.3f}")
 
 
 def bench_mc(env):
@@ -241,12 +336,11 @@ def bench_mc(env):
     nominal = Runner(env, str(nominal_path), "nominal")
 
     # Take the start-up time from the sample for both tables, since it only times core_ok
-    # The held levels come at code 32 alone and 10 cycles from the operating point, where the
-    # corner bench takes codes 16, 32 and 48 and waits 20 cycles, because the search ends near
-    # code 32 at tt and both passes settle alike.
-    startup = start_up(sampled)
-    sample_table, _ = block_runs(sampled, {32: held_sense(sampled, 10, 32)}, startup, full=False)
-    nominal_table, _ = block_runs(nominal, {32: held_sense(nominal, 10, 32)}, startup, full=False)
+    # Take the held level at code 32 alone and 10 cycles from the operating point, where the corner
+    # bench takes codes 16, 32 and 48 and waits 20 cycles, because the search ends near code 32 at
+    # tt and both passes settle alike.
+    sample_table, _ = chip_runs(sampled, full=False, strobe_cycle=10)
+    nominal_table, _ = chip_runs(nominal, full=False, strobe_cycle=10, startup=sample_table["startup_ns"])
 
     # The ratios over supply and temperature cancel at the corner's own supply and temperature,
     # where this bench runs, so both tables take them flat. The supply never dips here either, so

@@ -15,8 +15,8 @@ module sakgm_model (
 );
 
   localparam real DecisionNs = 2.0;
-  localparam int Entries = 59;
-  localparam int Name = 16;
+  localparam int Entries = 67;
+  localparam int Name = 20;
 
   // Operating conditions, set by the bench
   real vdd = 0.0;
@@ -31,6 +31,9 @@ module sakgm_model (
   real k_code0, k_code32, k_code63;
   real eta_code16, eta_code32, eta_code48;
   real ped_r_code16, ped_r_code32, ped_r_code48;
+  real fclk_base, fclk_fast;
+  real eta_fast_code16, eta_fast_code32, eta_fast_code48;
+  real ped_r_fast_code16, ped_r_fast_code32, ped_r_fast_code48;
   real cref, vos, share;
   real vdd_core_ok, startup_ns;
 
@@ -69,13 +72,25 @@ module sakgm_model (
     return quadratic(real'(value), 0.0, 32.0, 63.0, y0, y32, y63);
   endfunction
 
-  // Follow codes 16, 32 and 48, where the held levels are simulated
+  // Follow codes 16, 32 and 48, where the held levels are simulated, and the clock
+  // Both held-level figures are simulated at fclk_base and fclk_fast and move linearly with the
+  // clock between them, as the track-and-hold's lag behind the rising node does.
+  function automatic real along_clock(input real base, input real fast);
+    real fclk;
+    fclk = period > 0.0 ? 1.0 / period : fclk_base;
+    return base + (fast - base) * (fclk - fclk_base) / (fclk_fast - fclk_base);
+  endfunction
+
   function automatic real eta_at(input int value);
-    return quadratic(real'(value), 16.0, 32.0, 48.0, eta_code16, eta_code32, eta_code48);
+    return along_clock(quadratic(real'(value), 16.0, 32.0, 48.0, eta_code16, eta_code32, eta_code48),
+                       quadratic(real'(value), 16.0, 32.0, 48.0, eta_fast_code16, eta_fast_code32,
+                                 eta_fast_code48));
   endfunction
 
   function automatic real pedestal_at(input int value);
-    return quadratic(real'(value), 16.0, 32.0, 48.0, ped_r_code16, ped_r_code32, ped_r_code48);
+    return along_clock(quadratic(real'(value), 16.0, 32.0, 48.0, ped_r_code16, ped_r_code32, ped_r_code48),
+                       quadratic(real'(value), 16.0, 32.0, 48.0, ped_r_fast_code16, ped_r_fast_code32,
+                                 ped_r_fast_code48));
   endfunction
 
   // Scale a code-32 figure from (vdd0, temp0) to the present conditions
@@ -139,6 +154,14 @@ module sakgm_model (
       "ped_r_code16": ped_r_code16 = value;
       "ped_r_code32": ped_r_code32 = value;
       "ped_r_code48": ped_r_code48 = value;
+      "fclk_base":    fclk_base = value;
+      "fclk_fast":    fclk_fast = value;
+      "eta_fast_code16":   eta_fast_code16 = value;
+      "eta_fast_code32":   eta_fast_code32 = value;
+      "eta_fast_code48":   eta_fast_code48 = value;
+      "ped_r_fast_code16": ped_r_fast_code16 = value;
+      "ped_r_fast_code32": ped_r_fast_code32 = value;
+      "ped_r_fast_code48": ped_r_fast_code48 = value;
       "vos":          vos = value;
       "share":        share = value;
       "vdd_core_ok":  vdd_core_ok = value;
@@ -215,8 +238,6 @@ module sakgm_model (
       gm_r       = gm_r_at(code);
       branch     = branch_at(code);
       copy_ratio = copy_ratio_at(code);
-      eta = eta_at(code);
-      ped_r = pedestal_at(code);
       gm = core_ok ? gm_r / resistance : 0.0;
       vr = core_ok ? branch * resistance : 0.0;
     end
@@ -249,13 +270,16 @@ module sakgm_model (
   // Sense node at the end of phi1 (clk falling), and the decision in phi2
   //
   // Each cycle the node keeps share = Ch/(Ch + Cref) of its error. eta carries the
-  // track-and-hold's lag behind the node's rise in phi1 and the sense side's pedestal, and
-  // ped_r is the pedestal on the vr side, both simulated at codes 16, 32 and 48, because
-  // neither scales with the current. The latch holds cmp between strobes.
+  // track-and-hold's lag behind the node's rise in phi1 and the sense side's pedestal. ped_r is
+  // the held vr less vr's operating point, which holds the vr side's pedestal and vr's own dip
+  // while the block switches. Both are simulated at codes 16, 32 and 48 and at two clocks,
+  // because neither scales with the current. The latch holds cmp between strobes.
   initial cmp = 1'b0;
 
   always @(negedge clk) begin
     if (loaded && sc_en && period > 0.0) begin
+      eta = eta_at(code);
+      ped_r = pedestal_at(code);
       v1 = (ref_en && core_ok) ? eta * copy_ratio * branch * period / cref : 0.0;
       vsense = share * vsense + (1.0 - share) * v1;
       vsc_h = vsense;

@@ -41,7 +41,7 @@ def spec_tree(root, ugf_mhz=3.1623, samples=3):
         model = root / "model" / corner
         model.mkdir(parents=True)
         (model / "model_gm_code.txt").write_text(code_table())
-        (model / "corner_blocks_dc.log").write_text(BLOCKS_LOG)
+        (model / "corner_chip.log").write_text(BLOCKS_LOG)
         (model / "command.log").write_text("progress: corner comparator\ncode_model = 29\ngm_model_us = 103.15\n")
 
         startup = root / "startup" / f"{corner}_ramp_1e-06"
@@ -160,7 +160,7 @@ def test_code_table_code_out_of_range_fails(tmp_path):
 
 
 def test_transistor_points_known_answer(tmp_path):
-    log = tmp_path / "corner_blocks_dc.log"
+    log = tmp_path / "corner_chip.log"
     log.write_text(BLOCKS_LOG)
     points = plot_curves.read_transistor_points(str(log))
     assert sorted(points) == [0, 32, 63]
@@ -169,7 +169,7 @@ def test_transistor_points_known_answer(tmp_path):
 
 
 def test_transistor_point_missing_fails(tmp_path):
-    log = tmp_path / "corner_blocks_dc.log"
+    log = tmp_path / "corner_chip.log"
     log.write_text(BLOCKS_LOG.replace("g_code63 = 0.967761\n", ""))
     with pytest.raises(plot_curves.PlotError, match="g_code63"):
         plot_curves.read_transistor_points(str(log))
