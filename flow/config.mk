@@ -15,9 +15,14 @@ export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 
 # Corners and repair
+# Read the kit's Liberty, revision 0.1.4, in place of the platform's copies of 0.1.3. For the
+# cells that the SAR uses, 0.1.4 moves delays and slews by under 0.7% and timing checks by under
+# 3 ps, and renames some footprints.
+KIT_LIB_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
-export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(KIT_LIB_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export TYP_LIB_FILES = $(KIT_LIB_DIR)/sg13g2_stdcell_typ_1p20V_25C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # Clock tree

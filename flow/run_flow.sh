@@ -21,10 +21,12 @@ work=$run_dir/orfs
 results=$work/results/ihp-sg13g2/sakgm_sar/base
 logs=$work/logs/ihp-sg13g2/sakgm_sar/base
 
-# Check the tools and the platform
+# Check the tools, the platform and the kit
 [[ -n ${FLOW_HOME:-} && -f $FLOW_HOME/Makefile ]] || fail "FLOW_HOME must name the flow folder of OpenROAD-flow-scripts"
-lib_dir=$FLOW_HOME/platforms/ihp-sg13g2/lib
-[[ -d $lib_dir ]] || fail "no ihp-sg13g2 platform under $FLOW_HOME"
+[[ -d $FLOW_HOME/platforms/ihp-sg13g2 ]] || fail "no ihp-sg13g2 platform under $FLOW_HOME"
+[[ -n ${PDK_ROOT:-} ]] || fail "PDK_ROOT must name the folder that holds ihp-sg13g2"
+lib_dir=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+[[ -d $lib_dir ]] || fail "no sg13g2_stdcell Liberty under $PDK_ROOT"
 for tool in make yosys openroad python3; do
   command -v $tool > /dev/null || fail "missing tool: $tool must be on PATH"
 done
