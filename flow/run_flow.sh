@@ -23,11 +23,14 @@ logs=$work/logs/ihp-sg13g2/sakgm_sar/base
 
 # Check the tools, the platform and the kit
 [[ -n ${FLOW_HOME:-} && -f $FLOW_HOME/Makefile ]] || fail "FLOW_HOME must name the flow folder of OpenROAD-flow-scripts"
-[[ -d $FLOW_HOME/platforms/ihp-sg13g2 ]] || fail "no ihp-sg13g2 platform under $FLOW_HOME"
+platform=$FLOW_HOME/platforms/ihp-sg13g2
+[[ -d $platform ]] || fail "no ihp-sg13g2 platform under $FLOW_HOME"
+drc_deck=$platform/drc/sg13g2_minimal.lydrc
+[[ -f $drc_deck ]] || fail "no KLayout DRC deck at $drc_deck"
 [[ -n ${PDK_ROOT:-} ]] || fail "PDK_ROOT must name the folder that holds ihp-sg13g2"
 lib_dir=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 [[ -d $lib_dir ]] || fail "no sg13g2_stdcell Liberty under $PDK_ROOT"
-for tool in make yosys openroad python3; do
+for tool in make yosys openroad klayout python3; do
   command -v $tool > /dev/null || fail "missing tool: $tool must be on PATH"
 done
 
@@ -55,9 +58,26 @@ for stage in synth floorplan place cts route finish; do
   fi
 done
 
-for file in 6_final.odb 6_final.spef; do
+for file in 6_final.odb 6_final.spef 6_final.gds; do
   [[ -s $results/$file ]] || fail "the flow left no $file"
 done
+
+# Run the platform's KLayout DRC on the final GDS, on one thread
+# The deck runs twice. Without its density rules it checks what the block must meet by itself, and
+# as shipped it adds the global density and fill rules, which the chip meets after its own fill.
+run_drc() {
+  local name=$1
+  shift
+  rm -f "$run_dir/$name.lyrdb"
+  klayout -b -zz -rd in_gds="$results/6_final.gds" -rd report_file="$run_dir/$name.lyrdb" \
+    -rd threads=1 "$@" -r "$drc_deck" > "$run_dir/$name.log" 2>&1 \
+    || fail "KLayout DRC failed, see $run_dir/$name.log"
+}
+
+echo "flow: KLayout DRC, density rules left out"
+run_drc drc -rd densityRules=false
+echo "flow: KLayout DRC as shipped"
+run_drc drc_density
 
 # Report each corner in its own session
 report() {
@@ -90,6 +110,15 @@ print(int(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"]))
 ' "$logs/5_2_route.json" 2> /dev/null) || fail "no router DRC count in $logs/5_2_route.json"
 antennas=$(figure typical antenna_violations) || exit 1
 
+# Count the DRC items by rule, the density rules apart
+python3 "$flow_dir/count_drc.py" "$run_dir/drc.lyrdb" "$run_dir/drc.log" \
+  "$run_dir/drc_density.lyrdb" "$run_dir/drc_density.log" > "$run_dir/drc_count.log" \
+  || fail "unreadable KLayout DRC report, see $run_dir/drc_count.log"
+grep "^count_drc:" "$run_dir/drc_count.log"
+klayout_drc=$(sed -n 's/^drc_items = \([0-9][0-9]*\)$/\1/p' "$run_dir/drc_count.log")
+density=$(sed -n 's/^density_items = \([0-9][0-9]*\)$/\1/p' "$run_dir/drc_count.log")
+[[ -n $klayout_drc && -n $density ]] || fail "no DRC counts in $run_dir/drc_count.log"
+
 # Read every figure before printing any
 setup_slow=$(figure slow setup_slack_ns) || exit 1
 hold_slow=$(figure slow hold_slack_ns) || exit 1
@@ -99,9 +128,12 @@ area=$(figure typical area_um2) || exit 1
 leakage=$(figure typical leakage_nw) || exit 1
 
 # Print the figures
-echo "flow: route_violations counts $drc router DRC and $antennas antenna violations"
+echo "flow: route_violations counts $drc router DRC, $antennas antenna and $klayout_drc KLayout DRC violations"
+echo "flow: klayout_density_violations counts the density rules alone, which route_violations leaves out"
 echo "flow: leakage_nw is the routed SAR's total leakage at the typical corner"
-echo "route_violations = $((drc + antennas))"
+echo "route_violations = $((drc + antennas + klayout_drc))"
+echo "klayout_drc_violations = $klayout_drc"
+echo "klayout_density_violations = $density"
 echo "setup_slack_slow_ns = $setup_slow"
 echo "hold_slack_slow_ns = $hold_slow"
 echo "setup_slack_fast_ns = $setup_fast"
