@@ -12,7 +12,6 @@ export SYNTH_HDL_FRONTEND = slang
 # Floorplan
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
-export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 
 # Corners and repair
 # Read the kit's Liberty, revision 0.1.4, in place of the platform's copies of 0.1.3. For the
@@ -29,9 +28,6 @@ export HOLD_SLACK_MARGIN = 0.1
 # Liberty limits every net to a fanout of 8, the clock included.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-
-# Routing
-export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # Fill without decaps, whose Metal1 reaches into the cell where wires are already routed
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
