@@ -7,6 +7,16 @@ read_spef $::env(SAR_RESULTS)/6_final.spef
 read_sdc $::env(SAR_SDC)
 set_propagated_clock [all_clocks]
 
+# Slow the slow corner's cells to the search's lowest supply
+# The kit has no Liberty below 1.08 V, and the search may run at 0.97 V. There the strobe bench's
+# phase path, seven kit gates, takes 1.46 times its delay at 1.08 V and 125 C, the slow Liberty's
+# corner (1.037 against 0.710 ns at slow process, 0.97 V and -40 C). Cell delays and checks take
+# that factor on top of the SDC's 5%, and wires keep the 5%.
+if {$::env(SAR_CORNER) eq "slow"} {
+  set_timing_derate -late -cell_delay [expr {1.05 * 1.46}]
+  set_timing_derate -late -cell_check 1.46
+}
+
 # Stop on unconstrained paths
 if {![check_setup -verbose]} {
   error "check_setup is not clean"

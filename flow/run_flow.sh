@@ -96,7 +96,7 @@ figure() {
   echo "$value"
 }
 
-echo "flow: timing at the slow corner (1.08 V, 125 C)"
+echo "flow: timing at the slow corner (1.08 V, 125 C), cells derated to 0.97 V"
 report slow "$lib_dir/sg13g2_stdcell_slow_1p08V_125C.lib"
 echo "flow: timing at the fast corner (1.32 V, -40 C)"
 report fast "$lib_dir/sg13g2_stdcell_fast_1p32V_m40C.lib"

@@ -24,10 +24,15 @@ set_load 0.01 [all_outputs]
 
 # Time cmp from the falling edge
 # The latch fires late in phi2 and cmp is sampled at the next rising edge, so this is a
-# half-cycle path. The strobe starts about 5 ns after the falling edge and the latch decides
-# in 2.4 ns at slow process, -40 C and 0.97 V, the slowest case met; the fastest is about 2 ns.
+# half-cycle path. Its maximum is the strobe's start plus the latch's decision, each at its
+# slowest. The strobe rises 5.19 ns after the clock falls at the switched-capacitor block's input
+# at slow process, 0.97 V and 85 C, and 4.81 ns at -40 C (strobe bench, signoff sim
+# signoff/sakgm.toml strobe --corner ss_cold --at vdd=0.97 --at temp=-40,85). The decision takes
+# the 4 ns that the row comparator_decide_low allows at slow process, -40 C and 0.97 V, not the
+# 2.5 ns it measures there, so that the SAR holds wherever that row passes. The clock gate puts
+# the clk port 0.33 ns behind that input, which is left as margin. The fastest is about 2 ns.
 set_input_delay -clock clk -clock_fall -min 2 [get_ports cmp]
-set_input_delay -clock clk -clock_fall -max 7.5 [get_ports cmp]
+set_input_delay -clock clk -clock_fall -max 9.2 [get_ports cmp]
 
 # Bound the asynchronous inputs
 # rst_n, core_ok and recal each enter a two-stage synchroniser, so they keep a bound of one
