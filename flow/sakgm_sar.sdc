@@ -1,6 +1,10 @@
 # sakgm SAR constraints
 
 # Take the low phase at 9 ns, the short end of the 45 to 55% duty, for the half-cycle path from cmp
+# A recalibration may run on a clock 5% faster, low for 8.57 ns, but only at the final supply of
+# 1.08 V or more. There the strobe starts 1.08 ns sooner than at 0.97 V (4.11 against 5.19 ns at
+# slow process and 85 C, strobe bench), and the latch and the logic are faster too, so the
+# power-up search at 50 MHz and 0.97 V is the tighter case.
 create_clock -name clk -period 20 -waveform {0 11} [get_ports clk]
 
 # Clock the recal synchroniser from the free-running reference
@@ -29,8 +33,9 @@ set_load 0.01 [all_outputs]
 # at slow process, 0.97 V and 85 C, and 4.81 ns at -40 C (strobe bench, signoff sim
 # signoff/sakgm.toml strobe --corner ss_cold --at vdd=0.97 --at temp=-40,85). The decision takes
 # the 4 ns that the row comparator_decide_low allows at slow process, -40 C and 0.97 V, not the
-# 2.5 ns it measures there, so that the SAR holds wherever that row passes. The clock gate puts
-# the clk port 0.33 ns behind that input, which is left as margin. The fastest is about 2 ns.
+# 2.5 ns it measures there, so that the SAR meets timing wherever that row passes. The clock gate
+# puts the clk port 0.33 ns behind that input, which is left as margin. The minimum of 2 ns is
+# about the strobe's start at fast process and 1.32 V (1.85 ns at -40 C, strobe bench at ff_hot).
 set_input_delay -clock clk -clock_fall -min 2 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -max 9.2 [get_ports cmp]
 
