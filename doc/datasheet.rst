@@ -432,34 +432,52 @@ search, the enables and the clock gate's enable, on the gated clock. The whole-c
 sakgm_search in Verilator through d_cosim and build the synchroniser from two of the kit's
 sg13g2_dfrbp_1 flip-flops, so that their clock power is in the supply current. sakgm_sar goes
 through the kit's stock OpenROAD flow for sg13g2_stdcell by ``flow/run_flow.sh`` (``make flow``),
-with the constraints in ``flow/sakgm_sar.sdc``: a 50 MHz clock with its low phase taken at 9 ns,
-the short end of the duty range, the same period on clk_free, and a 5% derate on cells and nets.
-cmp comes from the latch late in phi2 and is sampled at the next rising edge, so it is constrained
-as a half-cycle path from the falling edge, with an input delay of 2 to 7.5 ns. rst_n, core_ok and
-recal enter two-stage synchronisers and carry a one-period bound and no hold check. Each corner is
-reported with only its own Liberty loaded. The flow's ``make lvs`` fails as installed and is not
-called.
+on the platform's own routing tracks and global routing adjustment, with the kit's Liberty
+(revision 0.1.4, where the platform holds 0.1.3), and with the constraints in
+``flow/sakgm_sar.sdc``: a 50 MHz clock with its low phase taken at 9 ns, the short end of the duty
+range, the same period on clk_free, and a 5% derate on cells and nets. cmp comes from the latch
+late in phi2 and is sampled at the next rising edge, so it is constrained as a half-cycle path
+from the falling edge, with an input delay of 2 to 9.2 ns. The maximum is the strobe's start at
+slow process and 0.97 V, 5.19 ns after the falling edge at 85 C (strobe bench), plus the 4 ns that
+comparator_decide_low allows. rst_n, core_ok and recal enter two-stage synchronisers and carry a
+one-period bound and no hold check. Each corner is reported with only its own Liberty loaded. The
+kit has no Liberty below 1.08 V, so the slow corner's cell delays and checks take a further factor
+of 1.46 for a search at 0.97 V. That is the ratio of the strobe bench's phase path of seven kit
+gates at slow process, 0.97 V and -40 C to its delay at the slow Liberty's 1.08 V and 125 C.
+
+The routed GDS goes through the platform's KLayout DRC deck (sg13g2_minimal), and the violation
+figure counts its violations with the router's and the antenna check's. The deck's global density
+and fill rules flag 15 more over the bare block. The chip meets those after its own fill, so they
+are printed apart as klayout_density_violations. The flow's ``make lvs`` fails as installed and is
+not called.
+
+With the comparator row's 4 ns the cmp path, through five gates to code_stored[2], misses setup by
+1.140 ns at the slow corner and 0.402 ns at the fast one, whose check pairs the slow strobe and
+decision with fast cells. The slow corner meets it with a decision time of up to 2.86 ns, and the
+latch measures 2.5 ns there (offset).
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20
 
-   * - Figure (flow, sign-off run named under Electrical characteristics)
+   * - Figure (flow, ``signoff sim signoff/sakgm.toml flow --corner tt`` on commit f539095)
      - Value
-   * - Router DRC and antenna violations
+   * - Router DRC, antenna and KLayout DRC violations
      - 0
-   * - Setup slack, slow corner (1.08 V, 125 C), 5% derate
-     - 0.826 ns
+   * - KLayout density and fill rules over the bare block, printed apart
+     - 15
+   * - Setup slack, slow corner (1.08 V, 125 C), cells derated to 0.97 V
+     - -1.140 ns
    * - Hold slack, slow corner
-     - 0.275 ns
+     - 0.180 ns
    * - Setup slack, fast corner (1.32 V, -40 C), 5% derate
-     - 1.238 ns
+     - -0.402 ns
    * - Hold slack, fast corner
-     - 0.115 ns
+     - 0.112 ns
    * - Standard-cell area, fill left out
-     - 4298 um2
+     - 4309 um2
    * - Leakage at the typical corner (1.2 V, 25 C)
-     - 49.1 nW
+     - 49.2 nW
 
 The SAR's self-checking bench around the model (sar_bench, ``tb/run_sar.sh``) sweeps the target
 code over 0 to 63 at both supply and temperature ends, applies comparator offsets of either sign,
