@@ -155,7 +155,7 @@ test-sar-model:
 	@grep -qx 'failures = 0' build/sar_model.log && grep -qx 'unknown_outputs = 0' build/sar_model.log \
 	  || { echo "SAR benches on the model: failures or unknown outputs"; exit 1; }
 
-# Run the model bench at one corner, block runs, model calibration and transistor search
+# Run the model bench at one corner, the whole circuit, the chip's blocks and the model
 model: $(BENCH_INPUTS)
 	signoff sim signoff/sakgm.toml model --corner $(CORNER) --out build/model
 

@@ -152,9 +152,9 @@ first, so the three cal runs start at once and cal_late only when a core is free
 | `rtl/sakgm_sar.sv` | SAR logic |
 | `tb/sakgm_sar_tb.sv` | the SAR's self-checking Icarus bench, with a comparator stand-in (`make test-rtl`) or around the model, and its reset test (`tb/run_sar.sh`, bench `sar`) |
 | `model/sakgm_model.sv` | real-number model of the core, the switched-capacitor resistor and the comparator |
-| `model/sakgm_model_run.sv`, `model/model_bench.py` | the model's calibration run, and the command benches `model` and `model_mc` that simulate the blocks, write the model's table and run it |
+| `model/sakgm_model_run.sv`, `model/model_bench.py` | the model's calibration run, and the command benches `model` and `model_mc`, which simulate the blocks of one chip in one session, write the model's table and run it, `model` against the whole circuit's calibration |
 | `flow/` | the SAR through the OpenROAD flow for sg13g2_stdcell, its constraints and corner reports (bench `flow`) |
-| `benches/` | ngspice benches (among them `kick.sp`, the enable and hold kicks on pbias, run by hand: `signoff sim signoff/sakgm.toml kick`), the trim-search scripts, the sweep figure script and the trim table of `make trim-rc`; `benches/model/` holds the model bench's block decks |
+| `benches/` | ngspice benches (among them `kick.sp`, the enable and hold kicks on pbias, run by hand: `signoff sim signoff/sakgm.toml kick`), the trim-search scripts, the sweep figure script and the trim table of `make trim-rc`; `benches/model/` holds the model bench's decks, the whole circuit's two searches and the one-chip session |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tests of the project's own scripts, and their inputs in `tests/cases/` |
 | `doc/datasheet.rst` | the product datasheet: ports, reset window, calibration, electrical characteristics, logic, model and curves |
