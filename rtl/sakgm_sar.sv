@@ -91,7 +91,7 @@ module sakgm_search (
   // The copy's gates turn on from vdd and kick pbias by 61 to 69 mV while the
   // outputs are held, and the code steps to 32 in the same cycle. After the
   // copy's turn-on alone pbias is back within 0.1 mV in 37 to 42 cycles, and
-  // the first strobe comes 64 cycles after the enables. The settle counter is preset so that
+  // the first strobe comes 63 cycles after the enables. The settle counter is preset so that
   // it reaches SettleLast this many cycles after the enables rise.
   localparam logic [6:0] RecalWait = 7'd48;
   localparam logic [6:0] RecalFirst = SettleLast - RecalWait;
@@ -177,10 +177,11 @@ module sakgm_search (
 
   // Sequence settle wait, search, hold and recalibration
   //
-  // cmp has no synchroniser. The latch fires in the low phase of the strobe
-  // cycle and cmp is sampled at the following rising edge, half a cycle later,
-  // so the path from cmp is a timing exception of one half cycle from the
-  // falling edge and must be checked as such.
+  // cmp has no synchroniser. strobe_en is high in the cycle before each
+  // decision, so the latch fires in that cycle's low phase and cmp is sampled
+  // one and a half cycles later, at the rising edge that ends the decision
+  // cycle. The latch holds cmp until the next bit's strobe, so the SDC times
+  // the path from cmp as a multicycle path from the falling edge.
   //
   // A recalibration raises the hold and drops done at its first edge, then
   // runs the power-up sequence from the settle wait with the hold kept high.
@@ -229,7 +230,7 @@ module sakgm_search (
       end else begin
         bit_cycles <= decide ? '0 : bit_cycles + 5'd1;
         bit_index  <= decide ? bit_index + 3'd1 : bit_index;
-        strobe_en  <= bit_cycles == bit_last - 5'd1;
+        strobe_en  <= bit_cycles == bit_last - 5'd2;
       end
 
       if (core_up && decide) begin

@@ -15,7 +15,7 @@ module sakgm_sar_bench;
   localparam int SyncToStart = 2;
   localparam int StartToDone = 1 + RecalWait + 108 + DoneAfter;
   localparam real CorePhase = 2.0;
-  localparam real LatchDelay = 2.0;
+  localparam real LatchDelay = 12.0;
   localparam real MarginLsb = 0.1;
   localparam real GmTolerance = 1e-9;
 
@@ -60,6 +60,7 @@ module sakgm_sar_bench;
   int  off_edge = 0;
   int  rejoin_edge = 0;
   int  done_edge = 0;
+  int  strobe_edge = 0;
   bit  monitoring = 1'b0;
   bit  strobe_before = 1'b0;
   bit  done_prior = 1'b0;
@@ -122,7 +123,12 @@ module sakgm_sar_bench;
   always @(clk or clk_en) if (!clk) gate_open = clk_en;
   assign gclk = clk & gate_open;
 
-  // Stand in for the comparator latch, which fires in the low phase of a strobe cycle
+  // Stand in for the comparator latch
+  //
+  // The latch fires in the low phase of the strobe cycle and holds cmp until
+  // the next strobe. Its decision lands after the next rising edge, as the
+  // real latch's may at the slow corner, so that a decision taken in the
+  // strobe cycle itself reads the previous bit's cmp.
   always @(negedge gclk) if (strobe_en) stand_in_cmp <= #(LatchDelay) code > target;
 
   // Feed the SAR, or X in place of an input
@@ -150,11 +156,14 @@ module sakgm_sar_bench;
   end
 
   // Count gated clock edges and decisions
+  //
+  // A decision is due at the edge that ends the cycle after a strobe cycle.
+  // A reset in between drops sc_en and cancels it.
   always @(posedge gclk) begin
     gclk_edges <= gclk_edges + 1;
     strobe_before <= strobe_en;
     if (monitoring && strobe_en && strobe_before) fail("strobe_en high for more than one cycle");
-    if (strobe_en) begin
+    if (strobe_before && sc_en === 1'b1) begin
       if (decisions > 0 && decisions < Bits && monitoring && gclk_edges - last_decision != bit_cycles(decisions))
         fail($sformatf("decision %0d came %0d cycles after the last", decisions + 1, gclk_edges - last_decision));
       decisions <= decisions + 1;
@@ -180,8 +189,15 @@ module sakgm_sar_bench;
   end
 
   // Record the edges at which the end of the search steps
+  //
+  // Within a search the code may move only at a decision or when core_ok has
+  // fallen.
   always @(negedge clk) begin
     if (code !== code_before) code_edge = gclk_edges;
+    if (strobe_en) strobe_edge = gclk_edges;
+    if (monitoring && code !== code_before && sc_en && sc_en_before && core_ok === 1'b1
+        && gclk_edges - last_decision != 1)
+      fail($sformatf("code moved from %0d to %0d away from a decision", code_before, code));
     if (!sc_en && sc_en_before) off_edge = gclk_edges;
     if (!bias_hold && hold_before) rejoin_edge = gclk_edges;
     if (done && !done_before) done_edge = gclk_edges;
@@ -418,6 +434,9 @@ module sakgm_sar_bench;
     check(!clk_en && !strobe_en && !bias_hold,
           $sformatf("%s: clk_en, strobe_en or bias_hold high after done", what));
     check(code_edge <= off_edge, $sformatf("%s: code changed after the branches turned off", what));
+    check(off_edge - strobe_edge == 2,
+          $sformatf("%s: last strobe %0d cycles before the last decision's cycle, expected 1",
+                    what, off_edge - strobe_edge - 1));
     check(rejoin_edge - off_edge == RejoinAfter,
           $sformatf("%s: bias_hold fell %0d cycles after the branches, expected %0d",
                     what, rejoin_edge - off_edge, RejoinAfter));
@@ -477,12 +496,13 @@ module sakgm_sar_bench;
   // Raise recal and follow the recalibration edge by edge until done rises again
   //
   // Each edge is taken as the gated edge count just before the falling edge
-  // that follows it. The model's outputs must keep their gm until the rejoin.
+  // that follows it, and a decision as the edge that ends the cycle after a
+  // strobe cycle. The model's outputs must keep their gm until the rejoin.
   task automatic recalibrate(input int old_code, input int expected, input string what);
     int free_start, start_edge, enable_edge, off_at, rejoin_at, done_at, hold_drops, waited;
     int decision_edges [Bits];
     int decision_count;
-    bit strobe_prior, hold_prior, enables_prior, started, held_ok;
+    bit strobe_prior, strobe_earlier, hold_prior, enables_prior, started, held_ok;
     real gm_held;
     gm_held = model.gm_out;
     set_recal(1'b1);
@@ -496,6 +516,7 @@ module sakgm_sar_bench;
     decision_count = 0;
     started = 1'b0;
     strobe_prior = 1'b0;
+    strobe_earlier = 1'b0;
     hold_prior = 1'b0;
     enables_prior = 1'b0;
     held_ok = 1'b1;
@@ -520,7 +541,7 @@ module sakgm_sar_bench;
           check(code == 6'd32 && bias_hold && cmp_en && ref_en,
                 $sformatf("%s: code %0d and hold %b as the enables rise", what, code, bias_hold));
         end
-        if (strobe_prior) begin
+        if (strobe_earlier) begin
           if (decision_count < Bits) decision_edges[decision_count] = gclk_edges;
           decision_count++;
         end
@@ -531,6 +552,7 @@ module sakgm_sar_bench;
         end
         if (done) done_at = gclk_edges;
       end
+      strobe_earlier = strobe_prior;
       strobe_prior = strobe_en;
       hold_prior = bias_hold;
       enables_prior = sc_en;
@@ -981,7 +1003,7 @@ module sakgm_sar_tb;
   task automatic core_dip_in_recal(input int first, input int second, input int after, input string where);
     string what;
     int hold_drops, rejoin_at, last_at, waited;
-    bit hold_prior, strobe_prior, held, moved;
+    bit hold_prior, strobe_prior, strobe_earlier, held, moved;
     real gm_held;
     what = $sformatf("%s core_ok low %0d cycles into a recal from %0d to %0d", where, after, first, second);
     into_recal(first, second, after, what);
@@ -1006,18 +1028,20 @@ module sakgm_sar_tb;
     last_at = -1;
     hold_prior = bench.bias_hold;
     strobe_prior = 1'b0;
+    strobe_earlier = 1'b0;
     moved = 1'b0;
     waited = 0;
     while (!bench.done && waited < bench.DoneTimeout) begin
       if (held && bench.decisions < bench.Bits && bench.model.gm_out != gm_held) moved = 1'b1;
       @(negedge bench.clk);
       waited++;
-      if (strobe_prior) last_at = bench.gclk_edges;
+      if (strobe_earlier) last_at = bench.gclk_edges;
       if (!bench.bias_hold && hold_prior) begin
         hold_drops++;
         rejoin_at = bench.gclk_edges;
       end
       hold_prior = bench.bias_hold;
+      strobe_earlier = strobe_prior;
       strobe_prior = bench.strobe_en;
     end
     bench.wait_done(what);
