@@ -48,6 +48,6 @@ def test_nominal_header_without_mismatch_fails():
 
 def test_table_holds_every_model_entry_once():
     source = (Path(__file__).resolve().parent.parent / "model" / "sakgm_model.sv").read_text()
-    assert len(model_bench.TABLE) == len(set(model_bench.TABLE)) == 59
+    assert len(model_bench.TABLE) == len(set(model_bench.TABLE)) == 67
     for name in model_bench.TABLE:
         assert f'"{name}":' in source
