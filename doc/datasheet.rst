@@ -103,6 +103,8 @@ falls, the wait starts again. The SAR then decides the six bits MSB first from c
 the drop across the trim resistor with the drop that the copy current makes across the
 switched-capacitor resistor. The bits last 16, 24, 20, 16, 16 and 16 cycles, because the core must
 settle the 16 and 8 LSB steps of the first two decisions to half an LSB before the next strobe.
+Each strobe comes in the last cycle but one of its bit, and the latch holds the decision through
+the last cycle, at whose end the SAR takes it.
 While the bits are decided (bias_hold high), the four outputs are switched off pbias and hold the
 current of code 32 on their own gates, so the core settles against the other 38 of the 86 units on
 pbias (44% of the gate load).
@@ -162,7 +164,7 @@ A rising edge of recal while done is high starts one recalibration, in cycles of
    * - 3 to 4
      - the comparator, the switched-capacitor clock and the copy turn on, and the code steps to 32
    * - 51 to 52
-     - the six bits are decided as at power-up, the first strobe 16 cycles later
+     - the six bits are decided as at power-up, the first strobe 15 cycles later
    * - 159 to 160
      - last decision, the comparison branches turn off
    * - 160 to 161
@@ -435,12 +437,14 @@ through the kit's stock OpenROAD flow for sg13g2_stdcell by ``flow/run_flow.sh``
 on the platform's own routing tracks and global routing adjustment, with the kit's Liberty
 (revision 0.1.4, where the platform holds 0.1.3), and with the constraints in
 ``flow/sakgm_sar.sdc``: a 50 MHz clock with its low phase taken at 9 ns, the short end of the duty
-range, the same period on clk_free, and a 5% derate on cells and nets. cmp comes from the latch
-late in phi2 and is sampled at the next rising edge, so it is constrained as a half-cycle path
-from the falling edge, with an input delay of 2 to 9.2 ns. The maximum is the strobe's start at
-slow process and 0.97 V, 5.19 ns after the falling edge at 85 C (strobe bench), plus the 4 ns that
-comparator_decide_low allows. rst_n, core_ok and recal enter two-stage synchronisers and carry a
-one-period bound and no hold check. Each corner is reported with only its own Liberty loaded. The
+range, the same period on clk_free, and a 5% derate on cells and nets. The latch fires late in
+phi2 of the strobe cycle and holds cmp until the next bit's strobe, and the SAR samples cmp at the
+rising edge that ends the following cycle. cmp is therefore constrained from the falling edge with
+an input delay of 2 to 9.2 ns and a multicycle path, which moves its setup check one period on, to
+29 ns after the fall, and keeps its hold check on the rising edge before the fall. The maximum is
+the strobe's start at slow process and 0.97 V, 5.19 ns after the falling edge at 85 C (strobe
+bench), plus the 4 ns that comparator_decide_low allows. rst_n, core_ok and recal enter two-stage
+synchronisers and carry a one-period bound and no hold check. Each corner is reported with only its own Liberty loaded. The
 kit has no Liberty below 1.08 V, so the slow corner's cell delays and checks take a further factor
 of 1.46 for a search at 0.97 V. That is the ratio of the strobe bench's phase path of seven kit
 gates at slow process, 0.97 V and -40 C to its delay at the slow Liberty's 1.08 V and 125 C.
@@ -451,44 +455,44 @@ and fill rules flag 15 more over the bare block. The chip meets those after its 
 are printed apart as klayout_density_violations. The flow's ``make lvs`` fails as installed and is
 not called.
 
-With the comparator row's 4 ns the cmp path, through five gates to code_stored[2], misses setup by
-1.140 ns at the slow corner and 0.402 ns at the fast one, whose check pairs the slow strobe and
-decision with fast cells. The slow corner meets it with a decision time of up to 2.86 ns, and the
-latch measures 2.5 ns there (offset).
+With the comparator row's 4 ns the cmp path, through five gates to code_stored[4], is required at
+40.120 ns at the slow corner, one period later than as a half-cycle path, and meets setup by
+18.662 ns there and by 19.548 ns at the fast corner. The worst setup path at both corners is now
+clk_en's to the clock gate.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20
 
-   * - Figure (flow, ``signoff sim signoff/sakgm.toml flow --corner tt`` on commit f539095)
+   * - Figure (flow, ``signoff sim signoff/sakgm.toml flow --corner tt`` on commit 70280dd)
      - Value
    * - Router DRC, antenna and KLayout DRC violations
      - 0
    * - KLayout density and fill rules over the bare block, printed apart
      - 15
    * - Setup slack, slow corner (1.08 V, 125 C), cells derated to 0.97 V
-     - -1.140 ns
+     - 7.109 ns
    * - Hold slack, slow corner
-     - 0.180 ns
+     - 0.212 ns
    * - Setup slack, fast corner (1.32 V, -40 C), 5% derate
-     - -0.402 ns
+     - 9.520 ns
    * - Hold slack, fast corner
-     - 0.112 ns
+     - 0.116 ns
    * - Standard-cell area, fill left out
-     - 4309 um2
+     - 4276.5 um2
    * - Leakage at the typical corner (1.2 V, 25 C)
-     - 49.2 nW
+     - 48.9 nW
 
 The SAR's self-checking bench ``tb/sakgm_sar_tb.sv`` runs on the model (sar_bench, ``tb/run_sar.sh``)
 or with a comparator stand-in (``make test-rtl``). On the model it sweeps the target
 code over 0 to 63 at both supply and temperature ends, applies comparator offsets of either sign,
 drops the start-up sense in the wait and in the search, and releases and repeats reset; it ends
-with 0 failures in 22,761 checks, with the recalibration cases among them (a request during a search,
+with 0 failures in 23,677 checks, with the recalibration cases among them (a request during a search,
 recal held high, rst_n and core_ok falling during a recalibration, requests at the trim's ends and
-clock steps of 5% before a request). With the stand-in it ends with 0 failures in 1,772 checks. The
-reset test (sar_reset) powers up with every state flop of the RTL and every input at X, then drives
-each input to X and back in five phases of a calibration, and finds 0 unknown outputs after reset in
-1,233 checks.
+clock steps of 5% before a request). With the stand-in, whose decision lands after the rising edge
+that follows its strobe, it ends with 0 failures in 1,851 checks. The reset test (sar_reset) powers
+up with every state flop of the RTL and every input at X, then drives each input to X and back in
+five phases of a calibration, and finds 0 unknown outputs after reset in 1,271 checks.
 
 The logic's leakage after calibration is the routed SAR's total at the typical Liberty corner, an
 average over the cells' states, not a simulation of the state it holds after done.

@@ -184,7 +184,7 @@ Recalibration settle wait
    1 um pass switches a turn-on together with a code step took 34 and 58 cycles from code 2 to 32 at tt
    and ss_cold, and 45 cycles from 62 to 32 at tt; those steps were not rerun on the final netlists,
    and the step from 62 at ss_cold and any step at ff_hot were not run. The SAR waits 48 cycles, and
-   the first strobe comes 16 cycles later, 64 cycles after the enables.
+   the first strobe comes 15 cycles later, 63 cycles after the enables.
 
 End wait sized at the trim's ends
    The end wait was sized from ss_cold's 48 cycles, about one time constant short of 60. The rejoin's

@@ -73,14 +73,13 @@ decks; the offset and sense benches hold no core, so their figures stand in that
 | Calibrated gm against its mismatch-free value, 20 seeds at tt (model_mc) | within 7% | — | — | -3.72 / -0.95 / 1.92 % |
 | Model's calibrated gm against the transistors' static trim search (model) | within 2% | — | — | -0.035 / -0.034 / -0.030 % |
 | Model's recalibration after a 5% clock step: code, gm change (model) | reported | — | — | 8, 23, 43; +5.74, +5.78, +5.54 % |
-| SAR through the OpenROAD flow: router, antenna and KLayout DRC violations, worst setup and hold slack at the slow corner derated to 0.97 V and at the fast corner (flow, run of f539095) | 0, and no negative slack | | 0; -1.140, 0.180, -0.402, 0.112 ns | |
-| SAR bench around the model, failed checks; unknown outputs after reset (sar) | 0; 0 | | | 0 of 19,422; 0 of 959 checks |
+| SAR through the OpenROAD flow: router, antenna and KLayout DRC violations, worst setup and hold slack at the slow corner derated to 0.97 V and at the fast corner (flow, run of 70280dd) | 0, and no negative slack | | 0; 7.109, 0.212, 9.520, 0.116 ns | |
+| SAR bench around the model, failed checks; unknown outputs after reset (sar) | 0; 0 | | | 0 of 23,677; 0 of 1,271 checks |
 
 The two goals of 7% against the typical gm at ss_cold and ff_hot stay open in `signoff/pending`:
 calibration makes gm follow Cref, and the kit's MIM corners move Cref by +10% and -10% there, so
-gm reads +10.5% at ss_cold and -9.8% at ff_hot (extracted). The design notes record the analysis and three attempts. The flow's
-two setup rows are missed, because cmp's input delay takes the 4 ns that comparator_decide_low
-allows (datasheet, Logic). Every other row of the specification is met.
+gm reads +10.5% at ss_cold and -9.8% at ff_hot (extracted). The design notes record the analysis and three attempts. Every other
+row of the specification is met.
 
 ## Getting started
 
