@@ -1,7 +1,7 @@
 sakgm sense path after an MSB code step
 .param vdd=1.2 fclk=50e6 ibranch=10u istep=7.56u tstep=2u bit_cycles=24
 .csparam half={vdd/2}
-.csparam bit_end={tstep+(bit_cycles-1)/fclk}
+.csparam bit_end={tstep+(bit_cycles-2)/fclk}
 
 * supply through its source impedance, with on-chip decoupling
 * Without the decoupling the strobe edges stop the solver with 'timestep too small' at vdd.
@@ -49,7 +49,7 @@ set num_threads=1
 save v(vsc_h) v(vr_h) v(strobe) v(xscr.vsc)
 tran 0.5n 3.7u
 
-* held node at the last strobe of the bit and after settling
+* held node at the bit's decision strobe, in its next to last cycle, and after settling
 meas tran t_bit_end when v(strobe)=$&half rise=1 td=$&bit_end
 meas tran held_bit_end find v(vsc_h) at=$&t_bit_end
 meas tran t_settled when v(strobe)=$&half rise=1 td=3.6u

@@ -7,8 +7,8 @@ sakgm held sense error after the first decisions' code steps
 .csparam tstep3={tstep3}
 .csparam tstep4={tstep4}
 .csparam tend={tend}
-.csparam second_strobe={(second_bit-1)/fclk}
-.csparam third_strobe={(third_bit-1)/fclk}
+.csparam second_strobe={(second_bit-2)/fclk}
+.csparam third_strobe={(third_bit-2)/fclk}
 
 * supply through its source impedance, with on-chip decoupling
 * Below 1.08 V it starts at 1.08 V and falls to the corner's supply in 100 ns, because ngspice finds
@@ -79,8 +79,8 @@ tran 0.5n $&tend
 
 * held difference at a strobe
 * The comparator sees vr_h - vsc_h. Each step is read at the strobe of the next decision, in the
-* last cycle of the bit that the logic gives it (24 cycles after the first decision, 20 after the
-* second), and against the last strobe before the following step, where it has settled.
+* cycle before the last of the bit that the logic gives it (24 cycles after the first decision, 20
+* after the second), and against the last strobe before the following step, where it has settled.
 let difference = v(vr_h) - v(vsc_h)
 let before_32 = $&tstep1 - 20n
 let next_48 = $&tstep1 + $&second_strobe
