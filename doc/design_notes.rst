@@ -384,7 +384,16 @@ Strobing every cycle moved the held levels
 Pedestal read at the clock edge
    The vr side's hold pedestal was first taken against vr at the falling clock edge, where the hold
    capacitor's charging dips vr, and read -1.5 mV; the model's code then came out one LSB high. It
-   is now taken against vr averaged over the cycle before the strobe, and reads -0.8 mV.
+   was then taken against vr averaged over the cycle before the strobe, and read -0.8 mV.
+
+Pedestal against the cycle's mean
+   The model takes vr from the operating points, but the pedestal was read against vr's mean over the
+   cycle before the strobe, which sits 0.19 mV under the operating point at code 32 and tt while the
+   block switches. The model's held difference at code 32 came out 0.19 mV above the held-level
+   run's own. The pedestal is now the held vr less vr's operating point at the start of the same run,
+   so the model's held difference equals the run's at codes 16, 32 and 48. At codes 24 and 28 a run
+   held 20 cycles at each code then agreed with the model within 0.04 mV (one-chip session at tt, by
+   hand).
 
 Nominal tables built from a sample's held levels
    To save a run, the mismatch bench first gave the mismatch-free table the sample's eta. eta is the
@@ -419,10 +428,53 @@ Operating point lost after a hot point
    model_gm -3.165% (code 16 against the transistors' 13), and without it -0.034, -0.035 and -0.030%
    at tt, ss_cold and ff_hot, as before.
 
+Model judged against its own search
+   The model bench compared the model with a static trim search on the transistors' operating points
+   that used the model's own held-level factor and pedestal and an ideal comparator, so both landed on
+   the same code and model_gm read -0.03%. Against the whole circuit's calibration the model stood
+   +1.32%, +1.77% and +0.31% off at tt, ss_cold and ff_hot. The model bench now runs the whole circuit
+   itself (benches/model/calibration.sp, cal's circuit with the clock stepped 250 cycles after the
+   release and the run ended 190 cycles after the recalibration's request) and compares the model's
+   gm after the power-up search and after the recalibration with the replica's gm at the circuit's
+   codes, read on the same chip's operating points. The static search is gone. The planted preamp
+   load fault now fails the row offset_mean, the mean of the offset bench's 30 samples, because a
+   systematic offset moves the circuit and the model alike. With the fault two samples at tt read a
+   mean of 4.61 mV (by hand), and without it the 30 samples of CI of e37c670 read 0.13 mV.
+
+Held levels taken at one clock
+   The model took eta and the pedestal at 50 MHz alone and used them for the recalibration at
+   52.5 MHz. Against the whole circuit's recalibration at tt its held difference came out 0.1 to
+   1.5 mV high at the trial codes (for example 1.40 mV against 0.04 mV at code 25), enough to move
+   the code by 1 to 2 LSB. The held-level run now repeats codes 16, 32 and 48 at 52.5 MHz, and the
+   model moves eta and the pedestal linearly with the clock between the two, as the track-and-hold's
+   lag behind the rising node does. At code 25 the model then reads 0.44 mV.
+
+One sample, several chips
+   ngspice draws each device's mismatch in the order in which the netlist expands, and the model
+   bench's decks placed their blocks in different orders (the sense deck put the clock buffer ahead
+   of the core, the block deck had a second core for its trim meter, and the comparator deck began
+   with its own bias diode). One model_mc sample thus balanced the held level of one draw against
+   vr of another. Each sample's figures now come from one session on benches/model/chip.sp, which
+   holds every block once. The trim string is metered on the chip's own core with its supply
+   switched off, and the comparator's offset is read on the chip's own preamp and latch, biased by
+   the core. The analyses switch by alter and by alterparam with reset, which expands the netlist
+   again in the same order and keeps every draw. Each analysis starts by repeating the first
+   operating point and stops with an error unless three device currents agree within 1e-4; they
+   agree within 1e-5, against about 0.5% for a new draw.
+
+First strobe after the operating point
+   The one-chip offset search first started each transient at its operating point in phi2 and read
+   the latch after its first strobe. On seed 1 at tt that read 0.508 mV where two strobes read
+   0.586 mV, one step of the bisection apart. Each transient now starts in phi1, so the preamp is
+   equalized at the operating point, and reads the strobe of the following phi2. It reads 0.664 mV
+   there, one step on the other side, and takes half the time of two strobes.
+
 Loop counters lost in trim searches
    A ``let`` vector lives in the plot that was current when it was made, so a loop counter vanished at the
    first ``op`` inside the loop. The trim search keeps its counters and the code in ``set`` variables and
-   loops with ``foreach``.
+   loops with ``foreach``. The one-chip session's offset search met the same trap when its loop began
+   in an operating point's plot, and its bisection lost its midpoint at the first transient. It now
+   destroys every plot before the loop, so that the loop's vectors live in the constant plot.
 
 Comparison read as output redirection
    ``let code = (b0 > half)`` in a control block was taken as a redirect to a file named ``half``, and the

@@ -4,8 +4,8 @@ Design review
 The architecture was reviewed before design work began, by readers who had only the requirements and
 the plan. They worked concrete cases by hand from the kit's model files. A second reading of the plan
 added the cases R2-1 to R2-3, a review of the drawn core, the model and the logic added
-findings 13 to 23, and a review of the outputs-valid landing added findings 24 to 29. Findings 13, 14,
-20 to 27 and 29 are listed here; 15 to 19 and 28 are not yet built. Each case that held is listed below with its fix and the test or run that
+findings 13 to 23, and a review of the outputs-valid landing added findings 24 to 29. Findings 13 to
+27 and 29 are listed here; 28 is not yet built. Each case that held is listed below with its fix and the test or run that
 covers it. "Exists" says whether that test or run is in the project now.
 
 .. list-table::
@@ -153,6 +153,67 @@ covers it. "Exists" says whether that test or run is in the project now.
        and done_time_us, project rows iout_at_done and done_time at every corner; the RTL testbench
        checks the order and the cycle counts, and sar_bench checks that the model's outputs carry the
        calibrated gm after done
+     - yes
+   * - 15
+     - The model was compared with a static trim search that used the model's own held-level factor and
+       vr pedestal and an ideal comparator, so the row model_gm read -0.03% while the model stood
+       +1.32%, +1.77% and +0.31% from the whole circuit's calibration at tt, ss_cold and ff_hot. The
+       planted comparator fault failed model_gm only because that reference had no comparator.
+     - serious
+     - MODEL15
+     - model at every corner, rows model_gm and model_gm_recal; planted fault
+       tests/faults/preamp_load_length.patch, caught by the project row offset_mean (offset bench, mean
+       of its 30 samples)
+     - yes
+   * - 16
+     - ngspice draws each device's mismatch in the order in which the netlist expands, and the model
+       bench's decks placed their blocks in different orders, so one model_mc sample balanced the held
+       level of one draw against vr of another.
+     - serious
+     - Each sample's block figures come from one ngspice session on one netlist, benches/model/chip.sp,
+       which holds every block once in a fixed order. The analyses switch by alter and by alterparam
+       with reset, which expands the netlist again in the same order. Before each of its four analyses
+       the session repeats its first operating point and stops with an error unless the iout1 and
+       iout2 loads and the replica's input carry the same currents within 1e-4. They agree within
+       1e-5, where a new draw moves each by about 0.5%.
+     - model_mc (20 seeds) and model (every corner), each session's draw check (draws_checked = 4)
+     - yes
+   * - 17
+     - The SDC gave cmp a maximum input delay of 7.5 ns, from the strobe's start near 5 ns and the
+       measured 2.4 ns decision, while comparator_decide_low allows 4 ns. With the strobe's start at
+       slow process and 0.97 V (5.19 ns at 85 C, strobe bench) and 4 ns, cmp arrives 9.2 ns after the
+       falling edge, past the 9 ns low phase, and setup failed by 1.140 ns slow and 0.402 ns fast.
+     - moderate
+     - The SAR raises strobe_en one cycle earlier, in the next to last cycle of each bit, and decides
+       at the same edge as before, so the latch's held output is read one cycle after the strobe. The
+       SDC keeps the 9.2 ns input delay and gives cmp a multicycle path of two periods for setup and
+       one for hold. The slow corner's cells take a factor of 1.46 for the search at 0.97 V. The bit
+       lengths and done are unchanged, and the step and sense benches read the new strobe.
+     - flow, rows flow_setup_slow and flow_setup_fast (cmp's path meets setup by 18.662 and 19.548 ns);
+       the RTL testbench checks that the last strobe falls in the cycle before the last decision
+     - yes
+   * - 18
+     - Icarus takes an X on clk or rst_n as an edge or as the else branch of ``if (!rst_n)``, so the
+       reset test's unknown inputs left no unknown output and proved nothing about the flops.
+     - minor
+     - The reset test powers up with every one of the RTL's 16 state registers forced to X and lets them
+       go as rst_n falls, then checks every output after reset. A pytest checks that the forced list
+       follows the RTL's registers.
+     - sar_reset; planted fault tests/faults/sar_reset_flop.patch (recalibrating left out of the reset),
+       caught with 2 unknown outputs
+     - yes
+   * - 19
+     - The flow read the platform's Liberty of an older revision than the kit's, changed the M2, M4 and
+       M5 track pitches and the global routing adjustment without a reason, and never ran the
+       platform's KLayout DRC, so route_violations counted the router's own checks alone.
+     - minor
+     - The flow reads the kit's Liberty (revision 0.1.4; delays differ from the platform's 0.1.3 by
+       under 0.7% on the SAR's cells) and routes on the platform's tracks and its 0.05 adjustment, with
+       which the SAR routes clean. The platform's KLayout DRC deck runs on the routed GDS and its
+       violations count in route_violations. Its global density and fill rules, 15 items over the bare
+       block, are printed apart, because the chip meets them after its own fill.
+     - flow, row flow_violations (figures route_violations, klayout_drc_violations and
+       klayout_density_violations)
      - yes
    * - 20
      - The core settles with a time constant of 0.2 to 0.4 us, so a recalibration after a 5% clock

@@ -3,7 +3,7 @@ sakgm model block runs of one chip
 * run switches, changed by alterparam between analyses
 * A reset after alterparam expands the netlist again in the same order, so every device keeps its
 * mismatch draw. Each analysis checks that against the first operating point.
-.param ramp=0 clock_run=1 strobe_start=1 strobe_stop=2
+.param ramp=0 clock_run=1 clock_delay=0 strobe_start=1 strobe_stop=2
 
 * supply through its source impedance, with on-chip decoupling
 * vstart holds the supply at 0 V for 10 ns and ramps it over the next 10 ns in the start-up run
@@ -14,8 +14,9 @@ rsupply supply_ramp vdd 1
 cdecouple vdd 0 100p
 
 * clock through its source impedance
-* Operating points see the pulse's first level, phi2. vclock_level lifts the clock for phi1.
-vclock clock_pulse 0 pulse(0 {clock_run*vdd} 0 100p 100p {0.5/fclk-100p} {1/fclk})
+* Operating points see the pulse's first level, phi2. vclock_level lifts the clock for phi1, and
+* with clock_run at -1 it starts the clock in phi1.
+vclock clock_pulse 0 pulse(0 {clock_run*vdd} {clock_delay} 100p 100p {0.5/fclk-100p} {1/fclk})
 vclock_level clock_source clock_pulse 0
 rclock clock_source clock_pad 50
 xclock_buffer clk clock_pad vdd 0 sg13g2_buf_1
