@@ -501,31 +501,39 @@ Model
 -----
 
 ``model/sakgm_model.sv`` is a real-number SystemVerilog model of the analog blocks that drives the
-RTL itself, so the model calibrates by the real search. It reads a table of 59 figures
+RTL itself, so the model calibrates by the real search. It reads a table of 67 figures
 (``+model_params=FILE``) and computes:
 
 - R(code) = r_base plus the set bits' segments, each measured alone on the trim string;
 - gm = (gm·R)(code)/R(code), with gm·R of the replica pair, the branch current and the copy ratio
   each interpolated through codes 0, 32 and 63;
 - the held sense level eta·k·I·T/Cref, with T the measured clock period, reached from the last
-  level by Ch/(Ch + Cref) of the error each cycle, and vr plus the vr side's hold pedestal, eta and
-  the pedestal each interpolated through codes 16, 32 and 48;
+  level by Ch/(Ch + Cref) of the error each cycle, and vr plus ped_r, the held vr less vr's
+  operating point, with eta and ped_r each interpolated through codes 16, 32 and 48 and moved
+  linearly with the clock between 50 and 52.5 MHz;
 - the comparator's decision, 2 ns after the falling edge of a strobe cycle, against its offset;
 - each figure's drift over supply and temperature, through the code-32 figures at 1.08, 1.2 and
   1.32 V and at -40, 25 and 85 C;
 - core_ok, which rises startup_ns after the supply reaches vdd_core_ok.
 
 eta is the held level over k·I·T/Cref, the copy's current times T/Cref, measured on the
-switched-capacitor block with the core at codes 16, 32 and 48 and the strobe in the 20th cycle from
-the operating point; it carries the track-and-hold's lag behind the sense node's rise in phi1 and
-the sense side's pedestal. The model bench (``model``, ``make model``) simulates the
-blocks at each corner through the sign-off's netlist and header, writes the table, calibrates the
-model in Icarus, and runs a static trim search on the transistors' operating points with the same
-held-level figures and an ideal comparator. The mismatch bench (``model_mc``, ``make
-model-mismatch``) runs the block decks with each seed's mismatch and again without it and
-calibrates the model with both tables. To save time it takes the held levels at code 32 alone,
-10 cycles from the operating point, with eta and the pedestal flat over code, and the drifts over
-supply and temperature flat, since it calibrates near code 32 at tt's own supply and temperature.
+switched-capacitor block with the core at codes 16, 32 and 48, at 50 and 52.5 MHz, and the strobe
+in the 20th cycle from the operating point. It carries the track-and-hold's lag behind the sense
+node's rise in phi1 and the sense side's pedestal, and ped_r carries the vr side's pedestal and
+vr's own dip while the block switches.
+
+The model bench (``model``, ``make model``) runs at each corner through the sign-off's netlist and
+header. It first runs the whole circuit's power-up search and its recalibration after a 5% clock
+step (``benches/model/calibration.sp``, the circuit of cal with the clock stepped 250 cycles after
+the release), then simulates every block of one chip in one ngspice session
+(``benches/model/chip.sp``), writes the table and calibrates the model in Icarus. It compares the
+model's gm after each search with the replica's gm at the whole circuit's code, read on the same
+chip's operating points (rows model_gm and model_gm_recal). The mismatch bench (``model_mc``,
+``make model-mismatch``) runs the one-chip session with each seed's mismatch and again without
+it, and calibrates the model with both tables. To save time it takes the held levels at code 32
+alone, at 50 MHz and 10 cycles from the operating point, with eta and the pedestal flat over code
+and clock, and the drifts over supply and temperature flat, since it calibrates near code 32 at
+tt's own supply and temperature.
 
 .. list-table::
    :header-rows: 1

@@ -680,6 +680,21 @@ vlnggen names and exit status
    ``verilated.so``, and it exits 0 when Verilator fails. The Makefile links the source in as
    ``build/sar/sakgm_sar.v``, deletes the old library first and treats a missing library as the failure.
 
+Comparator timed by its measured decision
+   The SDC gave cmp an input delay of 7.5 ns after the falling edge, from the strobe's start and
+   the latch's measured 2.4 ns, where comparator_decide_low allows 4 ns. The strobe starts 5.19 ns
+   after the fall at slow process, 0.97 V and 85 C (strobe bench), so with 4 ns cmp arrives at
+   9.2 ns, past the 9 ns low phase, and the flow missed setup by 1.140 ns (slow) and 0.402 ns
+   (fast). The latch holds its decision until its next strobe, so the SAR now raises strobe_en in
+   the next to last cycle of each bit and still decides at the bit's last edge, and the SDC gives
+   cmp a multicycle path of two periods. cmp's path then meets setup by 18.662 ns at the slow corner.
+   The bits and done keep their lengths, because done_time has about 3 cycles of margin, so the core
+   and the sense node get one cycle less before each strobe. The step bench's held error rose from
+   0.27, 0.34 and 0.30 LSB to 0.32, 0.45 and 0.36 LSB at tt, ss_cold and ff_hot (schematic netlists
+   but for the extracted core, by hand before CI), against the row's 0.5 LSB. Fewer delay cells in
+   the strobe would have kept the settling, but would shorten the preamp's settling on the held
+   inputs, which the offset and decision rows were set on.
+
 Two-state start in Verilator
    Verilator starts every flip-flop at 0, and a rst_n held low from time zero gives no falling edge. A
    flip-flop that resets to 1 would have started at 0, which for clk_en closes the clock gate for good. The

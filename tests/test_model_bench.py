@@ -51,3 +51,45 @@ def test_table_holds_every_model_entry_once():
     assert len(model_bench.TABLE) == len(set(model_bench.TABLE)) == 67
     for name in model_bench.TABLE:
         assert f'"{name}":' in source
+
+
+def test_project_includes_are_written_in():
+    lines = model_bench.written_in(["* deck", ".include benches/cal_ramp.inc", ".include /kit/models.lib"])
+    assert ".include /kit/models.lib" in lines
+    assert not any(line.startswith(".include benches/") for line in lines)
+    assert any(line.startswith("vsupply ") for line in lines)
+
+
+def test_missing_include_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.written_in([".include benches/no_such_file.inc"])
+
+
+def test_kit_cells_added_only_when_absent():
+    netlist = ".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n"
+    lines = ["xgate g c e vdd 0 sg13g2_lgcp_1", "xbuffer y a vdd 0 sg13g2_buf_1", "XM1 d g s b sg13_lv_nmos w=1u l=1u"]
+    cells = model_bench.kit_cells(lines, netlist)
+    assert len(cells) == 1 and cells[0].startswith(".subckt sg13g2_lgcp_1")
+
+
+def test_unknown_kit_cell_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.kit_cells(["xgate a b vdd 0 sg13g2_nokit_1"], "")
+
+
+def test_predicted_split_follows_the_clock():
+    table = {"r_base": 6500.0, "i_code0": 19e-6, "i_code32": 10.4e-6, "i_code63": 6.9e-6,
+             "k_code0": 0.938, "k_code32": 0.945, "k_code63": 0.95, "cref": 2e-12,
+             "fclk_base": 50e6, "fclk_fast": 52.5e6}
+    table.update({f"r_bit{k}": 90.0 * 2 ** k for k in range(6)})
+    for code in (16, 32, 48):
+        table.update({f"eta_code{code}": 0.96, f"eta_fast_code{code}": 0.97,
+                      f"ped_r_code{code}": -1e-3, f"ped_r_fast_code{code}": -1.4e-3})
+    base = model_bench.predicted_split(table, 32, 50e6)
+    fast = model_bench.predicted_split(table, 32, 52.5e6)
+    halfway = model_bench.predicted_split(table, 32, 51.25e6)
+    resistance = 6500.0 + 90.0 * 32
+    sense = 0.96 * 0.945 * 10.4e-6 / (50e6 * 2e-12)
+    assert base == pytest.approx(1e3 * (10.4e-6 * resistance - 1e-3 - sense))
+    assert fast != pytest.approx(base)
+    assert halfway > min(base, fast) and halfway < max(base, fast)
