@@ -185,7 +185,7 @@ def chip_runs(runner, full, strobe_cycle, gm_codes=(-1, -1), startup=None):
         blocks["startup_ns"] = startup
     need(blocks, ["startup_ns", "held_sense", "vos", "draws_checked", "cref", "share", "i_code32",
                   "eta_code16", "eta_code32", "eta_code48", "ped_r_code32"], "chip")
-    analyses = 4 if startup is None else 3
+    analyses = (5 if full else 4) - (0 if startup is None else 1)
     if blocks["draws_checked"] != analyses:
         raise BenchError(f"chip checked the mismatch draws {blocks['draws_checked']:.0f} times, not {analyses}")
     if not full:
