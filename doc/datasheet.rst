@@ -404,11 +404,16 @@ being tt's; a single value is at the corner that the parameter names. The views 
      - —
      - —
      - -3.72 / -0.95 / 1.92 %
-   * - Model's calibrated gm against the transistors' static trim search (model)
+   * - Model's calibrated gm against the whole circuit's at the same corner (model)
      - within 2%
      - —
      - —
-     - -0.035 / -0.034 / -0.030 %
+     - +0.49 / +0.89 / +1.05 %
+   * - Model's gm after the recalibration against the whole circuit's (model)
+     - within 2%
+     - —
+     - —
+     - -0.03 / +0.92 / +0.92 %
 
 The supply current is simulated with the search logic's flip-flops in Verilator, so it leaves out
 their leakage after done, 49.1 nW at the typical Liberty corner (flow), about 0.05 uA. It includes
@@ -539,7 +544,7 @@ tt's own supply and temperature.
    :header-rows: 1
    :widths: 30 15 15 15
 
-   * - Figure (model, extracted sign-off run named under Electrical characteristics)
+   * - Figure (model bench, extracted core, sign-off run named under Electrical characteristics)
      - tt
      - ss_cold
      - ff_hot
@@ -547,36 +552,40 @@ tt's own supply and temperature.
      - 29, 103.18 uS
      - 13, 114.21 uS
      - 50, 92.87 uS
-   * - Static trim search on the transistors
-     - 29, 103.22 uS
-     - 13, 114.25 uS
-     - 50, 92.89 uS
-   * - model_gm, model against the static search
-     - -0.034%
-     - -0.035%
-     - -0.030%
-   * - Whole circuit's search (cal, extracted)
+   * - Whole circuit's code, and the replica's gm there
      - 30, 102.28 uS
      - 14, 113.03 uS
-     - 51, 92.23 uS
-   * - Model's recalibration after a 5% clock step: code, gm change
-     - 23, +5.78%
-     - 8, +5.74%
-     - 43, +5.54%
-   * - Whole circuit's recalibration after the same step (cal, extracted)
-     - 24, +5.73%
-     - 9, +5.66%
-     - 45, +4.60%
-   * - eta at codes 16, 32 and 48
-     - 0.958, 0.968, 0.973
-     - 0.964, 0.973, 0.977
-     - 0.961, 0.959, 0.966
+     - 51, 92.42 uS
+   * - model_gm, model against the whole circuit
+     - +0.89%
+     - +1.05%
+     - +0.49%
+   * - Model's code and gm after the recalibration at 52.5 MHz
+     - 24, 108.11 uS
+     - 9, 119.39 uS
+     - 44, 97.22 uS
+   * - Whole circuit's code and the replica's gm there
+     - 25, 107.12 uS
+     - 9, 119.42 uS
+     - 45, 96.66 uS
+   * - model_gm_recal, model against the whole circuit
+     - +0.92%
+     - -0.03%
+     - +0.59%
+   * - eta at codes 16, 32 and 48, 50 MHz
+     - 0.957, 0.966, 0.972
+     - 0.964, 0.974, 0.979
+     - 0.952, 0.958, 0.966
 
-The whole circuit's search ends 1 LSB above the model at every corner, so the model's gm reads
-0.5% (ff_hot) to 1.0% (ss_cold) over cal's. The held-level deck starts from an operating point and the search
-from the previous code, and the two were not separated (design notes, Held levels taken at one
-code). The model's comparator offset comes from a deck that holds the comparator's inputs at DC
-and reads under 0.05 mV at every corner.
+The model lands 1 LSB below the whole circuit after the power-up search at every corner, and after
+the recalibration at tt and ff_hot. One LSB moves gm by about 0.5 to 1%. The bench prints the held
+difference vr_h - vsc_h at each of the whole circuit's twelve strobes beside the model's at the
+same code (``model_strobes.txt`` in its run folder). At the last two strobes of each search the
+circuit's difference sits 0.05 to 1.65 mV below the model's, while runs held 20 cycles at codes 24
+and 28 agree with the model within 0.04 mV (tt, by hand), so the residue comes from the search's
+history, the codes before and the settling after each step, which the model leaves out. The
+model's comparator offset, read on the chip's own preamp and latch biased by its core, is within the
+offset search's 78 uV step at every corner.
 
 Spread over mismatch
 --------------------

@@ -436,7 +436,7 @@ Model judged against its own search
    itself (benches/model/calibration.sp, cal's circuit with the clock stepped 250 cycles after the
    release and the run ended 190 cycles after the recalibration's request) and compares the model's
    gm after the power-up search and after the recalibration with the replica's gm at the circuit's
-   codes, read on the same chip's operating points. The static search is gone. The planted preamp
+   codes, read on the same chip's operating points. The model bench's static search is gone. The planted preamp
    load fault now fails the row offset_mean, the mean of the offset bench's 30 samples, because a
    systematic offset moves the circuit and the model alike. With the fault two samples at tt read a
    mean of 4.61 mV (by hand), and without it the 30 samples of CI of e37c670 read 0.13 mV.

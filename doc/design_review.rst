@@ -160,7 +160,15 @@ covers it. "Exists" says whether that test or run is in the project now.
        +1.32%, +1.77% and +0.31% from the whole circuit's calibration at tt, ss_cold and ff_hot. The
        planted comparator fault failed model_gm only because that reference had no comparator.
      - serious
-     - MODEL15
+     - The model bench runs the whole circuit's power-up search and its recalibration after a 5% clock
+       step itself, at the same corner, and compares the model's gm after each with the replica's gm at
+       the circuit's code on the same chip. The model bench's static search is gone. The model gained two terms from
+       the block runs: eta and the vr pedestal at the recalibration's 52.5 MHz as well as at 50 MHz,
+       and the pedestal taken against vr's operating point. The model then lands 1 LSB below the
+       circuit after the power-up search at every corner (+0.89%, +1.05% and +0.49% at tt, ss_cold and
+       ff_hot) and within 1 LSB after the recalibration (+0.92%, -0.03% and +0.59%). The residue is
+       the search's history, 0.05 to 1.65 mV in the held difference at the last strobes (design
+       notes, Model judged against its own search). The comparator fault is aimed at offset_mean.
      - model at every corner, rows model_gm and model_gm_recal; planted fault
        tests/faults/preamp_load_length.patch, caught by the project row offset_mean (offset bench, mean
        of its 30 samples)
@@ -382,18 +390,18 @@ covers it. "Exists" says whether that test or run is in the project now.
        current.
      - serious
      - The model bench simulates the held levels at codes 16, 32 and 48 and the model follows them
-       through the code. It lands 1 LSB below cal at every corner; that LSB is open (design notes,
-       Held levels taken at one code).
-     - model at every corner, row model_gm against the static trim search; the datasheet compares
-       model and cal
+       through the code. It lands 1 LSB below the whole circuit after the power-up search at every
+       corner; that LSB is open (finding 15; design notes, Held levels taken at one code).
+     - model at every corner, rows model_gm and model_gm_recal against the whole circuit
      - yes
    * - M-2
      - Found while building the model. A systematic comparator offset (one preamp load 9% long) moves
        the calibrated gm by several percent, and the static trim search on operating points, which
-       compares with an ideal comparator, does not see it.
+       compared with an ideal comparator, did not see it.
      - serious
-     - The model carries the comparator's offset from its own deck, so model_gm catches such an
-       offset against the static search.
-     - planted fault tests/faults/preamp_load_length.patch, caught by model_gm
+     - The offset bench's mean over its 30 samples bounds the systematic offset (project row
+       offset_mean, within 0.5 mV). The fault moves the whole circuit and the model alike, so the
+       model bench is not the place to catch it (finding 15).
+     - planted fault tests/faults/preamp_load_length.patch, caught by offset_mean
      - yes
 

@@ -71,8 +71,9 @@ decks; the offset and sense benches hold no core, so their figures stand in that
 | Comparator offset, sigma over 30 samples at tt (offset, no core in the bench) | at most 1.5 mV | 0.794 mV | — | — |
 | Held comparator input after the first code steps (step) | at most 0.5 LSB | 0.26 / 0.26 / 0.33 LSB | 0.27 / 0.27 / 0.34 LSB | — |
 | Calibrated gm against its mismatch-free value, 20 seeds at tt (model_mc) | within 7% | — | — | -3.72 / -0.95 / 1.92 % |
-| Model's calibrated gm against the transistors' static trim search (model) | within 2% | — | — | -0.035 / -0.034 / -0.030 % |
-| Model's recalibration after a 5% clock step: code, gm change (model) | reported | — | — | 8, 23, 43; +5.74, +5.78, +5.54 % |
+| Model's calibrated gm against the whole circuit's at the same corner (model) | within 2% | — | — | +0.49 / +0.89 / +1.05 % |
+| Model's gm after the recalibration against the whole circuit's (model) | within 2% | — | — | -0.03 / +0.92 / +0.92 % |
+| Model's recalibration after a 5% clock step: code, gm change (model) | reported | — | — | 9, 24, 44; +4.54, +4.77, +4.69 % |
 | SAR through the OpenROAD flow: router, antenna and KLayout DRC violations, worst setup and hold slack at the slow corner derated to 0.97 V and at the fast corner (flow, run of 70280dd) | 0, and no negative slack | | 0; 7.109, 0.212, 9.520, 0.116 ns | |
 | SAR bench around the model, failed checks; unknown outputs after reset (sar) | 0; 0 | | | 0 of 23,677; 0 of 1,271 checks |
 
