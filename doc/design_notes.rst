@@ -469,7 +469,7 @@ First strobe after the operating point
    equalized at the operating point, and reads the strobe of the following phi2. It reads 0.664 mV
    there, one step on the other side, and takes half the time of two strobes. With the runs' largest
    time step raised from 50 ps to 0.2 ns, seed 4 at tt stopped with 'timestep too small' at
-   13.56 ns, at its strobe, and the model_mc sample failed (CI of 1c63dcf), so the runs keep 50 ps,
+   13.56 ns, at its strobe, and the model_mc sample failed (CI of 9621962), so the runs keep 50 ps,
    with which the same seed reads 0.430 mV.
 
 Loop counters lost in trim searches
