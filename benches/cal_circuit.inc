@@ -30,17 +30,22 @@ rstage stage_source vdd_stage 1
 * own period's multiples after the step, so that a deck can move the clock in an idle frame before
 * a recalibration. It starts there and not at time zero, because its edges during the power-up
 * search, though masked, were breakpoints that held the solver to short steps.
-* The stepped clock's period, edges and start are whole multiples of 2^-37 s (about 7 ps). Runs
-* stopped with 'timestep too small' at fixed points of the recalibration with a period of
-* 1/(52.5 MHz) at ff_hot, under KLU and Sparse and every other option tried, and with multiples of
-* 2^-36 s at ss_cold, and ran through at every corner with this grid. The cause was not found
-* (design notes, Solver options on the recalibration runs).
+* Both clocks' periods, edges and starts are whole multiples of 2^-37 s (about 7 ps). Runs stopped
+* with 'timestep too small' at fixed points of the recalibration with a period of 1/(52.5 MHz) at
+* ff_hot, under KLU and Sparse and every other option tried, and with multiples of 2^-36 s at
+* ss_cold, and ran through at every corner with this grid. cal_low at ss_cold later stopped the same
+* way during its power-up search at 3.84 us, on the 50 MHz clock of 100 ps edges, and ran through
+* with that clock on the grid too. The cause was not found (design notes, Solver options on the
+* recalibration runs).
 .param clock_unit={1/137438953472}
+.param clock_period_units={floor(1/(fclk*clock_unit)+0.5)}
+.param clock_edge={14*clock_unit} clock_period={clock_period_units*clock_unit}
+.param clock_width={(floor(clock_period_units/2)-28)*clock_unit}
 .param recal_period_units={floor(1/(fclk_recal*clock_unit)+0.5)}
 .param recal_edge={14*clock_unit} recal_period={recal_period_units*clock_unit}
 .param recal_width={(floor(recal_period_units/2)-28)*clock_unit}
 .csparam fclk_recal={1/recal_period}
-vclock clock_source clock_recal pulse(0 {vdd} 0 100p 100p {0.5/fclk-100p} {1/fclk} {n_step})
+vclock clock_source clock_recal pulse(0 {vdd} 0 {clock_edge} {clock_edge} {clock_width} {clock_period} {n_step})
 .param recal_start={(floor(t_step/recal_period)+1)*recal_period}
 vclock_recal clock_recal 0 pulse(0 {vdd} {recal_start} {recal_edge} {recal_edge} {recal_width} {recal_period})
 rclock clock_source clk 50

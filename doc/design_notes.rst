@@ -599,6 +599,11 @@ Solver options on the recalibration runs
    corner can trip it again. A run that stops fails its rows, because every figure after the stop
    is missing.
 
+   cal_low at ss_cold did, in CI of 9621962, once the strobe had moved a cycle earlier. Its run
+   stopped at 3.84 us, in the power-up search at 0.97 V, on the 50 MHz clock with 100 ps edges. With
+   that clock on the same grid (19.9999995 ns, edges of 14 units) the run went through (signoff sim,
+   by hand), and every calibration deck now takes it.
+
 Run time of the calibration decks with the recalibration
    cal and cal_late now simulate about 16.3 us (power-up, 345 cycles, then the recalibration, 350
    cycles) against 8.2 us before. The four final runs of the first circuit with the recalibration
