@@ -192,16 +192,19 @@ Each cell gives the minimum, typical and maximum over the corners tt (1.2 V, 25 
 (1.08 V, -40 C, resistor and MIM corners wcs) and ff_hot (1.32 V, 85 C, bcs), the typical value
 being tt's; a single value is at the corner that the parameter names. The views and their runs:
 
-- Extracted: ``.ci/run`` on a clean clone of commit e37c670 on 2026-12-26, that is ``signoff run
+- Extracted: ``.ci/run`` on a clean clone of commit bec1ab2 on 2026-12-27, that is ``signoff run
   signoff/sakgm_core.toml`` and ``signoff run signoff/sakgm.toml``, with the core from its extracted
   netlist (wiring capacitance, no wire resistance) and every other block from its SPICE netlist with
   junction areas and estimated wire loads. The core extracted with wire resistance is the run of
   ``make trim-rc`` on commit 2c2efce (raw only); the core has not changed since.
 - Schematic: ``signoff sim signoff/sakgm.toml cal cal_low cal_late raw startup supply ugf tempco
   step --schematic --samples 0`` and ``signoff sim signoff/sakgm_core.toml core_startup --schematic
-  --samples 0`` of 2026-12-26 on commit d5cf942, the same circuit and decks as e37c670, with every
-  block from its SPICE netlist. The offset and sense benches hold no core, so their figures, from
-  the extracted run, stand in this column.
+  --samples 0`` of 2026-12-26 on commit d5cf942, with every block from its SPICE netlist. That
+  commit strobes the comparator in the last cycle of each bit and runs the power-up clock with
+  100 ps edges, so this column is not yet rerun for the strobe one cycle earlier (which moved the
+  step row from 0.27 / 0.27 / 0.34 to 0.32 / 0.32 / 0.45 LSB extracted) or for the clock on the
+  2^-37 s grid. The offset and sense benches hold no core, so their figures, from the extracted
+  run, stand in this column.
 - Model: the model bench and the mismatch bench in the extracted run, the model calibrated by the
   RTL in Icarus with the table that the bench wrote at that corner.
 
@@ -252,7 +255,7 @@ being tt's; a single value is at the corner that the parameter names. The views 
    * - Supply current after calibration, outputs excluded (cal)
      - at most 50 uA at tt
      - 27.2 / 32.2 / 36.6 uA
-     - 26.9 / 31.8 / 36.2 uA
+     - 26.9 / 31.9 / 36.2 uA
      - —
    * - Copy branch's current after calibration, before and after the recalibration (cal)
      - at most 0.05 uA
@@ -267,12 +270,12 @@ being tt's; a single value is at the corner that the parameter names. The views 
    * - gm against fclk·Cref, search at 0.97 V (cal_low)
      - within 7%
      - 4.7 / 5.0 / 5.0 %
-     - 3.9 / 4.2 / 4.2 %
+     - 3.3 / 3.3 / 4.0 %
      - —
    * - iout0 at done against its value 2 us later, mean over one clock cycle (cal)
      - within 0.5%
      - -0.012 / -0.003 / 0.017 %
-     - -0.015 / -0.004 / 0.019 %
+     - -0.016 / -0.006 / 0.016 %
      - —
    * - Replica tail Vds - Vdsat after done (cal)
      - reported
@@ -292,22 +295,22 @@ being tt's; a single value is at the corner that the parameter names. The views 
    * - Recalibration at unchanged conditions, iout0 held (cal_late, tt)
      - within 0.5%
      - -0.32 %
-     - -0.32 %
+     - -0.31 %
      - —
    * - Recalibration, iout0 at done against 2 us later (cal)
      - within 0.5%
      - -0.007 / -0.007 / -0.001 %
-     - -0.008 / -0.008 / -0.001 %
+     - -0.005 / -0.003 / -0.001 %
      - —
    * - Recalibration, gm against the new fclk·Cref (cal)
      - within 7%
      - 2.9 / 3.8 / 4.4 %
-     - 2.1 / 3.1 / 3.5 %
+     - 2.1 / 2.1 / 3.5 %
      - —
    * - Recalibration, final code and its change (cal)
      - reported
      - ss_cold, tt, ff_hot: 9 (-5), 24 (-6), 45 (-6)
-     - ss_cold, tt, ff_hot: 9 (-5), 24 (-6), 45 (-6)
+     - ss_cold, tt, ff_hot: 9 (-5), 25 (-5), 45 (-6)
      - —
    * - Recalibration at unchanged conditions, code change (cal_late, tt)
      - within 1 LSB
@@ -317,7 +320,7 @@ being tt's; a single value is at the corner that the parameter names. The views 
    * - Supply current after the recalibration at 52.5 MHz, outputs excluded (cal)
      - reported
      - 29.7 / 35.2 / 39.4 uA
-     - 29.3 / 34.8 / 39.0 uA
+     - 29.3 / 34.4 / 39.0 uA
      - —
    * - Replica gm before calibration, code 32 (raw)
      - reported
@@ -397,13 +400,13 @@ being tt's; a single value is at the corner that the parameter names. The views 
    * - Held comparator input after the first code steps (step)
      - at most 0.5 LSB
      - 0.26 / 0.26 / 0.33 LSB
-     - 0.27 / 0.27 / 0.34 LSB
+     - 0.32 / 0.32 / 0.45 LSB
      - —
    * - Calibrated gm against its mismatch-free value, 20 seeds at tt (model_mc)
      - within 7%
      - —
      - —
-     - -3.72 / -0.95 / 1.92 %
+     - -2.03 / -0.07 / 1.70 %
    * - Model's calibrated gm against the whole circuit's at the same corner (model)
      - within 2%
      - —
@@ -635,16 +638,16 @@ see, the copy mirror's ratio, the replica against the core and the comparator's 
 the calibrated gm.
 
 After calibration, the mismatch bench (model_mc, in the sign-off run named under Electrical
-characteristics) calibrates the model with each of 20 fixed seeds' block figures (core pair,
-mirrors, copy, comparator, track-and-hold) and again without mismatch. The calibrated gm deviates
-from its mismatch-free value (103.185 uS, code 29) by -3.72% to +1.92%, mean -0.95% and sample
-standard deviation 1.66%, against the specification's 7%. The seeds draw other numbers than in
-earlier runs. ngspice draws each device's mismatch in the order of the netlist, and the copy and the
-preamp's tail have gained pass switches and the hold switch dummies since; that this is the whole
-cause was not checked. The comparator's
-offset over the same seeds has a sample standard deviation of 0.84 mV, and one millivolt moves the
-code by about one LSB (0.9% of gm), so the offset and the code's quantization make most of the
-spread.
+characteristics) calibrates the model with each of 20 fixed seeds' block figures, all from one chip
+in one session (core pair, mirrors, copy, comparator, track-and-hold), and again without mismatch.
+The calibrated gm deviates from its mismatch-free value (103.185 uS, code 29) by -2.03% to +1.70%,
+mean -0.07% and sample standard deviation 1.13%, against the specification's 7%. Before the block
+figures came from one chip, the same bench read -3.72% to +1.92% and 1.66% (CI of e37c670), because
+one sample mixed the draws of several decks. The comparator's offset, read on each chip's own
+preamp and latch biased by its core, has a sample standard deviation of 0.96 mV over the same seeds,
+the copy's ratio 0.33% and the replica's gm·R 0.70%. One millivolt of offset moves the code by
+about one LSB (0.9% of gm), so the offset and the code's quantization make most of the spread; the
+samples land on codes 28 to 30.
 
 Curves
 ------

@@ -671,6 +671,15 @@ Run time of the calibration decks with the recalibration
    MOS device (483 at c55d48f, more since the pass switches, dummies and synchroniser flip-flops were
    added; not counted again), and model_mc's mismatch-free pass.
 
+   CI of bec1ab2, with the model bench's whole-circuit calibration and the one-chip sessions, ran its
+   sakgm benches in 3732 s; the wall time of each run under the full load of the 8 cores, summed over
+   corners and samples, was cal 4973 s, model 5803 s (about 1930 s a corner, most of it the whole
+   circuit's 10 us), model_mc 4848 s (about 240 s a seed, both passes), cal_low 2192 s, step 1941 s,
+   cal_late 1692 s, offset 1316 s, sense 776 s and the others 572 s, 24,112 s in all. cal_late, whose
+   rows are the project's, started at 2039 s and ended the stage at 3730 s. CI of 9621962 before it
+   stopped with two runs failed and is left out of these figures, because other simulations shared
+   the machine with it.
+
 Held output current read per clock cycle
    While the outputs are held through a recalibration, iout0 shows spikes of -84% and +57% for under
    0.3 ns at the edge where bias_hold rises (cal at tt), from displacement currents of the switch and

@@ -41,8 +41,9 @@ and ff_hot (1.32 V, 85 C, bcs), typical being tt. The runs that made each column
 datasheet under Electrical characteristics. "Extracted" simulates the core (`sakgm_core`, drawn by
 `layout/sakgm_core.py`) from its extracted netlist with wiring capacitance and every other block from
 its SPICE netlist with junction areas and estimated wire loads, in the CI run of this circuit.
-"Schematic" simulates every block, the core too, from its SPICE netlist, on the same circuit and
-decks; the offset and sense benches hold no core, so their figures stand in that column alone. "Model" is the real-number model, calibrated by the RTL in Icarus.
+"Schematic" simulates every block, the core too, from its SPICE netlist, on the circuit before the
+comparator's strobe moved one cycle earlier in each bit; the offset and sense benches hold no core,
+so their figures stand in that column alone. "Model" is the real-number model, calibrated by the RTL in Icarus.
 
 | Figure (bench) | Limit | Schematic | Extracted | Model |
 |---|---|---|---|---|
@@ -70,7 +71,7 @@ decks; the offset and sense benches hold no core, so their figures stand in that
 | gm drift over -40 to 85 C, code held (tempco; model: model) | at most 6% (stretch) | 3.25 / 3.36 / 3.52 % | 3.15 / 3.23 / 3.33 % | 3.15 / 3.23 / 3.34 % |
 | Comparator offset, sigma over 30 samples at tt (offset, no core in the bench) | at most 1.5 mV | 0.794 mV | — | — |
 | Held comparator input after the first code steps (step) | at most 0.5 LSB | 0.26 / 0.26 / 0.33 LSB | 0.27 / 0.27 / 0.34 LSB | — |
-| Calibrated gm against its mismatch-free value, 20 seeds at tt (model_mc) | within 7% | — | — | -3.72 / -0.95 / 1.92 % |
+| Calibrated gm against its mismatch-free value, 20 seeds at tt (model_mc) | within 7% | — | — | -2.03 / -0.07 / 1.70 % |
 | Model's calibrated gm against the whole circuit's at the same corner (model) | within 2% | — | — | +0.49 / +0.89 / +1.05 % |
 | Model's gm after the recalibration against the whole circuit's (model) | within 2% | — | — | -0.03 / +0.92 / +0.92 % |
 | Model's recalibration after a 5% clock step: code, gm change (model) | reported | — | — | 9, 24, 44; +4.54, +4.77, +4.69 % |
@@ -134,15 +135,16 @@ and its mismatch seeds, the SAR benches on the model and the OpenROAD flow, and 
 `sar_reset_flop.patch`);
 the layout fault `layout_port_label.patch` is planted by the core's sign-off. The whole of CI (`.ci/run` on a
 clean clone with an empty HOME: set-up, RTL testbench, script tests, layout rules and both sign-off
-runs) took 2702 s (45 minutes) on a clean clone of commit e37c670 on 2026-12-26, with sakgm_core
-SIGNOFF PASS and sakgm SIGNOFF OPEN on the two Cref goals alone; the sakgm benches took 2222 s and the
-three planted faults 399 s. An earlier run on this machine, of 806662c (the same benches without
-the preamp tail's reading), took 3270 s, so the time moves with the machine's load. Either is over
-the 30 minutes that CI should take on 8 cores. The runs that cost most are the whole-circuit
-calibrations (cal, 23 to 26 minutes a corner in those two runs, cal_late, cal_low) and
-the model's 20 mismatch seeds (design notes, Run time of the calibration decks with the
-recalibration, which lists each bench's share). Runs start in the order of the rows, the locked rows
-first, so the three cal runs start at once and cal_late only when a core is free.
+runs) took CITOTAL on a clean clone of commit bec1ab2 on 2026-12-27, with sakgm_core SIGNOFF PASS
+and sakgm SIGNOFF OPEN on the two Cref goals alone; the sakgm benches took CIBENCH and the four
+planted faults CIFAULTS. That is over the 30 minutes that CI should take on 8 cores, and longer than
+the 2702 s of e37c670 before it, because the model bench now runs the whole circuit's calibration
+at each corner (about 32 minutes a corner under the full load) and each model_mc seed runs every
+block of one chip. The runs that cost most are the whole-circuit calibrations (cal, model, cal_late,
+cal_low and step) and the model's 20 mismatch seeds (design notes, Run time of the calibration decks
+with the recalibration, which lists each bench's share). Runs start in the order of the rows, the
+locked rows first, so cal_late, whose rows are the project's, starts about 34 minutes in and ends
+the bench stage.
 
 ## Files
 
