@@ -135,9 +135,9 @@ and its mismatch seeds, the SAR benches on the model and the OpenROAD flow, and 
 `sar_reset_flop.patch`);
 the layout fault `layout_port_label.patch` is planted by the core's sign-off. The whole of CI (`.ci/run` on a
 clean clone with an empty HOME: set-up, RTL testbench, script tests, layout rules and both sign-off
-runs) took CITOTAL on a clean clone of commit bec1ab2 on 2026-12-27, with sakgm_core SIGNOFF PASS
-and sakgm SIGNOFF OPEN on the two Cref goals alone; the sakgm benches took CIBENCH and the four
-planted faults CIFAULTS. That is over the 30 minutes that CI should take on 8 cores, and longer than
+runs) took 4367 s (73 minutes) on a clean clone of commit bec1ab2 on 2026-12-27, with sakgm_core SIGNOFF PASS
+and sakgm SIGNOFF OPEN on the two Cref goals alone; the sakgm benches took 3732 s and the four
+planted faults 538 s. That is over the 30 minutes that CI should take on 8 cores, and longer than
 the 2702 s of e37c670 before it, because the model bench now runs the whole circuit's calibration
 at each corner (about 32 minutes a corner under the full load) and each model_mc seed runs every
 block of one chip. The runs that cost most are the whole-circuit calibrations (cal, model, cal_late,
