@@ -369,7 +369,10 @@ Supply bounce read as output error at done
 Temperature ignored in a sourced script
    ``option temp`` inside a script read with ``source`` left the temperature unchanged, while the same
    line in the deck's own control block took effect, so the model's points at -40 C and 85 C first
-   read the 25 C figures. The model's block deck sets the temperature in its own control block.
+   read the 25 C figures. The model's block deck sets the temperature in its own control block. The
+   one-chip session first moved its control lines into a sourced script and met the same trap (its
+   points at -40 C and 85 C read the 25 C figures, and 'option temp' at the script's start stopped
+   the run with 'bad type given for option temp'), so its temperature points stay in the deck.
 
 User functions with floor
    A ``define`` function built on ``floor`` returned 0 for every code bit, so every trim code read as
