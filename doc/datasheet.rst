@@ -5,7 +5,7 @@ sakgm is a bias generator for the CML and TIA stages of an optical receiver in I
 the gm of every device that it biases to fclk·Cref, which is 100 uS with a 50 MHz clock and its
 2 pF MIM reference capacitor, so the stages keep a gm/C bandwidth that follows the clock and not
 the resistor's spread. You release rst_n once the supply is up. The IP trims its beta-multiplier
-resistor by a six-bit search in 162 clock cycles, lets the outputs settle for 74 more, raises done and
+resistor by a six-bit search in 164 clock cycles, lets the outputs settle for 74 more, raises done and
 stops its own clock. The four outputs are valid at done and hold their current until the next reset
 or recalibration. In an idle frame of the link you can ask for a new search with recal, and the
 outputs keep their current while it runs.
@@ -73,9 +73,9 @@ Ports
 Reset
 -----
 
-The code is final 162 clock cycles after rst_n rises: two to synchronise the reset, 52 with the
-core's start-up sense high, and 108 for the six bits. done follows 74 cycles later. You must
-release rst_n within this window:
+The code is final 164 clock cycles after rst_n rises: two to synchronise the reset, two to
+synchronise the core's start-up sense, 52 with that sense high, and 108 for the six bits. done
+follows 74 cycles later. You must release rst_n within this window:
 
 .. list-table::
    :header-rows: 1
@@ -127,10 +127,12 @@ unity-gain frequency, whose load is also a MIM capacitor, follows the clock and 
 Recalibration
 -------------
 
-Temperature moves gm by up to 3.4% and the supply by up to 1.2% with the code held, and a new clock
-frequency moves the target itself. You can therefore ask for a new search in any idle frame of the
-link by raising recal. The outputs keep the last calibrated current on their own gates while the
-core searches, and take the new current once, after the search, in the same steps as at power-up.
+Temperature moves gm by up to 3.4% and the supply by up to 1.2% at the sign-off corners, with the
+code held (tempco and supply benches, extracted core; ``make crossings`` runs neither), and a new
+clock frequency moves the target itself. You can therefore ask for a new search in any idle frame
+of the link by raising recal. The outputs keep the last calibrated current on their own gates while
+the core searches, and take the new current once, after the search, in the same steps as at
+power-up.
 
 You must keep to these rules:
 

@@ -405,3 +405,10 @@ covers it. "Exists" says whether that test or run is in the project now.
      - planted fault tests/faults/preamp_load_length.patch, caught by offset_mean
      - yes
 
+   * - D-1
+     - The datasheet's power-up counts left out core_ok's synchroniser, and its supply figure had no
+       corners.
+     - minor (document)
+     - Now 164 and 238 cycles, and 1.2% at the sign-off corners.
+     - sar_bench checks 164 + 74 cycles; nothing reads the datasheet
+     - yes

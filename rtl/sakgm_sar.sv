@@ -162,7 +162,8 @@ module sakgm_search (
   //
   // The bits after the two largest code steps are longer, because the core
   // and the sense node must settle a 16 and an 8 LSB step to half an LSB
-  // before the next strobe. The total stays at 160 cycles from core_ok.
+  // before the next strobe. The total stays at 160 cycles from the
+  // synchronised core_ok.
   assign trial = CodeStart >> bit_index;
 
   always_comb begin
