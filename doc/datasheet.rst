@@ -75,7 +75,8 @@ Reset
 
 The code is final 164 clock cycles after rst_n rises: two to synchronise the reset, two to
 synchronise the core's start-up sense, 52 with that sense high, and 108 for the six bits. done
-follows 74 cycles later. You must release rst_n within this window:
+follows 74 cycles later. These are the RTL's counts; the SAR bench checks the 238 cycles from the
+release to done. You must release rst_n within this window:
 
 .. list-table::
    :header-rows: 1
@@ -128,11 +129,11 @@ Recalibration
 -------------
 
 Temperature moves gm by up to 3.4% and the supply by up to 1.2% at the sign-off corners, with the
-code held (tempco and supply benches, extracted core; ``make crossings`` runs neither), and a new
-clock frequency moves the target itself. You can therefore ask for a new search in any idle frame
-of the link by raising recal. The outputs keep the last calibrated current on their own gates while
-the core searches, and take the new current once, after the search, in the same steps as at
-power-up.
+code held (tempco and supply benches, Extracted column under Electrical characteristics;
+``make crossings`` runs neither), and a new clock frequency moves the target itself. You can
+therefore ask for a new search in any idle frame of the link by raising recal. The outputs keep the
+last calibrated current on their own gates while the core searches, and take the new current once,
+after the search, in the same steps as at power-up.
 
 You must keep to these rules:
 

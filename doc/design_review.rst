@@ -404,7 +404,6 @@ covers it. "Exists" says whether that test or run is in the project now.
        model bench is not the place to catch it (finding 15).
      - planted fault tests/faults/preamp_load_length.patch, caught by offset_mean
      - yes
-
    * - D-1
      - The datasheet's power-up counts left out core_ok's synchroniser, and its supply figure had no
        corners.
